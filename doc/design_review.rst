@@ -1,0 +1,228 @@
+Design review findings
+======================
+
+This page is the project's own table of the findings of the design review of
+the first plan ("Design review of the first plan", DR-1 to DR-9) and of the
+cases of the second review of the plan (issue 6, "Cases from a second review
+of the plan"). For each finding it gives the failing case, the fix that the
+plan adopted and the test or run that covers it. For each case it gives the
+rule that the design of its part must follow. The plan that these fixes shaped
+is "porcell architecture".
+
+State of the repository
+-----------------------
+
+The repository holds so far only the sg13_hv MOS primitives (current mirrors,
+the differential pair and guard rings) and their test cells. The bandgap, the
+converter, the HBT, rppd and cap_cmim arrays, the sizing studies and the
+charge-balance model ``porcell.adc`` are not built yet. Most findings are
+therefore open, and each row names the later part that will cover it.
+
+Findings of the first plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 24 22 14
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - DR-1
+     - At tt the npn13G2 model card puts the zero-TC point of the core near
+       1.05 V, below the 1.15 V minimum of VREF. The planned ratio R2/R1 of
+       10 reached 1.23 V only at about 515 ppm/K.
+     - serious
+     - The core runs at its zero-TC point, and an rppd divider of gain near
+       1.15 in the amplifier's feedback sets VREF near 1.20 V.
+     - The ``dc`` and ``tc`` benches at tt, slow_cold and fast_hot give VREF
+       within 1.15 to 1.25 V and a box TC of at most 16 ppm/K in one design.
+       The design note's calculated V_CORE agrees with simulation within 2%.
+       The ``hbt_ratio_1to1`` fault follows.
+     - Open. Covered by the bandgap schematic and benches (``dc`` and ``tc``
+       rows), and by the bandgap layout for the fault.
+   * - DR-2
+     - The HBT and rppd corners shift VBE by a pure PTAT slope, which tilts
+       VREF to 17 to 25 ppm/K at slow_cold and to 31 ppm/K where res bcs
+       meets hbt wcs. No fixed resistor ratio holds every corner, and
+       curvature correction cannot remove a slope.
+     - serious
+     - A 5-bit PTAT trim of about +/-4% switches taps of R2 from the same
+       rppd array. Every bench trims at 27 C before it measures. The rows
+       ``trim_range`` and ``trim_range_mismatch`` hold the trim margin, and
+       the amplifier is sized for the offset that the trim cannot correct.
+     - After the trim search, ``tc`` and the converter's drift hold 16 ppm/K
+       and 2 LSB at slow_cold, fast_hot and the two crossings of passives
+       against HBTs.
+     - Open. Covered by the bandgap schematic and benches (trim search,
+       ``tc`` and ``trim`` rows), by the ``linearity`` bench for drift and
+       by the corner study for the crossings.
+   * - DR-3
+     - The kit's mismatch card varies IS by 10% in each npn13G2 instance.
+       With one A unit against eight B units, sigma(VREF) is about 31 mV
+       against a 50 mV margin, so 30 samples would almost surely hold one
+       outside the window.
+     - serious
+     - The bandgap uses 4 A units against 32 B units in a 6 x 6 core, with A
+       on the centroid and a ring of 28 dummies, from the generator of
+       ``hbt_array_1x8``. The amplifier's input devices are near 40 um2 each.
+     - ``vref_mismatch`` and ``trim_range_mismatch`` with 30 samples. A
+       300-sample study outside CI agrees with the calculated sigma(VREF)
+       within 20%.
+     - Open. Covered by the HBT array part (``hbt_array_4x32``) and by the
+       bandgap schematic and benches with their mismatch samples.
+   * - DR-4
+     - At slow_cold a start-up released at VREF = 0.5 V leaves about 0.17 nA
+       in each branch. The amplifier then sees 0.23 mV, and an offset of
+       0.3 mV holds the loop with no current. An amplifier biased from the
+       PTAT legs would have no bias at all.
+     - serious
+     - The start-up releases on a mirrored leg of the core current of about
+       0.4 uA. The amplifier's bias does not depend on the core until then.
+     - ``startup`` at every corner with ramps of 1 us and 100 us. The corner
+       study adds +6 mV and -6 mV in series with the amplifier input and a
+       start from VREF = 0.55 V with the supply up. Each case settles within
+       20 us.
+     - Open. Covered by the bandgap schematic and benches (``startup``
+       rows) and by the corner study. R2-2 and R2-3 below add to it.
+   * - DR-5
+     - With the comparator latch and the synchronising flip-flop on the same
+       clock edge, the reference acts one clock late and each threshold
+       crossing gives two reference steps. Of the 993 specified codes 43 go
+       missing and the integrator leaves its window.
+     - serious
+     - The latch is strobed on the falling edge and the flip-flop drives the
+       steering pair from the next rising edge. ``porcell.adc`` steps the
+       loop clock by clock with the latency measured in the 64-clock
+       transients. The row ``single_pulses`` holds the longest run of
+       reference clocks at 10% of full scale to one.
+     - The transients report latency and integrator extremes at every
+       corner. A deliberate test-bug patch that adds one clock of latency to
+       the model fails the DNL check. The corner study converts 20.5 mV and
+       21.7 mV at transistor level.
+     - Open. Covered by the converter analog cells, the charge-balance model
+       ``porcell.adc`` and the ``linearity`` bench, and by the corner study.
+       R2-1 below adds to it.
+   * - DR-6
+     - The steering node carries 10 to 25 fF. In a passive integrator it
+       follows the integrator at each reference step, so the charge of a step
+       depends on the code and the transfer bows by 0.5 to 2.5 LSB of INL. A
+       model fed with one step charge shows none of it.
+     - serious
+     - An active integrator holds the summing node at V_CM, so the mirror
+       outputs and both sides of the steering pair stay at one voltage. The
+       model takes the step charge at codes 16, 256, 512, 768 and 1008, and
+       the bench reports the extracted capacitance of the steering node.
+     - The step charges at those five codes agree within 0.02%. In the corner
+       study, transistor-level conversions near codes 16, 512 and 1008 match
+       the model within one count.
+     - Open. Covered by the converter analog cells and layout, the
+       charge-balance model ``porcell.adc`` and the ``linearity`` bench, and
+       by the corner study.
+   * - DR-7
+     - At equal branch currents the npn13G2 card gives a delta VBE 1.9 to
+       3.7% above (kT/q) ln 8, from NF and its Early term. A row measured
+       against that ideal tests the device model, and no layout could meet
+       its 1% limit.
+     - serious
+     - The ``hbt`` bench compares the array's delta VBE with two single
+       npn13G2 devices at the same currents in the same deck, so the figure
+       is what the layout adds. The 1% limit stays.
+     - ``hbt`` at the three corners. A test compares the single-device pair
+       with NF (kT/q) ln 8 computed from the card, within 0.2%.
+     - Open. Covered by the ``hbt`` bench of the HBT array.
+   * - DR-8
+     - An 800-transistor sg13_hv test switching every clock took 5.3 s a
+       clock in ngspice with the kit's PSP models. Three full conversions of
+       ``sd_adc``, the planned power runs and the model's transients add up
+       to about 14,900 clocks, well over an hour on 2 cores.
+     - serious
+     - Linearity, supply and drift run on ``sd_core``. The ``power`` bench
+       runs 64 clocks of ``sd_adc``, and ``counting`` runs one 4096-clock
+       conversion of ``sd_core`` at tt in CI. The counter's logic is tested
+       against its Verilog model in short runs. A time plan per step is kept
+       from measured runs.
+     - The cost per clock of ``sd_core`` and ``sd_adc`` is measured when the
+       converter is first simulated. The first whole CI run on 2 cores ends
+       within 60 minutes.
+     - Partly. The CI time plan (``doc/ci_budget.md``) records the measured
+       minutes of the first steps. The cost per clock and the whole CI run
+       wait for the ``sd_adc`` schematic and the converter sign-off.
+   * - DR-9
+     - The planned checks at VREF/2 and at 0.6 V both expect 512. A transfer
+       mirrored about mid-scale gives the same codes with the same DNL and
+       INL, so a swapped sense goes unseen.
+     - moderate
+     - The model is checked at VREF/8 against 128 and at 3 VREF/4 against
+       768, each within one count. The full conversion runs at VREF/4.
+     - A deliberate test-bug patch that reverses the model's input axis
+       fails the model check test.
+     - Open. Covered by the charge-balance model ``porcell.adc`` and its
+       tests, listed as ``porcell:study:model_checks``.
+
+Cases of the second review
+--------------------------
+
+The four cases below were found by reading the plan. None has been simulated
+yet, because the blocks they concern are not built. Each states the rule that
+the design of its part must follow, and each stays on the pending list until
+the shortest run that would show it has been made on that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 14 31 32 16
+
+   * - id
+     - part
+     - case
+     - design rule
+     - status
+   * - R2-1
+     - converter loop timing
+     - Near full scale the strobe sees only part of the previous reference
+       step, so two adjacent reference clocks can fire. A slightly higher
+       VIN can remove the second one, and the count then falls as VIN rises.
+       The ``single_pulses`` row at 10% of full scale and the conversion at
+       25% would not show it.
+     - Reference clocks are never adjacent. The synchronising flip-flop
+       takes the comparator output gated by the inverse of its own output,
+       which full scale allows because it needs one clock in four. The
+       longest run of reference clocks is also checked at code 1008.
+     - Not built yet. Listed as ``porcell:review:ref_clock_pairing``.
+   * - R2-2
+     - bandgap start-up and output divider
+     - The release leg mirrors the pass device, which feeds the output
+       divider as well as the core. The divider alone can carry the leg past
+       its release current while the HBTs conduct almost nothing, and an
+       adverse offset of 1 mV then holds VREF near 0.4 V. The start-up rows
+       run without mismatch, so they would pass.
+     - The release current lies above what the divider alone draws at
+       V_CORE = 0.7 V and below the lowest running current of the pass
+       device. The start-up cases with an offset in series with the
+       amplifier input run on the schematic, before layout.
+     - Not built yet. Listed as ``porcell:review:startup_release_divider``.
+   * - R2-3
+     - bandgap ``startup`` bench, row ``startup_time``
+     - A bench that takes the final value from the end of the transient
+       passes a bandgap that sticks at 0.4 V, because the output settles at
+       once and the HBT voltages stay low. The ``dc`` bench can still
+       converge on the correct point near 1.2 V.
+     - The final value is the trimmed DC VREF of the same corner, which must
+       lie within 1.15 to 1.25 V. The run fails when the transient does not
+       end within 0.5% of it.
+     - Not built yet. Listed as ``porcell:review:startup_final_value``.
+   * - R2-4
+     - ``sd_adc`` pins and ``sd_counter``
+     - No bench reads D or DONE from the joined converter. A counter that
+       also counts a short pulse after each reference clock gives 512 at
+       VREF/4, yet ``conversion`` runs ``sd_core``, ``power`` reads only the
+       supply current and LVS matches the same gate in the schematic. A
+       swapped polarity or a count that does not stop at DONE would pass in
+       the same way.
+     - The ``power`` run also compares D with the reference clocks seen in
+       its waveform. A short ``sd_adc`` run with the clock counter preset
+       near its end checks that DONE rises and that D then holds.
+     - Not built yet. Listed as ``porcell:review:adc_pins_bench``.

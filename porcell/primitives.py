@@ -1,0 +1,160 @@
+"""Guard rings, current mirrors and differential pairs."""
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from porcell import patterns, tech
+from porcell.canvas import Canvas
+from porcell.devices import TRACK_WIDTH, DeviceError, MosRow, draw_mos_row
+from porcell.tech import rule
+
+RING_WIDTH = 0.36           # one contact row with 0.10 um of Activ around it (Cnt.c)
+RING_PITCH = 0.36           # contact space 0.20 um (Cnt.b)
+RING_CLEARANCE = 0.80       # from the contents to the ring, above pSD.j1 and M1.e
+ROW_GAP = 0.60              # between the track channels of two rows (Mn.b)
+STRAP_PITCH = 0.60
+STRAP_WIDTH = 0.30
+VIA = rule("Vn.a")
+
+
+@dataclass
+class Cell:
+    """A drawn cell: its canvas, its ports in schematic order and its device groups."""
+    canvas: Canvas
+    ports: list
+    groups: dict = field(default_factory=dict)
+
+    @property
+    def name(self) -> str:
+        return self.canvas.cell.name
+
+    def write(self, path):
+        return self.canvas.write(path)
+
+
+def _grid(value: float, step: float = 0.01) -> float:
+    return round(round(value / step) * step, 6)
+
+
+def guard_ring(canvas, inner, tap: str, net: str) -> tuple:
+    """A closed tie ring of Activ, Cont and Metal1 around the inner box; returns its outer box.
+    tap 'p' is a substrate ring, 'n' a well ring (the caller draws the NWell)."""
+    if tap not in ("p", "n"):
+        raise DeviceError(f"ring tap {tap!r} must be 'p' or 'n'")
+    x1, y1, x2, y2 = (_grid(v) for v in inner)
+    outer = (x1 - RING_WIDTH, y1 - RING_WIDTH, x2 + RING_WIDTH, y2 + RING_WIDTH)
+    canvas.ring("Activ", outer, RING_WIDTH)
+    canvas.ring("Metal1", outer, RING_WIDTH)
+    if tap == "p":
+        grow = rule("pSD.c1")
+        canvas.ring("pSD", (outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow),
+                    RING_WIDTH + 2 * grow)
+    half, enclosure = rule("Cnt.a") / 2, (RING_WIDTH - rule("Cnt.a")) / 2
+    ox1, oy1, ox2, oy2 = outer
+    # Bottom and top sides own the corners
+    for y in (oy1 + RING_WIDTH / 2, oy2 - RING_WIDTH / 2):
+        for x in _row(ox1 + enclosure, ox2 - enclosure):
+            canvas.box("Cont", x - half, y - half, x + half, y + half)
+    for x in (ox1 + RING_WIDTH / 2, ox2 - RING_WIDTH / 2):
+        for y in _row(oy1 + RING_WIDTH + enclosure, oy2 - RING_WIDTH - enclosure):
+            canvas.box("Cont", x - half, y - half, x + half, y + half)
+    canvas.text("Metal1.text", net, (ox1 + ox2) / 2, oy1 + RING_WIDTH / 2)
+    return outer
+
+
+def _row(start: float, end: float) -> list:
+    """Contact centres between two outer contact edges at the ring pitch, centred."""
+    size = rule("Cnt.a")
+    number = int((end - start - size) / RING_PITCH + 1e-9) + 1
+    span = (number - 1) * RING_PITCH + size
+    first = start + (end - start - span) / 2 + size / 2
+    return [tech.snap(first + index * RING_PITCH) for index in range(number)]
+
+
+def mos_array(name, device, pattern, finger_w, finger_l, source, gates, drains, ring_net, ports):
+    """Rows of sg13_hv units after a pattern, each net on a Metal2 track, inside a guard ring."""
+    texts = patterns.parse(pattern)
+    if len(texts) > 2:
+        raise patterns.PatternError("mos_array draws one or two rows")
+    rows = [MosRow(device, finger_w, finger_l, text, source, gates, drains) for text in texts]
+    width = rows[0].width
+    shared = [net for net in rows[0].nets() if len(rows) > 1 and net in rows[1].nets()]
+    straps = {net: tech.snap(width + 0.8 + index * STRAP_PITCH) for index, net in enumerate(shared)}
+    canvas = Canvas(name)
+
+    def span(net):
+        right = straps[net] + STRAP_WIDTH / 2 + 0.05 if net in straps else width + 0.3
+        return (-0.3, right)
+
+    # Lower row, gate heads up
+    first = rows[0]
+    tracks = {0: draw_mos_row(canvas, first, first.nets(), {n: span(n) for n in first.nets()})}
+    if len(rows) == 2:
+        # Upper row turned over about its own axis, channel facing the lower one
+        second = rows[1]
+        lower_top = first.channel_top(len(first.nets()))
+        offset = tech.snap(lower_top + ROW_GAP + second.channel_top(len(second.nets())))
+        canvas.transform = db.DCplxTrans(1, 0, True, db.DVector(0, offset))
+        local = draw_mos_row(canvas, second, second.nets(), {n: span(n) for n in second.nets()})
+        canvas.transform = db.DCplxTrans()
+        tracks[1] = {net: tech.snap(offset - y) for net, y in local.items()}
+        for net, x in straps.items():
+            low, high = tracks[0][net], tracks[1][net]
+            canvas.box("Metal3", x - STRAP_WIDTH / 2, low - VIA / 2 - 0.05, x + STRAP_WIDTH / 2,
+                       high + VIA / 2 + 0.05)
+            for y in (low, high):
+                canvas.box("Via2", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+    # Ports on the lower channel
+    for net in ports:
+        if net in tracks[0]:
+            canvas.text("Metal2.text", net, 0.0, tracks[0][net])
+        elif net != ring_net:
+            raise DeviceError(f"port {net} is on no track of {name}")
+
+    # Guard ring, thick oxide and well
+    content = canvas.bbox()
+    inner = (content.left - RING_CLEARANCE, content.bottom - RING_CLEARANCE,
+             content.right + RING_CLEARANCE, content.top + RING_CLEARANCE)
+    outer = guard_ring(canvas, inner, "n" if device == "pmos" else "p", ring_net)
+    if ring_net in tracks[0]:
+        y = tracks[0][ring_net]
+        canvas.box("Metal2", outer[0], y - TRACK_WIDTH / 2, -0.3, y + TRACK_WIDTH / 2)
+        x = outer[0] + RING_WIDTH / 2
+        canvas.box("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+    if device == "pmos":
+        grow = max(rule("NW.e1"), rule("NW.c1"))
+        canvas.box("NWell", outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
+    else:
+        grow = rule("TGO.a")
+    canvas.box("ThickGateOx", outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
+
+    groups = {}
+    for row in rows:
+        for group, _ in row.fingers:
+            groups[group] = groups.get(group, 0) + 1
+    return Cell(canvas, list(ports), groups)
+
+
+def current_mirror(name, device, ratio, pattern, finger_w, finger_l, rail="VSS"):
+    """A mirror whose group A is the diode-connected input IN; the other groups drive
+    OUT (one output) or OUT1, OUT2, ... Sources, bulk and ring are on the rail."""
+    patterns.check_ratio(pattern, ratio)
+    patterns.check_centroid(pattern)
+    letters = patterns.groups(pattern)
+    outputs = ["OUT"] if len(letters) == 2 else [f"OUT{index}" for index in range(1, len(letters))]
+    drains = dict(zip(sorted(letters), ["IN"] + outputs))
+    gates = {letter: "IN" for letter in letters}
+    ports = ["IN"] + outputs + [rail]
+    return mos_array(name, device, pattern, finger_w, finger_l, rail, gates, drains, rail, ports)
+
+
+def differential_pair(name, device, pattern, finger_w, finger_l, bulk="VSS"):
+    """A pair: group A has gate INP and drain OUTP, group B gate INN and drain OUTN,
+    both sources on TAIL; the dummies sit on TAIL too."""
+    patterns.check_ratio(pattern, (1, 1))
+    patterns.check_centroid(pattern)
+    gates, drains = {"A": "INP", "B": "INN"}, {"A": "OUTP", "B": "OUTN"}
+    ports = ["INP", "INN", "OUTP", "OUTN", "TAIL", bulk]
+    return mos_array(name, device, pattern, finger_w, finger_l, "TAIL", gates, drains, bulk, ports)

@@ -1,0 +1,52 @@
+import pytest
+
+from porcell import patterns
+from porcell.patterns import PatternError
+
+
+def test_interdigitated_one_to_four():
+    assert patterns.interdigitated((1, 4)) == "BBABB"
+
+
+def test_common_centroid_holds_ratio_and_centre():
+    pattern = patterns.common_centroid((2, 2, 4))
+    patterns.check_ratio(pattern, (1, 1, 2))
+    patterns.check_centroid(pattern)
+    assert pattern.count("/") == 1
+
+
+def test_pair_pattern_with_dummies():
+    pattern = patterns.with_dummies("ABBA/BAAB")
+    assert pattern == "DABBAD/DBAABD"
+    patterns.check_centroid(pattern)
+
+
+def test_centroid_hand_value():
+    # A at columns 0 and 3 of row 0 and columns 1 and 2 of row 1: (0+3+1+2)/4 = 1.5, (0+0+1+1)/4 = 0.5
+    assert patterns.centroid("ABBA/BAAB", "A") == (1.5, 0.5)
+
+
+@pytest.mark.parametrize("pattern", ["", "AB/ABB", "AB//BA", "ab", "A-B"])
+def test_irregular_patterns_fail(pattern):
+    with pytest.raises(PatternError):
+        patterns.parse(pattern)
+
+
+def test_ratio_the_pattern_cannot_hold():
+    with pytest.raises(PatternError, match="cannot hold"):
+        patterns.check_ratio("ABBA", (1, 2))
+
+
+def test_off_centre_pattern_fails():
+    with pytest.raises(PatternError, match="off the array centre"):
+        patterns.check_centroid("AABB")
+
+
+def test_two_odd_groups_cannot_interdigitate():
+    with pytest.raises(PatternError, match="several odd groups"):
+        patterns.interdigitated((1, 3, 1))
+
+
+def test_odd_group_cannot_split_over_two_rows():
+    with pytest.raises(PatternError, match="even unit count"):
+        patterns.common_centroid((1, 2))

@@ -1,0 +1,36 @@
+# porcell
+
+porcell is a Python library of matched layout primitives for the IHP SG13G2 process, and the analog blocks built from them. The primitives are interdigitated and common-centroid sg13_hv mirrors and pairs with dummies and guard rings. The npn13G2, rppd and cap_cmim arrays, the bandgap reference and the 3.3 V charge-balancing converter follow in later steps. Every layout is generated from Python with klayout.db, every schematic is written apart from its layout, and every cell is signed off after extraction.
+
+## Set-up
+
+The machine needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, KLayout, Magic and Netgen on the path, and `signoff`, the sign-off command that judges the project. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`.
+
+On a fresh machine, two commands do everything. The first installs the Python packages into `build/venv`, builds every layout and schematic from source, and runs `signoff run` on every configuration in `signoff/`. The second runs the tests and the own layout checks.
+
+    make signoff
+    make test
+
+`bash .ci/run` does both, as CI does, and prints `signoff/pending` last.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| `porcell/` | the library: `tech`, `devices`, `patterns`, `primitives`, `checks` |
+| `layout/` | one generator a test cell, writing `build/gds/CELL.gds` |
+| `cells/primitives/` | schematics of the test cells and the script that writes them |
+| `benches/` | ngspice decks and their post-processing |
+| `signoff/` | configurations, locked limits and the pending list |
+| `doc/` | design notes, the design review table and the CI time plan |
+| `tests/` | pytest; `tests/cases/` holds inputs we write |
+
+## Test cells
+
+| cell | contents |
+|---|---|
+| `nmos_mirror_id` | sg13_hv nmos 1:4 mirror, interdigitated, a dummy finger at each end, p+ guard ring |
+| `pmos_mirror_cc` | sg13_hv pmos 1:1:2 mirror, common centroid in two rows, dummies, n+ ring in its NWell |
+| `nmos_pair_cc` | sg13_hv nmos pair, ABBA/BAAB with dummies, p+ guard ring |
+
+Each generator marks its device groups on layer 235/0, which the kit ignores, so that `make check-layout` reads the groups from the GDS.
