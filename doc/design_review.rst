@@ -3,8 +3,8 @@ Design review findings
 
 This page is the project's own table of the findings of the design review of
 the first plan ("Design review of the first plan", DR-1 to DR-9) and of the
-cases of the second review of the plan (issue 6, "Cases from a second review
-of the plan"). For each finding it gives the failing case, the fix that the
+cases of the second review of the plan ("Cases from a second review of the
+plan"). For each finding it gives the failing case, the fix that the
 plan adopted and the test or run that covers it. For each case it gives the
 rule that the design of its part must follow. The plan that these fixes shaped
 is "porcell architecture".
@@ -191,7 +191,7 @@ the shortest run that would show it has been made on that part.
        takes the comparator output gated by the inverse of its own output,
        which full scale allows because it needs one clock in four. The
        longest run of reference clocks is also checked at code 1008.
-     - Not built yet. Listed as ``porcell:review:ref_clock_pairing``.
+     - Not built yet. Listed as ``converter:review:ref_clock_pairing``.
    * - R2-2
      - bandgap start-up and output divider
      - The release leg mirrors the pass device, which feeds the output
@@ -203,7 +203,7 @@ the shortest run that would show it has been made on that part.
        V_CORE = 0.7 V and below the lowest running current of the pass
        device. The start-up cases with an offset in series with the
        amplifier input run on the schematic, before layout.
-     - Not built yet. Listed as ``porcell:review:startup_release_divider``.
+     - Not built yet. Listed as ``bandgap:review:startup_release_divider``.
    * - R2-3
      - bandgap ``startup`` bench, row ``startup_time``
      - A bench that takes the final value from the end of the transient
@@ -213,7 +213,7 @@ the shortest run that would show it has been made on that part.
      - The final value is the trimmed DC VREF of the same corner, which must
        lie within 1.15 to 1.25 V. The run fails when the transient does not
        end within 0.5% of it.
-     - Not built yet. Listed as ``porcell:review:startup_final_value``.
+     - Not built yet. Listed as ``bandgap:review:startup_final_value``.
    * - R2-4
      - ``sd_adc`` pins and ``sd_counter``
      - No bench reads D or DONE from the joined converter. A counter that
@@ -225,4 +225,4 @@ the shortest run that would show it has been made on that part.
      - The ``power`` run also compares D with the reference clocks seen in
        its waveform. A short ``sd_adc`` run with the clock counter preset
        near its end checks that DONE rises and that D then holds.
-     - Not built yet. Listed as ``porcell:review:adc_pins_bench``.
+     - Not built yet. Listed as ``converter:review:adc_pins_bench``.

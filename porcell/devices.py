@@ -97,15 +97,41 @@ class MosRow:
         return tech.snap(self.track_y(tracks - 1) + TRACK_WIDTH / 2)
 
 
-def _contacts_along(length: float, enclosure: float) -> list:
+def _contacts_along(length: float, enclosure: float, space: float = CONTACT_SPACE) -> list:
     """Centres of a contact column that fits the length with the enclosure at both ends."""
-    pitch = CONTACT + CONTACT_SPACE
-    number = int((length - 2 * enclosure + CONTACT_SPACE) / pitch + 1e-9)
+    pitch = CONTACT + space
+    number = int((length - 2 * enclosure + space) / pitch + 1e-9)
     if number < 1:
         return []
-    span = number * pitch - CONTACT_SPACE
+    span = number * pitch - space
     start = (length - span) / 2 + CONTACT / 2
     return [tech.snap(start + index * pitch) for index in range(number)]
+
+
+TAP_SPACE = rule("Cnt.b1")     # holds for contact arrays of any size
+TAP_ENCLOSURE = 0.10
+
+
+def tap(canvas, x1, y1, x2, y2, kind: str) -> int:
+    """A substrate ('p') or well ('n') tie: Activ, a contact array and Metal1 over the box.
+    Returns the number of contacts; the caller draws the NWell around an 'n' tie."""
+    if kind not in ("p", "n"):
+        raise DeviceError(f"tap kind {kind!r} must be 'p' or 'n'")
+    least = tech.snap(CONTACT + 2 * TAP_ENCLOSURE)
+    if x2 - x1 < least - 1e-9 or y2 - y1 < least - 1e-9:
+        raise DeviceError(f"tap ({x1}, {y1}; {x2}, {y2}) is narrower than {least} um")
+    canvas.box("Activ", x1, y1, x2, y2)
+    canvas.box("Metal1", x1, y1, x2, y2)
+    if kind == "p":
+        grow = rule("pSD.c1")
+        canvas.box("pSD", x1 - grow, y1 - grow, x2 + grow, y2 + grow)
+    columns = _contacts_along(x2 - x1, TAP_ENCLOSURE, TAP_SPACE)
+    rows = _contacts_along(y2 - y1, TAP_ENCLOSURE, TAP_SPACE)
+    half = CONTACT / 2
+    for x in columns:
+        for y in rows:
+            canvas.box("Cont", x1 + x - half, y1 + y - half, x1 + x + half, y1 + y + half)
+    return len(columns) * len(rows)
 
 
 def draw_mos_row(canvas, row: MosRow, tracks: list, track_span: tuple) -> dict:

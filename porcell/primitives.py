@@ -6,11 +6,10 @@ import klayout.db as db
 
 from porcell import patterns, tech
 from porcell.canvas import Canvas
-from porcell.devices import TRACK_WIDTH, DeviceError, MosRow, draw_mos_row
+from porcell.devices import TRACK_WIDTH, MosRow, DeviceError, draw_mos_row, tap
 from porcell.tech import rule
 
-RING_WIDTH = 0.36           # one contact row with 0.10 um of Activ around it (Cnt.c)
-RING_PITCH = 0.36           # contact space 0.20 um (Cnt.b)
+RING_WIDTH = 0.36           # one contact row with 0.10 um of Activ around it
 RING_CLEARANCE = 0.80       # from the contents to the ring, above pSD.j1 and M1.e
 ROW_GAP = 0.60              # between the track channels of two rows (Mn.b)
 STRAP_PITCH = 0.60
@@ -37,39 +36,19 @@ def _grid(value: float, step: float = 0.01) -> float:
     return round(round(value / step) * step, 6)
 
 
-def guard_ring(canvas, inner, tap: str, net: str) -> tuple:
-    """A closed tie ring of Activ, Cont and Metal1 around the inner box; returns its outer box.
-    tap 'p' is a substrate ring, 'n' a well ring (the caller draws the NWell)."""
-    if tap not in ("p", "n"):
-        raise DeviceError(f"ring tap {tap!r} must be 'p' or 'n'")
+def guard_ring(canvas, inner, kind: str, net: str) -> tuple:
+    """A closed tie ring around the inner box, made of four taps; returns its outer box.
+    Kind 'p' is a substrate ring, 'n' a well ring (the caller draws the NWell)."""
     x1, y1, x2, y2 = (_grid(v) for v in inner)
-    outer = (x1 - RING_WIDTH, y1 - RING_WIDTH, x2 + RING_WIDTH, y2 + RING_WIDTH)
-    canvas.ring("Activ", outer, RING_WIDTH)
-    canvas.ring("Metal1", outer, RING_WIDTH)
-    if tap == "p":
-        grow = rule("pSD.c1")
-        canvas.ring("pSD", (outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow),
-                    RING_WIDTH + 2 * grow)
-    half, enclosure = rule("Cnt.a") / 2, (RING_WIDTH - rule("Cnt.a")) / 2
-    ox1, oy1, ox2, oy2 = outer
+    width = RING_WIDTH
+    ox1, oy1, ox2, oy2 = x1 - width, y1 - width, x2 + width, y2 + width
     # Bottom and top sides own the corners
-    for y in (oy1 + RING_WIDTH / 2, oy2 - RING_WIDTH / 2):
-        for x in _row(ox1 + enclosure, ox2 - enclosure):
-            canvas.box("Cont", x - half, y - half, x + half, y + half)
-    for x in (ox1 + RING_WIDTH / 2, ox2 - RING_WIDTH / 2):
-        for y in _row(oy1 + RING_WIDTH + enclosure, oy2 - RING_WIDTH - enclosure):
-            canvas.box("Cont", x - half, y - half, x + half, y + half)
-    canvas.text("Metal1.text", net, (ox1 + ox2) / 2, oy1 + RING_WIDTH / 2)
-    return outer
-
-
-def _row(start: float, end: float) -> list:
-    """Contact centres between two outer contact edges at the ring pitch, centred."""
-    size = rule("Cnt.a")
-    number = int((end - start - size) / RING_PITCH + 1e-9) + 1
-    span = (number - 1) * RING_PITCH + size
-    first = start + (end - start - span) / 2 + size / 2
-    return [tech.snap(first + index * RING_PITCH) for index in range(number)]
+    tap(canvas, ox1, oy1, ox2, y1, kind)
+    tap(canvas, ox1, y2, ox2, oy2, kind)
+    tap(canvas, ox1, y1, x1, y2, kind)
+    tap(canvas, x2, y1, ox2, y2, kind)
+    canvas.text("Metal1.text", net, (ox1 + ox2) / 2, oy1 + width / 2)
+    return ox1, oy1, ox2, oy2
 
 
 def mos_array(name, device, pattern, finger_w, finger_l, source, gates, drains, ring_net, ports):

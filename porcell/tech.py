@@ -99,6 +99,7 @@ RULES = {rule.name: rule for rule in [
     # Contacts
     Rule("Cnt.a", 0.16, "Cont width"),
     Rule("Cnt.b", 0.18, "Cont space"),
+    Rule("Cnt.b1", 0.20, "Cont space in an array of more than 4 rows and columns"),
     Rule("Cnt.c", 0.07, "Activ enclosure of Cont"),
     Rule("Cnt.d", 0.07, "GatPoly enclosure of Cont"),
     Rule("Cnt.e", 0.14, "Cont on GatPoly space to Activ"),

@@ -41,3 +41,14 @@ def test_pair_needs_equal_groups(tmp_path):
     with pytest.raises(PatternError):
         differential_pair("p", "nmos", "ABBB/BBBA", 2.0, 1.0)
     assert not list(tmp_path.iterdir())
+
+
+def test_tap_under_one_contact_fails():
+    from porcell.canvas import Canvas
+    from porcell.devices import tap
+    canvas = Canvas("t")
+    assert tap(canvas, 0, 0, 0.36, 1.0, "p") == 2
+    with pytest.raises(DeviceError, match="narrower"):
+        tap(canvas, 0, 0, 0.35, 1.0, "p")
+    with pytest.raises(DeviceError, match="must be 'p' or 'n'"):
+        tap(canvas, 0, 0, 1.0, 1.0, "x")
