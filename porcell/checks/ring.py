@@ -1,0 +1,185 @@
+"""Guard ring check: a closed Activ, Cont and Metal1 loop around every device of a cell."""
+
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Optional
+
+import klayout.db as kdb
+
+from porcell.checks.gds import CheckError, load, point_um, region, to_dbu
+from porcell.tech import MARKER, layer, rule
+
+
+@dataclass(frozen=True)
+class RingReport:
+    path: Path
+    cell: str
+    reasons: tuple
+    contacts: int
+    min_contact_space_um: Optional[float]
+    max_reach_um: Optional[float]
+
+    @property
+    def passed(self) -> bool:
+        return not self.reasons
+
+    def lines(self) -> list:
+        result = [f"{self.cell} {reason}" for reason in self.reasons]
+        space = "-" if self.min_contact_space_um is None else f"{self.min_contact_space_um:.3f} um"
+        reach = "-" if self.max_reach_um is None else f"{self.max_reach_um:.3f} um"
+        result.append(f"{self.path}: cell {self.cell}, {self.contacts} ring contacts, "
+                      f"min space {space}, max reach {reach}: "
+                      f"{'pass' if self.passed else 'FAIL'}")
+        return result
+
+
+def find_ring(activ: kdb.Region, devices: kdb.Region) -> Optional[kdb.Polygon]:
+    """The outermost Activ loop whose hole holds every device; failing that, the outermost loop."""
+    loops = [polygon for polygon in activ.each_merged() if polygon.holes() > 0]
+    if not loops:
+        return None
+    enclosing = [loop for loop in loops
+                 if devices.not_inside(kdb.Region(loop).holes()).is_empty()]
+    return max(enclosing or loops, key=lambda loop: loop.bbox().area())
+
+
+def min_space(contacts: kdb.Region, searches: tuple) -> Optional[int]:
+    """Smallest edge to edge space between contacts, or None if none within the last search."""
+    # A short search first: a full one on a dense ring yields a pair for every
+    # neighbour within reach.
+    for search in searches:
+        pairs = contacts.space_check(search)
+        if not pairs.is_empty():
+            return min(pair.distance() for pair in pairs.each())
+    return None
+
+
+def reach(ring: kdb.Region, contacts: kdb.Region, step: int) -> tuple:
+    """Largest distance from a point of the ring to its nearest contact, and where it is.
+
+    Contacts grow with square corners inside the ring, in steps no longer than
+    the Activ space, as the kit's LU.d1 rule does; so the distance follows the
+    ring and never cuts across its hole. Returns (None, region) when growth
+    stalls with part of the ring unreached.
+    """
+    reached = contacts & ring
+    farthest = ring - reached
+    if farthest.is_empty():
+        return 0, farthest
+    total = 0
+    while True:
+        grown = reached.sized(step) & ring
+        if (ring - grown).is_empty():
+            break
+        if grown.area() == reached.area():
+            return None, ring - grown
+        reached = grown
+        total += step
+    # Bisect the last step.
+    low, high = 0, step
+    farthest = ring - reached
+    while high - low > 1:
+        middle = (low + high) // 2
+        rest = ring - reached.sized(middle)
+        if rest.is_empty():
+            high = middle
+        else:
+            low, farthest = middle, rest
+    return total + high, farthest
+
+
+def check(path) -> RingReport:
+    path = Path(path)
+    layout, cell = load(path)
+    dbu = layout.dbu
+    activ = region(layout, cell, layer("Activ")).merged()
+    gates = region(layout, cell, layer("GatPoly")) & activ
+    devices = (gates + region(layout, cell, MARKER)).merged()
+
+    ring = find_ring(activ, devices)
+    if ring is None:
+        return RingReport(path, cell.name, ("no closed Activ loop",), 0, None, None)
+    ring_activ = kdb.Region(ring)
+    interior = ring_activ.holes()
+    reasons = []
+
+    # Metal1 loop
+    metal = region(layout, cell, layer("Metal1")).merged()
+    uncovered = ring_activ - metal
+    if not uncovered.is_empty():
+        reasons.append(f"Metal1 leaves {uncovered.area() * dbu * dbu:.4f} um2 of the ring Activ "
+                       f"uncovered near {point_um(layout, uncovered.bbox().center())}")
+    closed = any(polygon.holes() > 0 and (interior - kdb.Region(polygon).hulls()).is_empty()
+                 for polygon in metal.overlapping(ring_activ).each())
+    if not closed:
+        reasons.append("Metal1 over the ring is not a closed loop")
+
+    # Ring contacts
+    contacts = region(layout, cell, layer("Cont")).merged().inside(ring_activ & metal)
+    count = contacts.count()
+    space = None
+    distance = None
+    if count == 0:
+        reasons.append("no contact on the ring")
+    else:
+        space_rule = rule("Cnt.b")
+        reach_rule = rule("LU.d1")
+        too_close = contacts.space_check(to_dbu(layout, space_rule))
+        space = min_space(contacts, (to_dbu(layout, 1.0), to_dbu(layout, 2 * reach_rule)))
+        if not too_close.is_empty():
+            reasons.append(f"contact space {space * dbu:.3f} um below {space_rule} um (Cnt.b) "
+                           f"near {point_um(layout, too_close.bbox().center())}")
+        distance, farthest = reach(ring_activ, contacts, to_dbu(layout, rule("Act.b")))
+        if distance is None:
+            reasons.append(f"ring Activ near {point_um(layout, farthest.bbox().center())} "
+                           f"is out of reach of every contact")
+        elif distance > to_dbu(layout, reach_rule):
+            reasons.append(f"ring Activ reaches {distance * dbu:.3f} um from the nearest contact "
+                           f"near {point_um(layout, farthest.bbox().center())}, "
+                           f"beyond {reach_rule} um (LU.d1)")
+
+    # Enclosure of devices
+    if devices.is_empty():
+        reasons.append("no device in the cell")
+    else:
+        stray = devices.not_inside(interior)
+        if not stray.is_empty():
+            first = next(iter(stray.each()))
+            more = f", {stray.count() - 1} more" if stray.count() > 1 else ""
+            reasons.append(f"device not inside the ring near "
+                           f"{point_um(layout, first.bbox().center())}{more}")
+
+    return RingReport(
+        path=path,
+        cell=cell.name,
+        reasons=tuple(reasons),
+        contacts=count,
+        min_contact_space_um=None if space is None else space * dbu,
+        max_reach_um=None if distance is None else distance * dbu,
+    )
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(
+        prog="python -m porcell.checks.ring",
+        description="Check the guard ring around the devices of each layout.")
+    parser.add_argument("files", nargs="+", type=Path, metavar="FILE.gds")
+    arguments = parser.parse_args(argv)
+    failed = False
+    for path in arguments.files:
+        try:
+            report = check(path)
+        except CheckError as error:
+            print(f"ERROR {error}")
+            failed = True
+            continue
+        for line in report.lines():
+            print(line)
+        failed = failed or not report.passed
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
