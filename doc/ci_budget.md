@@ -1,0 +1,22 @@
+# CI time plan
+
+The whole of `.ci/run` must end within 60 minutes on a 2-core machine once every block is in ("Design review of the first plan", DR-8). This page keeps the plan per step beside the measured time of the last recorded run.
+
+## Measured run
+
+The run below is `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a clean clone of main, made on 2026-12-24 on a machine where `nproc` gives 8. `taskset` held the run to 2 of those cores. The times are the ones that `.ci/run` prints after each step.
+
+| step | plan, minutes | measured, seconds | what ran |
+|---|---|---|---|
+| install | 8 (with build and tests) | 12 | Python packages into `build/venv` from PyPI; no apt package was missing |
+| build | | 1 | three layouts and three schematics |
+| tests | | 4 | `make check-layout` on three layouts and 79 pytest cases |
+| `primitives` sign-off | 10 | 22 | drc, lvs and pex of three cells; `mirrors` and `pair` at three corners and 30 mismatch samples |
+| `bandgap` sign-off | 8 | not run | no bandgap yet |
+| `converter` drc, lvs, pex | 6 | not run | no converter yet |
+| `linearity`, `power`, `conversion` | 24 | not run | no converter yet |
+| total | 56 | 39 | |
+
+## What is not known yet
+
+The primitives took well under their share, but they hold only the MOS test cells. The HBT and passive arrays add their own benches, and the converter's transients dominate the plan. The cost per clock of `sd_core` and `sd_adc` is measured when the converter is first simulated, and this table is renewed with each step that adds a configuration.
