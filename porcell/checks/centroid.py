@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from porcell.checks.gds import CheckError, load, point_um, region, texts
+from porcell.checks.gds import CheckError, load, point_um, region, report_files, texts
 from porcell.tech import MARKER, layer
 
 TOLERANCE_UM = 0.010
@@ -175,18 +175,7 @@ def main(argv=None) -> int:
     parser.add_argument("files", nargs="+", type=Path, metavar="FILE.gds")
     parser.add_argument("--tolerance-um", type=float, default=TOLERANCE_UM)
     arguments = parser.parse_args(argv)
-    failed = False
-    for path in arguments.files:
-        try:
-            report = check(path, arguments.tolerance_um)
-        except CheckError as error:
-            print(f"ERROR {error}")
-            failed = True
-            continue
-        for line in report.lines():
-            print(line)
-        failed = failed or not report.passed
-    return 1 if failed else 0
+    return report_files(arguments.files, lambda path: check(path, arguments.tolerance_um))
 
 
 if __name__ == "__main__":

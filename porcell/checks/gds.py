@@ -59,3 +59,19 @@ def to_dbu(layout: kdb.Layout, value_um: float) -> int:
 
 def point_um(layout: kdb.Layout, point) -> str:
     return f"({point.x * layout.dbu:.3f}, {point.y * layout.dbu:.3f})"
+
+
+def report_files(paths, check) -> int:
+    """Print each file's report; 1 when any file fails or cannot be checked."""
+    failed = False
+    for path in paths:
+        try:
+            report = check(path)
+        except CheckError as error:
+            print(f"ERROR {error}")
+            failed = True
+            continue
+        for line in report.lines():
+            print(line)
+        failed = failed or not report.passed
+    return 1 if failed else 0

@@ -8,7 +8,7 @@ from typing import Optional
 
 import klayout.db as kdb
 
-from porcell.checks.gds import CheckError, load, point_um, region, to_dbu
+from porcell.checks.gds import load, point_um, region, report_files, to_dbu
 from porcell.tech import MARKER, layer, rule
 
 
@@ -167,18 +167,7 @@ def main(argv=None) -> int:
         description="Check the guard ring around the devices of each layout.")
     parser.add_argument("files", nargs="+", type=Path, metavar="FILE.gds")
     arguments = parser.parse_args(argv)
-    failed = False
-    for path in arguments.files:
-        try:
-            report = check(path)
-        except CheckError as error:
-            print(f"ERROR {error}")
-            failed = True
-            continue
-        for line in report.lines():
-            print(line)
-        failed = failed or not report.passed
-    return 1 if failed else 0
+    return report_files(arguments.files, check)
 
 
 if __name__ == "__main__":
