@@ -41,6 +41,11 @@ class Canvas:
         where = self.transform * db.DPoint(tech.snap(x), tech.snap(y))
         self.cell.shapes(self.index(name)).insert(db.DText(string, where.x, where.y))
 
+    def place(self, cell, x, y) -> None:
+        """An unrotated instance of a cell of this canvas's layout."""
+        where = self.transform * db.DPoint(tech.snap(x), tech.snap(y))
+        self.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(where.x, where.y)))
+
     def bbox(self, names=None):
         """Bounding box in microns (untransformed layout coordinates)."""
         box = db.Box()
@@ -52,5 +57,8 @@ class Canvas:
     def write(self, path) -> Path:
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
-        self.layout.write(str(path))
+        # Without context the kit's PCells are written as plain cells
+        options = db.SaveLayoutOptions()
+        options.write_context_info = False
+        self.layout.write(str(path), options)
         return path
