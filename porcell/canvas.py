@@ -46,13 +46,9 @@ class Canvas:
         where = self.transform * db.DPoint(tech.snap(x), tech.snap(y))
         self.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(where.x, where.y)))
 
-    def bbox(self, names=None):
-        """Bounding box in microns (untransformed layout coordinates)."""
-        box = db.Box()
-        for key, index in self._indexes.items():
-            if names is None or key in [tech.layer(n) for n in names]:
-                box += self.cell.bbox_per_layer(index)
-        return box.to_dtype(self.layout.dbu)
+    def bbox(self):
+        """Bounding box of everything drawn and placed, in microns."""
+        return self.cell.dbbox()
 
     def write(self, path) -> Path:
         path = Path(path)
