@@ -1,40 +1,46 @@
-"""Types out the schematics of the MOS primitive test cells."""
+"""Types out the schematics of the primitive test cells."""
 
 import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 
-# cell: ports, then devices as (name, drain, gate, source, bulk, model, finger w, l, fingers)
+
+def mos(name, drain, gate, source, bulk, model, finger_w, length, fingers):
+    return (f"{name} {drain} {gate} {source} {bulk} {model} "
+            f"w={finger_w * fingers:g}u l={length:g}u ng={fingers}")
+
+
+# cell: ports, then its device lines
 CELLS = {
     "nmos_mirror_id": (
         "IN OUT VSS",
-        [("xma", "IN", "IN", "VSS", "VSS", "sg13_hv_nmos", 6.0, 4.0, 2),
-         ("xmb", "OUT", "IN", "VSS", "VSS", "sg13_hv_nmos", 6.0, 4.0, 8)],
+        [mos("xma", "IN", "IN", "VSS", "VSS", "sg13_hv_nmos", 6.0, 4.0, 2),
+         mos("xmb", "OUT", "IN", "VSS", "VSS", "sg13_hv_nmos", 6.0, 4.0, 8)],
     ),
     "pmos_mirror_cc": (
         "IN OUT1 OUT2 VDD",
-        [("xma", "IN", "IN", "VDD", "VDD", "sg13_hv_pmos", 4.0, 2.0, 4),
-         ("xmb", "OUT1", "IN", "VDD", "VDD", "sg13_hv_pmos", 4.0, 2.0, 4),
-         ("xmc", "OUT2", "IN", "VDD", "VDD", "sg13_hv_pmos", 4.0, 2.0, 8)],
+        [mos("xma", "IN", "IN", "VDD", "VDD", "sg13_hv_pmos", 4.0, 2.0, 4),
+         mos("xmb", "OUT1", "IN", "VDD", "VDD", "sg13_hv_pmos", 4.0, 2.0, 4),
+         mos("xmc", "OUT2", "IN", "VDD", "VDD", "sg13_hv_pmos", 4.0, 2.0, 8)],
     ),
     "nmos_pair_cc": (
         "INP INN OUTP OUTN TAIL VSS",
-        [("xma", "OUTP", "INP", "TAIL", "VSS", "sg13_hv_nmos", 4.0, 2.0, 8),
-         ("xmb", "OUTN", "INN", "TAIL", "VSS", "sg13_hv_nmos", 4.0, 2.0, 8)],
+        [mos("xma", "OUTP", "INP", "TAIL", "VSS", "sg13_hv_nmos", 4.0, 2.0, 8),
+         mos("xmb", "OUTN", "INN", "TAIL", "VSS", "sg13_hv_nmos", 4.0, 2.0, 8)],
     ),
 }
+
+NOTES = {cell: "Dummy fingers have drain, gate and source on one net and are left out, as LVS drops them."
+         for cell in ("nmos_mirror_id", "pmos_mirror_cc", "nmos_pair_cc")}
 
 
 def netlist(cell: str) -> str:
     ports, devices = CELLS[cell]
-    lines = [f"* {cell}: written by cells/primitives/make_spice.py, do not edit",
-             "* Dummy fingers have drain, gate and source on one net and are left out, as LVS drops them.",
-             f".subckt {cell} {ports}"]
-    for name, drain, gate, source, bulk, model, width, length, fingers in devices:
-        lines.append(f"{name} {drain} {gate} {source} {bulk} {model} "
-                     f"w={width * fingers:g}u l={length:g}u ng={fingers}")
-    lines += [".ends", ""]
+    lines = [f"* {cell}: written by cells/primitives/make_spice.py, do not edit"]
+    if cell in NOTES:
+        lines.append(f"* {NOTES[cell]}")
+    lines += [f".subckt {cell} {ports}", *devices, ".ends", ""]
     return "\n".join(lines)
 
 
