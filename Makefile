@@ -4,7 +4,8 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-CELLS := nmos_mirror_id pmos_mirror_cc nmos_pair_cc
+RING_CELLS := nmos_mirror_id pmos_mirror_cc nmos_pair_cc hbt_array_1x8 hbt_array_4x32
+CELLS := $(RING_CELLS)
 GDS := $(CELLS:%=build/gds/%.gds)
 SCHEMATICS := $(CELLS:%=cells/primitives/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -15,7 +16,7 @@ all: layouts schematics
 
 install: $(VENV)/installed
 
-$(VENV)/installed: pyproject.toml
+$(VENV)/installed:
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet -e ".[test]"
@@ -23,8 +24,9 @@ $(VENV)/installed: pyproject.toml
 
 layouts: $(GDS)
 
-build/gds/%.gds: layout/%.py $(wildcard porcell/*.py) $(VENV)/installed
-	$(PYTHON) layout/$*.py $@
+# The tree's own package comes first, so that a patched copy builds from its own code.
+build/gds/%.gds: layout/%.py $(wildcard porcell/*.py) | $(VENV)/installed
+	PYTHONPATH=$(CURDIR) $(PYTHON) layout/$*.py $@
 
 schematics: $(SCHEMATICS)
 
@@ -33,7 +35,7 @@ $(SCHEMATICS) &: cells/primitives/make_spice.py | $(VENV)/installed
 
 check-layout: layouts
 	$(PYTHON) -m porcell.checks.centroid $(GDS)
-	$(PYTHON) -m porcell.checks.ring $(GDS)
+	$(PYTHON) -m porcell.checks.ring $(RING_CELLS:%=build/gds/%.gds)
 
 test: all check-layout
 	$(PYTHON) -m pytest -q

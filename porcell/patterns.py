@@ -129,3 +129,26 @@ def common_centroid(ratio, rows: int = 2) -> str:
     check_ratio(pattern, ratio)
     check_centroid(pattern)
     return pattern
+
+
+def centred_block(rows: int, columns: int, inner_rows: int, inner_columns: int) -> str:
+    """A core of B units with a block of A units on its centre."""
+    if inner_rows > rows or inner_columns > columns or min(rows, columns, inner_rows, inner_columns) < 1:
+        raise PatternError(f"an {inner_rows} x {inner_columns} block does not fit a {rows} x {columns} core")
+    if (rows - inner_rows) % 2 or (columns - inner_columns) % 2:
+        raise PatternError(f"an {inner_rows} x {inner_columns} block cannot sit on the centre "
+                           f"of a {rows} x {columns} core")
+    top, left = (rows - inner_rows) // 2, (columns - inner_columns) // 2
+    lines = []
+    for row in range(rows):
+        lines.append("".join(
+            "A" if top <= row < top + inner_rows and left <= column < left + inner_columns else "B"
+            for column in range(columns)))
+    return "/".join(lines)
+
+
+def with_dummy_ring(pattern: str) -> str:
+    """The pattern inside a ring of dummy units."""
+    rows = parse(pattern)
+    edge = DUMMY * (len(rows[0]) + 2)
+    return "/".join([edge] + [DUMMY + row + DUMMY for row in rows] + [edge])

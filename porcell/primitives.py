@@ -137,3 +137,100 @@ def differential_pair(name, device, pattern, finger_w, finger_l, bulk="VSS"):
     gates, drains = {"A": "INP", "B": "INN"}, {"A": "OUTP", "B": "OUTN"}
     ports = ["INP", "INN", "OUTP", "OUTN", "TAIL", bulk]
     return mos_array(name, device, pattern, finger_w, finger_l, "TAIL", gates, drains, bulk, ports)
+
+
+# npn13G2 units (the kit's PCell, Nx = 1) abut on their pSD frames.
+HBT_PITCH = (6.70, 7.11)
+HBT_COLLECTOR_Y = 1.90      # via row above the collector bar
+HBT_BASE_Y = -1.90          # via row below the base bar
+HBT_TRACKS = {"C": (-1.50, -2.10), "B": (1.50, 2.10)}
+BUS_PITCH = 0.80
+
+
+def _via(canvas, name, x, y):
+    half = VIA / 2
+    canvas.box(name, x - half, y - half, x + half, y + half)
+
+
+def _pad(canvas, name, x, y, size=0.40):
+    """A square landing pad, large enough for the Metal2 area rule (M2.d)."""
+    canvas.box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def hbt_array(name, ratio, pattern, rail="VSS"):
+    """npn13G2 units after a pattern, group A against group B. Each group's collectors
+    and bases run on Metal3 columns to Metal4 buses CA, BA, CB, BB; every emitter, the
+    dummies and the substrate ring sit on the rail."""
+    from porcell import kit
+
+    patterns.check_ratio(pattern, ratio)
+    patterns.check_centroid(pattern)
+    letters = patterns.groups(pattern)
+    if sorted(letters) != ["A", "B"]:
+        raise patterns.PatternError(f"an HBT array holds groups A and B, not {letters}")
+    rows = patterns.parse(pattern)
+    canvas = Canvas(name)
+    unit = kit.pcell(canvas.layout, "npn13G2", {"Nx": 1})
+    pitch_x, pitch_y = HBT_PITCH
+
+    # Units, their terminal stubs and groups
+    spans = {}
+    for row_index, text in enumerate(rows):
+        y = (len(rows) - 1 - row_index) * pitch_y
+        for column, letter in enumerate(text):
+            x = column * pitch_x
+            canvas.place(unit, x, y)
+            for terminal, stub, bar in (("C", HBT_COLLECTOR_Y, 1.01), ("B", HBT_BASE_Y, -1.02)):
+                stub_y = y + stub
+                low, high = sorted((y + bar, stub_y + (0.145 if stub > 0 else -0.145)))
+                canvas.box("Metal1", x - 0.2, low, x + 0.2, high)
+                _via(canvas, "Via1", x, stub_y)
+                if letter == patterns.DUMMY:
+                    _pad(canvas, "Metal2", x, stub_y)
+                    _via(canvas, "Via2", x, stub_y)
+                    continue
+                track = x + HBT_TRACKS[terminal][letters.index(letter)]
+                left, right = sorted((x, track))
+                canvas.box("Metal2", left - 0.15, stub_y - 0.15, right + 0.15, stub_y + 0.15)
+                _via(canvas, "Via2", track, stub_y)
+                net = f"{terminal}{letter}"
+                low_y, high_y = spans.get((net, track), (stub_y, stub_y))
+                spans[(net, track)] = (min(low_y, stub_y), max(high_y, stub_y))
+            _via(canvas, "Via2", x, y)
+            canvas.box("marker", x - 0.5, y - 0.6, x + 0.5, y + 0.6)
+            canvas.text("marker", "dummy" if letter == patterns.DUMMY else letter, x, y)
+
+    # Buses above and below the array
+    top = (len(rows) - 1) * pitch_y + unit.dbbox().top + 0.6
+    bottom = unit.dbbox().bottom - 0.6
+    buses = {}
+    for index, letter in enumerate(letters):
+        buses[f"C{letter}"] = tech.snap(top + index * BUS_PITCH)
+        buses[f"B{letter}"] = tech.snap(bottom - index * BUS_PITCH)
+    left = min(track for _, track in spans) - 0.3
+    right = max(track for _, track in spans) + 0.3
+    for net, y in buses.items():
+        canvas.box("Metal4", left, y - 0.15, right, y + 0.15)
+        canvas.text("Metal4.text", net, left + 0.15, y)
+    for (net, track), (low, high) in spans.items():
+        bus = buses[net]
+        canvas.box("Metal3", track - 0.15, min(low, bus) - 0.145, track + 0.15, max(high, bus) + 0.145)
+        _via(canvas, "Via3", track, bus)
+
+    # Substrate ring, and the rail columns down to it
+    content = canvas.bbox()
+    inner = (content.left - RING_CLEARANCE, content.bottom - RING_CLEARANCE,
+             content.right + RING_CLEARANCE, content.top + RING_CLEARANCE)
+    outer = guard_ring(canvas, inner, "p", rail)
+    for column in range(len(rows[0])):
+        x = column * pitch_x
+        for y in (outer[1] + RING_WIDTH / 2, outer[3] - RING_WIDTH / 2):
+            _pad(canvas, "Metal2", x, y)
+            _via(canvas, "Via1", x, y)
+            _via(canvas, "Via2", x, y)
+        canvas.box("Metal3", x - 0.15, outer[1] + RING_WIDTH / 2 - 0.145, x + 0.15,
+                   outer[3] - RING_WIDTH / 2 + 0.145)
+
+    groups = patterns.counts(pattern)
+    groups["dummy"] = "".join(rows).count(patterns.DUMMY)
+    return Cell(canvas, ["CA", "BA", "CB", "BB", rail], dict(groups))

@@ -8,7 +8,7 @@ import pytest
 from porcell import tech
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ["nmos_mirror_id", "pmos_mirror_cc", "nmos_pair_cc"]
+CELLS = ["nmos_mirror_id", "pmos_mirror_cc", "nmos_pair_cc", "hbt_array_1x8", "hbt_array_4x32"]
 
 
 def load(path):
@@ -32,6 +32,8 @@ def groups_in(path):
     ("nmos_mirror_id", {"A": 1, "B": 4, "dummy": 2}),
     ("pmos_mirror_cc", {"A": 2, "B": 2, "C": 4, "dummy": 4}),
     ("nmos_pair_cc", {"A": 4, "B": 4, "dummy": 4}),
+    ("hbt_array_1x8", {"A": 1, "B": 8, "dummy": 16}),
+    ("hbt_array_4x32", {"A": 4, "B": 32, "dummy": 28}),
 ])
 def test_generator_marks_its_groups(tmp_path, cell, units):
     path = load(ROOT / "layout" / f"{cell}.py").build(tmp_path / f"{cell}.gds")

@@ -52,3 +52,12 @@ def test_tap_under_one_contact_fails():
         tap(canvas, 0, 0, 0.35, 1.0, "p")
     with pytest.raises(DeviceError, match="must be 'p' or 'n'"):
         tap(canvas, 0, 0, 1.0, 1.0, "x")
+
+
+def test_hbt_array_holds_two_groups_only(tmp_path):
+    from porcell.primitives import hbt_array
+    with pytest.raises(PatternError, match="groups A and B"):
+        hbt_array("h", (1, 2, 2), "DDDDDDD/DBCACBD/DDDDDDD")
+    with pytest.raises(PatternError, match="cannot hold"):
+        hbt_array("h", (1, 4), "DDDDD/DBBBD/DBABD/DBBBD/DDDDD")
+    assert not list(tmp_path.iterdir())

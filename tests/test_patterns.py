@@ -50,3 +50,18 @@ def test_two_odd_groups_cannot_interdigitate():
 def test_odd_group_cannot_split_over_two_rows():
     with pytest.raises(PatternError, match="even unit count"):
         patterns.common_centroid((1, 2))
+
+
+def test_hbt_cores_with_dummy_rings():
+    small = patterns.with_dummy_ring(patterns.centred_block(3, 3, 1, 1))
+    assert small == "DDDDD/DBBBD/DBABD/DBBBD/DDDDD"
+    large = patterns.with_dummy_ring(patterns.centred_block(6, 6, 2, 2))
+    patterns.check_ratio(large, (1, 8))
+    patterns.check_centroid(large)
+    assert large.count("D") == 28
+
+
+@pytest.mark.parametrize("shape", [(3, 3, 2, 2), (3, 3, 4, 1), (0, 3, 1, 1)])
+def test_block_off_the_centre_fails(shape):
+    with pytest.raises(PatternError):
+        patterns.centred_block(*shape)

@@ -11,6 +11,12 @@ def mos(name, drain, gate, source, bulk, model, finger_w, length, fingers):
             f"w={finger_w * fingers:g}u l={length:g}u ng={fingers}")
 
 
+def npn(name, collector, base, emitter, substrate, units):
+    """One npn13G2 instance a unit, repeated rather than multiplied."""
+    return [f"{name}{index} {collector} {base} {emitter} {substrate} npn13G2 Nx=1"
+            for index in range(1, units + 1)]
+
+
 # cell: ports, then its device lines
 CELLS = {
     "nmos_mirror_id": (
@@ -29,10 +35,20 @@ CELLS = {
         [mos("xma", "OUTP", "INP", "TAIL", "VSS", "sg13_hv_nmos", 4.0, 2.0, 8),
          mos("xmb", "OUTN", "INN", "TAIL", "VSS", "sg13_hv_nmos", 4.0, 2.0, 8)],
     ),
+    "hbt_array_1x8": (
+        "CA BA CB BB VSS",
+        npn("xqa", "CA", "BA", "VSS", "VSS", 1) + npn("xqb", "CB", "BB", "VSS", "VSS", 8),
+    ),
+    "hbt_array_4x32": (
+        "CA BA CB BB VSS",
+        npn("xqa", "CA", "BA", "VSS", "VSS", 4) + npn("xqb", "CB", "BB", "VSS", "VSS", 32),
+    ),
 }
 
 NOTES = {cell: "Dummy fingers have drain, gate and source on one net and are left out, as LVS drops them."
          for cell in ("nmos_mirror_id", "pmos_mirror_cc", "nmos_pair_cc")}
+NOTES.update({cell: "Dummy units have every terminal on the substrate net and are left out, as LVS drops them."
+              for cell in ("hbt_array_1x8", "hbt_array_4x32")})
 
 
 def netlist(cell: str) -> str:

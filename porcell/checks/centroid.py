@@ -8,8 +8,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from porcell.checks.gds import CheckError, load, point_um, region, report_files, texts
-from porcell.tech import MARKER, layer
+from porcell.checks.gds import CheckError, device_area, load, point_um, region, report_files, texts
+from porcell.tech import MARKER
 
 TOLERANCE_UM = 0.010
 
@@ -110,14 +110,14 @@ def marked_units(path: Path, layout: kdb.Layout, cell: kdb.Cell) -> list:
 def check(path, tolerance_um: float = TOLERANCE_UM) -> CentroidReport:
     path = Path(path)
     layout, cell = load(path)
-    gates = region(layout, cell, layer("GatPoly")) & region(layout, cell, layer("Activ"))
+    devices = device_area(layout, cell)
     units = marked_units(path, layout, cell)
 
     # Device area per group
     areas = {}
     counts = {}
     for name, box in units:
-        device = kdb.Region(box) & gates
+        device = kdb.Region(box) & devices
         if device.is_empty():
             raise CheckError(f"{path}: marker box {name} at "
                              f"{point_um(layout, box.bbox().center())} holds no device area")

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from porcell.tech import layer
+
 # HEADER record: length 6, record type 0x00, data type 0x02 (two-byte integer).
 GDS_HEADER = b"\x00\x06\x00\x02"
 
@@ -75,3 +77,11 @@ def report_files(paths, check) -> int:
             print(line)
         failed = failed or not report.passed
     return 1 if failed else 0
+
+
+def device_area(layout: kdb.Layout, cell: kdb.Cell) -> kdb.Region:
+    """Where the devices are: MOS gates, npn13G2 emitters, rppd bodies and MIM plates."""
+    area = region(layout, cell, layer("GatPoly")) & region(layout, cell, layer("Activ"))
+    for name in ("EmWind", "PolyRes", "MIM"):
+        area += region(layout, cell, layer(name))
+    return area.merged()

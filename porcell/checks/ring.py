@@ -8,7 +8,7 @@ from typing import Optional
 
 import klayout.db as kdb
 
-from porcell.checks.gds import load, point_um, region, report_files, to_dbu
+from porcell.checks.gds import device_area, load, point_um, region, report_files, to_dbu
 from porcell.tech import MARKER, layer, rule
 
 
@@ -95,8 +95,7 @@ def check(path) -> RingReport:
     layout, cell = load(path)
     dbu = layout.dbu
     activ = region(layout, cell, layer("Activ")).merged()
-    gates = region(layout, cell, layer("GatPoly")) & activ
-    devices = (gates + region(layout, cell, MARKER)).merged()
+    devices = (device_area(layout, cell) + region(layout, cell, MARKER)).merged()
 
     ring = find_ring(activ, devices)
     if ring is None:

@@ -21,7 +21,7 @@ vdd = 3.6
 temp = 105
 
 [library]
-cells = ["nmos_mirror_id", "pmos_mirror_cc", "nmos_pair_cc"]
+cells = ["nmos_mirror_id", "pmos_mirror_cc", "nmos_pair_cc", "hbt_array_1x8"]
 layout = ""
 schematic = "tests/cases/bench_sense/{cell}.spice"
 
@@ -33,3 +33,7 @@ post = "python3 benches/mirrors_post.py"
 [[bench]]
 name = "pair"
 deck = "benches/pair.sp"
+
+[[bench]]
+name = "hbt"
+deck = "benches/hbt.sp"
