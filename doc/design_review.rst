@@ -12,10 +12,10 @@ is "porcell architecture".
 State of the repository
 -----------------------
 
-The repository holds so far only the sg13_hv MOS primitives (current mirrors,
-the differential pair and guard rings) and their test cells. The bandgap, the
-converter, the HBT, rppd and cap_cmim arrays, the sizing studies and the
-charge-balance model ``porcell.adc`` are not built yet. Most findings are
+The repository holds so far the primitives: sg13_hv current mirrors, the
+differential pair, guard rings and the npn13G2 arrays, with their test cells.
+The bandgap, the converter, the sizing studies and the charge-balance model
+``porcell.adc`` are not built yet. Most findings are
 therefore open, and each row names the later part that will cover it.
 
 Findings of the first plan
@@ -72,8 +72,9 @@ Findings of the first plan
      - ``vref_mismatch`` and ``trim_range_mismatch`` with 30 samples. A
        300-sample study outside CI agrees with the calculated sigma(VREF)
        within 20%.
-     - Open. Covered by the HBT array part (``hbt_array_4x32``) and by the
-       bandgap schematic and benches with their mismatch samples.
+     - Partly. The 4:32 array ``hbt_array_4x32`` passes drc and lvs in the
+       primitives sign-off. The mismatch rows wait for the bandgap schematic
+       and benches.
    * - DR-4
      - At slow_cold a start-up released at VREF = 0.5 V leaves about 0.17 nA
        in each branch. The amplifier then sees 0.23 mV, and an offset of
@@ -133,7 +134,12 @@ Findings of the first plan
        is what the layout adds. The 1% limit stays.
      - ``hbt`` at the three corners. A test compares the single-device pair
        with NF (kT/q) ln 8 computed from the card, within 0.2%.
-     - Open. Covered by the ``hbt`` bench of the HBT array.
+     - Closed for the array. The ``hbt`` bench of the primitives sign-off
+       reads the extracted ``hbt_array_1x8`` against the single pair at the
+       three corners. The test of the bench's sense compares the single pair
+       with NF (kT/q) ln 8 at 27 C, with the card's reverse Early term added,
+       within 0.2%. Without that term the pair sits 0.54% above
+       NF (kT/q) ln 8, which is the deviation this finding describes.
    * - DR-8
      - An 800-transistor sg13_hv test switching every clock took 5.3 s a
        clock in ngspice with the kit's PSP models. Three full conversions of

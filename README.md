@@ -1,6 +1,6 @@
 # porcell
 
-porcell is a Python library of matched layout primitives for the IHP SG13G2 process, and the analog blocks built from them. The primitives are interdigitated and common-centroid sg13_hv mirrors and pairs with dummies and guard rings. The npn13G2, rppd and cap_cmim arrays, the bandgap reference and the 3.3 V charge-balancing converter follow in later steps. Every layout is generated from Python with klayout.db, every schematic is written apart from its layout, and every cell is signed off after extraction.
+porcell is a Python library of matched layout primitives for the IHP SG13G2 process, and the analog blocks built from them. The primitives are interdigitated and common-centroid sg13_hv mirrors and pairs with dummies, guard rings, and npn13G2 arrays with a ring of dummy units. The rppd and cap_cmim arrays, the bandgap reference and the 3.3 V charge-balancing converter follow in later steps. Every layout is generated from Python with klayout.db, every schematic is written apart from its layout, and every cell is signed off after extraction.
 
 ## Set-up
 
@@ -32,5 +32,7 @@ On a fresh machine, two commands do everything. The first installs the Python pa
 | `nmos_mirror_id` | sg13_hv nmos 1:4 mirror, interdigitated, a dummy finger at each end, p+ guard ring |
 | `pmos_mirror_cc` | sg13_hv pmos 1:1:2 mirror, common centroid in two rows, dummies, n+ ring in its NWell |
 | `nmos_pair_cc` | sg13_hv nmos pair, ABBA/BAAB with dummies, p+ guard ring |
+| `hbt_array_1x8` | npn13G2 3 x 3 core, unit A in the centre and eight units B around it, a ring of 16 dummy units, p+ ring |
+| `hbt_array_4x32` | npn13G2 6 x 6 core, four units A on the centroid and 32 units B, a ring of 28 dummy units, p+ ring; the bandgap's array |
 
 Each generator marks its device groups on layer 235/0, which the kit ignores, so that `make check-layout` reads the groups from the GDS.
