@@ -144,12 +144,25 @@ HBT_PITCH = (6.70, 7.11)
 HBT_COLLECTOR_Y = 1.90      # via row above the collector bar
 HBT_BASE_Y = -1.90          # via row below the base bar
 HBT_TRACKS = {"C": (-1.50, -2.10), "B": (1.50, 2.10)}
+# The PCell's p+ frame has no contact, so it is no substrate tie for LU.b. Its side
+# bands (2.65 to 3.15 um from the unit centre, 3.13 um below it to 3.58 um above)
+# get a contact column and a Metal1 strip that runs to the ring.
+HBT_FRAME_X = 2.90
+HBT_FRAME_Y = (-3.13, 3.58)
 BUS_PITCH = 0.80
 
 
-def _via(canvas, name, x, y):
-    half = VIA / 2
+def _via(canvas, name, x, y, size=VIA):
+    half = size / 2
     canvas.box(name, x - half, y - half, x + half, y + half)
+
+
+def _contact_centres(low, high):
+    """A column of contacts inside an Activ span, at the tie pitch."""
+    enclosure, size, space = rule("Cnt.c"), rule("Cnt.a"), rule("Cnt.b1")
+    number = int((high - low - 2 * enclosure + space) / (size + space) + 1e-9)
+    first = low + (high - low - number * (size + space) + space) / 2 + size / 2
+    return [tech.snap(first + index * (size + space)) for index in range(number)]
 
 
 def _pad(canvas, name, x, y, size=0.40):
@@ -222,6 +235,12 @@ def hbt_array(name, ratio, pattern, rail="VSS"):
     inner = (content.left - RING_CLEARANCE, content.bottom - RING_CLEARANCE,
              content.right + RING_CLEARANCE, content.top + RING_CLEARANCE)
     outer = guard_ring(canvas, inner, "p", rail)
+    ties = [-HBT_FRAME_X] + [column * pitch_x + HBT_FRAME_X for column in range(len(rows[0]))]
+    for x in ties:
+        canvas.box("Metal1", x - 0.15, outer[1] + RING_WIDTH / 2, x + 0.15, outer[3] - RING_WIDTH / 2)
+        for row in range(len(rows)):
+            for y in _contact_centres(row * pitch_y + HBT_FRAME_Y[0], row * pitch_y + HBT_FRAME_Y[1]):
+                _via(canvas, "Cont", x, y, rule("Cnt.a"))
     for column in range(len(rows[0])):
         x = column * pitch_x
         for y in (outer[1] + RING_WIDTH / 2, outer[3] - RING_WIDTH / 2):

@@ -109,6 +109,7 @@ RULES = {rule.name: rule for rule in [
     Rule("M1.b", 0.18, "Metal1 space"),
     Rule("M1.c1", 0.05, "Metal1 endcap enclosure of Cont"),
     Rule("M1.e", 0.22, "Metal1 space beside a line wider than 0.3 um"),
+    Rule("M1.f", 0.60, "Metal1 space beside a line wider than 10 um"),
     Rule("V1.a", 0.19, "Via1 width"),
     Rule("V1.b", 0.22, "Via1 space"),
     Rule("V1.c", 0.01, "Metal1 enclosure of Via1"),
@@ -117,6 +118,9 @@ RULES = {rule.name: rule for rule in [
     Rule("Mn.b", 0.21, "Metal2 to Metal5 space"),
     Rule("Mn.c", 0.005, "Metal(n) enclosure of Via(n-1)"),
     Rule("Mn.c1", 0.05, "Metal(n) endcap enclosure of Via(n-1)"),
+    Rule("Mn.e", 0.24, "Metal2 to Metal5 space beside a line wider than 0.39 um"),
+    Rule("Mn.f", 0.60, "Metal2 to Metal5 space beside a line wider than 10 um"),
+    Rule("TM2.bR", 5.00, "TopMetal2 space beside a line wider than 5 um (recommended)"),
     Rule("Vn.a", 0.19, "Via2 to Via4 width"),
     Rule("Vn.b", 0.22, "Via2 to Via4 space"),
     # Latch-up
