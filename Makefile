@@ -10,7 +10,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 SCHEMATICS := $(CELLS:%=cells/primitives/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install layouts schematics check-layout test signoff clean
+.PHONY: all install layouts schematics check-layout check-rules test signoff clean
 
 all: layouts schematics
 
@@ -37,7 +37,11 @@ check-layout: layouts
 	$(PYTHON) -m porcell.checks.centroid $(GDS)
 	$(PYTHON) -m porcell.checks.ring $(RING_CELLS:%=build/gds/%.gds)
 
-test: all check-layout
+check-rules: layouts
+	$(PYTHON) -m porcell.checks.latchup $(GDS)
+	$(PYTHON) -m porcell.checks.wide_metal $(GDS)
+
+test: all check-layout check-rules
 	$(PYTHON) -m pytest -q
 
 # Every configuration runs whole; the target fails when any run fails.
