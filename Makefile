@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-RING_CELLS := nmos_mirror_id pmos_mirror_cc nmos_pair_cc hbt_array_1x8 hbt_array_4x32
+RING_CELLS := nmos_mirror_id pmos_mirror_cc nmos_pair_cc hbt_array_1x8 hbt_array_4x32 rppd_array cmim_array
 CELLS := $(RING_CELLS)
 GDS := $(CELLS:%=build/gds/%.gds)
 SCHEMATICS := $(CELLS:%=cells/primitives/%.spice)

@@ -13,7 +13,8 @@ State of the repository
 -----------------------
 
 The repository holds so far the primitives: sg13_hv current mirrors, the
-differential pair, guard rings and the npn13G2 arrays, with their test cells.
+differential pair, guard rings, the npn13G2 arrays and the rppd and cap_cmim
+arrays, with their test cells.
 The bandgap, the converter, the sizing studies and the charge-balance model
 ``porcell.adc`` are not built yet. Most findings are
 therefore open, and each row names the later part that will cover it.

@@ -123,6 +123,8 @@ RULES = {rule.name: rule for rule in [
     Rule("TM2.bR", 5.00, "TopMetal2 space beside a line wider than 5 um (recommended)"),
     Rule("Vn.a", 0.19, "Via2 to Via4 width"),
     Rule("Vn.b", 0.22, "Via2 to Via4 space"),
+    # MIM capacitors
+    Rule("MIM.g", 5625.0, "MIM area of one device, at most (um2)"),
     # Latch-up
     Rule("LU.b", 20.0, "space from N+Activ in PWell to a substrate tie"),
     Rule("LU.d1", 6.0, "extension of substrate tie Activ beyond Cont"),

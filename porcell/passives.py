@@ -1,0 +1,425 @@
+"""rppd resistor arrays and cap_cmim capacitor arrays of the kit's PCells."""
+
+from collections import deque
+
+import klayout.db as db
+
+from porcell import kit, patterns, tech
+from porcell.canvas import Canvas
+from porcell.primitives import RING_CLEARANCE, RING_WIDTH, Cell, guard_ring
+from porcell.tech import rule
+
+DUMMY_GROUP = "dummy"
+VIA = rule("Vn.a")              # Via1 is the same 0.19 um (V1.a)
+VIA_SPACE = rule("Vn.b")
+VIA_END = rule("Mn.c1")
+RING_PAD = 0.80                 # Metal2 to Metal4 pads of a stack on the ring (Mn.d area)
+RING_STACK_PITCH = 4.0
+
+# rppd rows
+RPPD_GAP = 1.0                  # between bodies: SalBlock 0.2 um beyond each body and Sal.b 0.42 um
+TRACK_WIDTH = 0.38              # under the 0.39 um that calls for Mn.e
+TRACK_PITCH = 0.70
+TRACK_CLEARANCE = 0.60          # from the outer edge of a head to its first track centre
+SEGMENT_GAP = 0.60              # between two nets on one track
+
+# cap_cmim grids
+MIM_AREA_MAX = rule("MIM.g")
+PLATE_SPACE = rule("Mn.f")      # plates wider and longer than 10 um
+RIM_PAD_LENGTH = 1.20           # Metal4 under the Via4 row in a bottom plate's rim
+RIM_PAD_HEIGHT = 0.30
+FRAME_WIDTH = 2.0               # Metal5 of the dummy ring beyond its plates
+LINE_WIDTH = 0.50
+LINE_PITCH = 1.00               # Mn.e between lines wider than 0.39 um
+LINE_OFFSET = 1.00              # from a MIM's lower edge to its row's first line
+STUB_WIDTH = 0.50
+BAR_WIDTH = 0.50
+BAR_PITCH = 1.20
+BAR_CLEARANCE = 1.50            # from the dummy frame to the nearest bar
+CMIM_CORE = "BCD/CAC/DCB"
+
+
+class PassiveError(ValueError):
+    pass
+
+
+def _microns(text: str) -> float:
+    if not isinstance(text, str) or not text.endswith("u"):
+        raise kit.KitError(f"kit length {text!r} is not in microns")
+    return float(text[:-1])
+
+
+def kit_minimum(device: str, parameter: str) -> float:
+    """A minimum that the kit's PCell declares, such as rppd Wmin, in um."""
+    kit.load_library()
+    declaration = db.Library.library_by_name(kit.LIBRARY).layout().pcell_declaration(device)
+    if declaration is None:
+        raise kit.KitError(f"{kit.LIBRARY} has no PCell {device}")
+    for item in declaration.get_parameters():
+        if item.name == parameter:
+            return _microns(item.default)
+    raise kit.KitError(f"{kit.LIBRARY} {device} declares no {parameter}")
+
+
+def check_size(device: str, w: float, l: float) -> None:
+    for value, what, parameter in ((w, "width", "Wmin"), (l, "length", "Lmin")):
+        least = kit_minimum(device, parameter)
+        if value < least - 1e-9:
+            raise PassiveError(f"{device} {what} {value} um is under the kit's minimum of {least} um")
+        # The PCells draw broken devices off this grid
+        if abs(round(value / 0.01) * 0.01 - value) > 1e-9:
+            raise PassiveError(f"{device} {what} {value} um is not a multiple of 0.01 um")
+
+
+def _length(value: float) -> str:
+    return f"{value:g}u"
+
+
+def _via_row(canvas, name, x1, x2, y, space=VIA_SPACE, end=VIA_END) -> None:
+    """A centred row of square vias between x1 and x2 at height y."""
+    number = int((x2 - x1 - 2 * end + space) / (VIA + space) + 1e-9)
+    if number < 1:
+        raise PassiveError(f"no room for {name} between {x1} and {x2} um")
+    start = (x1 + x2) / 2 - (number * VIA + (number - 1) * space) / 2
+    for index in range(number):
+        left = start + index * (VIA + space)
+        canvas.box(name, left, y - VIA / 2, left + VIA, y + VIA / 2)
+
+
+def _mark(canvas, group: str, box) -> None:
+    """Group marker over one unit's device body, read by the centroid check."""
+    x1, y1, x2, y2 = box
+    canvas.box("marker", x1, y1, x2, y2)
+    canvas.text("marker", group, (x1 + x2) / 2, (y1 + y2) / 2)
+
+
+def _ring_stack(canvas, x, y, vertical: bool, top: str) -> None:
+    """Vias from the guard ring's Metal1 up to the given metal, centred on (x, y)."""
+    half_long, half_short = RING_PAD / 2, RING_WIDTH / 2
+    half_x, half_y = (half_short, half_long) if vertical else (half_long, half_short)
+    levels = [("Via1", "Metal2"), ("Via2", "Metal3"), ("Via3", "Metal4"), ("Via4", "Metal5")]
+    for via, metal in levels:
+        canvas.box(via, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        if metal == top:
+            return
+        canvas.box(metal, x - half_x, y - half_y, x + half_x, y + half_y)
+    raise PassiveError(f"no via stack reaches {top}")
+
+
+def _unit_heads(layout, cell, length: float) -> tuple:
+    """The two Metal1 heads of an rppd PCell, bottom first."""
+    heads = [shape.dbox for shape in cell.shapes(layout.layer(*tech.layer("Metal1"))).each()
+             if shape.is_box()]
+    bottom = [box for box in heads if box.top <= 0]
+    top = [box for box in heads if box.bottom >= length]
+    if len(bottom) != 1 or len(top) != 1:
+        raise kit.KitError(f"rppd PCell {cell.name} has no single Metal1 head at each end")
+    return bottom[0], top[0]
+
+
+def _pack(segments: dict) -> dict:
+    """Tracks for net segments (x1, x2), nearest first, so that no two overlap on one track."""
+    ends = []
+    tracks = {}
+    for net, (x1, x2) in sorted(segments.items(), key=lambda item: (item[1][0], item[0])):
+        for index, end in enumerate(ends):
+            if x1 >= end + SEGMENT_GAP:
+                tracks[net] = index
+                ends[index] = x2
+                break
+        else:
+            tracks[net] = len(ends)
+            ends.append(x2)
+    return tracks
+
+
+def rppd_array(name="rppd_array", ratio=(1, 4, 4), pattern=None, w=1.0, l=10.0, ring_net="VSS"):
+    """One row of rppd units after a pattern. Each group's units are in series between its
+    ports X1 and X2, turning at alternate ends; the dummies lie on the ring net."""
+    if pattern is None:
+        pattern = patterns.with_dummies(patterns.interdigitated(ratio))
+    rows = patterns.parse(pattern)
+    if len(rows) != 1:
+        raise PassiveError(f"rppd_array draws one row, not pattern {pattern!r}")
+    patterns.check_ratio(pattern, ratio)
+    patterns.check_centroid(pattern)
+    check_size("rppd", w, l)
+    row = rows[0]
+    letters = sorted(patterns.groups(pattern))
+    ports = [f"{letter}{end}" for letter in letters for end in (1, 2)] + [ring_net]
+
+    canvas = Canvas(name)
+    unit = kit.pcell(canvas.layout, "rppd", {"w": _length(w), "l": _length(l)})
+    bottom_head, top_head = _unit_heads(canvas.layout, unit, l)
+    pitch = tech.snap(w + RPPD_GAP)
+
+    # Head nets: each chain enters at the bottom and turns at alternate ends
+    heads = {}
+    for letter in letters:
+        chain = [index for index, found in enumerate(row) if found == letter]
+        for position, index in enumerate(chain):
+            entry, leave = ("bottom", "top") if position % 2 == 0 else ("top", "bottom")
+            heads[index, entry] = f"{letter}1" if position == 0 else f"{letter}.{position - 1}"
+            heads[index, leave] = f"{letter}2" if position == len(chain) - 1 else f"{letter}.{position}"
+    for index, found in enumerate(row):
+        if found == patterns.DUMMY:
+            heads[index, "bottom"] = heads[index, "top"] = ring_net
+
+    # Units and their markers
+    for index, found in enumerate(row):
+        x = index * pitch
+        canvas.place(unit, x, 0)
+        _mark(canvas, DUMMY_GROUP if found == patterns.DUMMY else found, (x, 0, x + w, l))
+
+    # Stubs from every head to its net's Metal3 track, the ring net outermost. Every head,
+    # ports included, has the same Via1, stub and Via2, so a group's wiring resistance grows
+    # with its unit count and only the Metal3 bridges between units differ.
+    ring_tracks = {}
+    for side, head, sign in (("bottom", bottom_head, -1), ("top", top_head, 1)):
+        segments = {}
+        for (index, where), net in heads.items():
+            if where == side:
+                x = index * pitch
+                low, high = segments.get(net, (x + head.left, x + head.right))
+                segments[net] = (min(low, x + head.left), max(high, x + head.right))
+        ring_segment = segments.pop(ring_net, None)
+        tracks = _pack(segments)
+        if ring_segment:
+            tracks[ring_net] = len(set(tracks.values()))
+            segments[ring_net] = ring_segment
+        edge = head.bottom if sign < 0 else head.top
+        inner = head.top if sign < 0 else head.bottom
+        centres = {net: tech.snap(edge + sign * (TRACK_CLEARANCE + track * TRACK_PITCH))
+                   for net, track in tracks.items()}
+        for (index, where), net in heads.items():
+            if where != side:
+                continue
+            x = index * pitch
+            y = centres[net]
+            far = y + sign * TRACK_WIDTH / 2
+            canvas.box("Metal2", x + head.left, inner, x + head.right, far)
+            _via_row(canvas, "Via1", x + head.left, x + head.right, head.center().y)
+            _via_row(canvas, "Via2", x + head.left, x + head.right, y)
+        for net, (x1, x2) in segments.items():
+            y = centres[net]
+            canvas.box("Metal3", x1, y - TRACK_WIDTH / 2, x2, y + TRACK_WIDTH / 2)
+            if net in ports and net != ring_net:
+                canvas.text("Metal3.text", net, (x1 + x2) / 2, y)
+        if ring_segment:
+            ring_tracks[side] = centres[ring_net]
+
+    # Substrate ring, and the dummies' tracks down to it at both sides
+    content = canvas.bbox()
+    outer = guard_ring(canvas, (content.left - RING_CLEARANCE, content.bottom - RING_CLEARANCE,
+                                content.right + RING_CLEARANCE, content.top + RING_CLEARANCE),
+                       "p", ring_net)
+    for y in ring_tracks.values():
+        for x in (outer[0] + RING_WIDTH / 2, outer[2] - RING_WIDTH / 2):
+            _ring_stack(canvas, x, y, True, "Metal3")
+        canvas.box("Metal3", outer[0] + RING_WIDTH / 2 - VIA / 2 - VIA_END, y - TRACK_WIDTH / 2,
+                   outer[2] - RING_WIDTH / 2 + VIA / 2 + VIA_END, y + TRACK_WIDTH / 2)
+
+    return Cell(canvas, ports, _unit_counts(row))
+
+
+def _unit_counts(text: str) -> dict:
+    counts = {}
+    for letter in text:
+        group = DUMMY_GROUP if letter == patterns.DUMMY else letter
+        counts[group] = counts.get(group, 0) + 1
+    return counts
+
+
+def ringed(core: str) -> str:
+    """A core pattern inside a ring of dummy units."""
+    rows = patterns.parse(core)
+    full = patterns.DUMMY * (len(rows[0]) + 2)
+    return "/".join([full] + [patterns.DUMMY + text + patterns.DUMMY for text in rows] + [full])
+
+
+def _check_grid(rows: list) -> None:
+    """The outer ring is all dummies and every other dummy reaches it through dummies."""
+    height, width = len(rows), len(rows[0])
+    border = {(column, row) for row in range(height) for column in range(width)
+              if row in (0, height - 1) or column in (0, width - 1)}
+    if height < 3 or width < 3 or any(rows[row][column] != patterns.DUMMY for column, row in border):
+        raise PassiveError(f"pattern {'/'.join(rows)!r} needs a full ring of dummies")
+    reached = set(border)
+    queue = deque(border)
+    while queue:
+        column, row = queue.popleft()
+        for near in ((column + 1, row), (column - 1, row), (column, row + 1), (column, row - 1)):
+            if (near not in reached and 0 <= near[0] < width and 0 <= near[1] < height
+                    and rows[near[1]][near[0]] == patterns.DUMMY):
+                reached.add(near)
+                queue.append(near)
+    for row, text in enumerate(rows):
+        for column, letter in enumerate(text):
+            if letter == patterns.DUMMY and (column, row) not in reached:
+                raise PassiveError(f"dummy at column {column}, row {row} of pattern {'/'.join(rows)!r} "
+                                   "touches no other dummy")
+
+
+def _margin(layout, cell, name: str) -> float:
+    """How far a layer of a cmim PCell reaches beyond its MIM, the same on every side."""
+    mim = cell.dbbox_per_layer(layout.layer(*tech.layer("MIM")))
+    box = cell.dbbox_per_layer(layout.layer(*tech.layer(name)))
+    if mim.empty() or box.empty():
+        raise kit.KitError(f"cmim PCell {cell.name} has no MIM or no {name}")
+    sides = {round(value, 6) for value in (mim.left - box.left, mim.bottom - box.bottom,
+                                           box.right - mim.right, box.top - mim.top)}
+    if len(sides) != 1:
+        raise kit.KitError(f"cmim PCell {cell.name} has no even {name} margin around its MIM")
+    return sides.pop()
+
+
+def cmim_array(name="cmim_array", ratio=(1, 2, 4), pattern=None, w=10.0, l=10.0, common="TOP",
+               ring_net="VSS"):
+    """A grid of cap_cmim units after a pattern whose first row is the top. The top plates of
+    all units form one TopMetal1 sheet on the common net; each group's bottom plates are in
+    parallel on its own net; the dummies' bottom plates lie on the ring net."""
+    if pattern is None:
+        pattern = ringed(CMIM_CORE)
+    rows = patterns.parse(pattern)
+    patterns.check_ratio(pattern, ratio)
+    patterns.check_centroid(pattern)
+    check_size("cmim", w, l)
+    if w * l > MIM_AREA_MAX:
+        raise PassiveError(f"cmim of {w} x {l} um exceeds the {MIM_AREA_MAX:g} um2 of MIM.g")
+    _check_grid(rows)
+    letters = sorted(patterns.groups(pattern))
+    lines_per_row = max(len(set(text) - {patterns.DUMMY}) for text in rows)
+    if 2 * LINE_OFFSET + (lines_per_row - 1) * LINE_PITCH > l + 1e-9:
+        raise PassiveError(f"cmim length {l} um holds no {lines_per_row} group lines under a unit")
+
+    canvas = Canvas(name)
+    unit = kit.pcell(canvas.layout, "cmim", {"w": _length(w), "l": _length(l)})
+    grid = _CmimGrid(rows, w, l, _margin(canvas.layout, unit, "Metal5"))
+
+    # Units and their markers
+    for column, row, letter in grid.units():
+        x, y = grid.corner(column, row)
+        canvas.place(unit, x, y)
+        _mark(canvas, DUMMY_GROUP if letter == patterns.DUMMY else letter, (x, y, x + w, y + l))
+
+    # Common top plate over every unit
+    top_margin = _margin(canvas.layout, unit, "TopMetal1")
+    x1, y1, x2, y2 = grid.extent(top_margin)
+    canvas.box("TopMetal1", x1, y1, x2, y2)
+    canvas.text("TopMetal1.text", common, (x1 + x2) / 2, (y1 + y2) / 2)
+
+    frame = _dummy_plates(canvas, grid)
+    bars = {letter: tech.snap(frame[0] - BAR_CLEARANCE - index * BAR_PITCH)
+            for index, letter in enumerate(letters)}
+    _group_lines(canvas, grid, letters, bars)
+
+    # Substrate ring; the frame reaches over its right, bottom and top sides
+    content = canvas.bbox()
+    outer = guard_ring(canvas, (content.left - RING_CLEARANCE, content.bottom - RING_CLEARANCE,
+                                content.right + RING_CLEARANCE, content.top + RING_CLEARANCE),
+                       "p", ring_net)
+    left, bottom, right, top = frame
+    canvas.box("Metal5", right, bottom, outer[2], top)
+    canvas.box("Metal5", left, outer[1], outer[2], bottom)
+    canvas.box("Metal5", left, top, outer[2], outer[3])
+    for index in range(int((top - bottom) / RING_STACK_PITCH)):
+        _ring_stack(canvas, outer[2] - RING_WIDTH / 2, bottom + (index + 0.5) * RING_STACK_PITCH,
+                    True, "Metal5")
+    for y in (outer[1] + RING_WIDTH / 2, outer[3] - RING_WIDTH / 2):
+        for index in range(int((right - left) / RING_STACK_PITCH)):
+            _ring_stack(canvas, left + (index + 0.5) * RING_STACK_PITCH, y, False, "Metal5")
+
+    ports = [common] + letters + [ring_net]
+    return Cell(canvas, ports, _unit_counts("".join(rows)))
+
+
+class _CmimGrid:
+    """Unit places of a cmim pattern; plates of neighbours keep PLATE_SPACE apart."""
+
+    def __init__(self, rows, w, l, plate_margin):
+        self.rows, self.w, self.l, self.plate_margin = rows, w, l, plate_margin
+        self.pitch_x = tech.snap(w + 2 * plate_margin + PLATE_SPACE)
+        self.pitch_y = tech.snap(l + 2 * plate_margin + PLATE_SPACE)
+
+    def units(self):
+        for row, text in enumerate(self.rows):
+            for column, letter in enumerate(text):
+                yield column, row, letter
+
+    def corner(self, column, row) -> tuple:
+        """Lower left corner of a unit's MIM; row 0 is the top row."""
+        return column * self.pitch_x, (len(self.rows) - 1 - row) * self.pitch_y
+
+    def letter(self, column, row) -> str:
+        inside = 0 <= row < len(self.rows) and 0 <= column < len(self.rows[0])
+        return self.rows[row][column] if inside else ""
+
+    def extent(self, margin) -> tuple:
+        """The MIMs of the whole grid, grown by a margin."""
+        right, top = self.corner(len(self.rows[0]) - 1, 0)
+        return -margin, -margin, right + self.w + margin, top + self.l + margin
+
+
+def _dummy_plates(canvas, grid) -> tuple:
+    """Join the dummies' bottom plates: a Metal5 frame over the outer ring of units, grown by
+    FRAME_WIDTH so that the group lines leave under it, and bridges to the inner dummies.
+    Returns the frame's outer box. The dummies sit on the ring net, not on the common net:
+    there they would couple to the edges of the plates beside them, and the units next to
+    dummies would gain capacitance that the centre unit lacks."""
+    margin = grid.plate_margin
+    left, bottom, right, top = grid.extent(margin + FRAME_WIDTH)
+    last_column, last_row = grid.corner(len(grid.rows[0]) - 1, 0)
+    canvas.box("Metal5", left, bottom, right, grid.l + margin)
+    canvas.box("Metal5", left, last_row - margin, right, top)
+    canvas.box("Metal5", left, bottom, grid.w + margin, top)
+    canvas.box("Metal5", last_column - margin, bottom, right, top)
+    for column, row, letter in grid.units():
+        if letter != patterns.DUMMY:
+            continue
+        x, y = grid.corner(column, row)
+        if grid.letter(column + 1, row) == patterns.DUMMY:
+            canvas.box("Metal5", x + grid.w + margin, y - margin, x + grid.pitch_x - margin,
+                       y + grid.l + margin)
+        if grid.letter(column, row + 1) == patterns.DUMMY:
+            canvas.box("Metal5", x - margin, y - grid.pitch_y + grid.l + margin, x + grid.w + margin,
+                       y - margin)
+    return left, bottom, right, top
+
+
+def _group_lines(canvas, grid, letters, bars) -> None:
+    """Each group's bottom plates down to one Metal3 line in each row that holds the group,
+    and the lines out to the group's Metal2 bar at the left, which carries its port.
+    The lines run under the plates, whose Metal5 shields them from the common sheet;
+    in the open they would add to their group's capacitance."""
+    spans = {}
+    for row, text in enumerate(grid.rows):
+        _, y = grid.corner(0, row)
+        present = [letter for letter in letters if letter in text]
+        for position, letter in enumerate(present):
+            line = tech.snap(y + LINE_OFFSET + position * LINE_PITCH)
+            columns = [column for column, found in enumerate(text) if found == letter]
+            end = grid.corner(columns[-1], row)[0] + grid.w / 2 + STUB_WIDTH / 2
+            bar = bars[letter]
+            canvas.box("Metal3", bar - BAR_WIDTH / 2, line - LINE_WIDTH / 2, end, line + LINE_WIDTH / 2)
+            canvas.box("Via2", bar - VIA / 2, line - VIA / 2, bar + VIA / 2, line + VIA / 2)
+            low, high = spans.get(letter, (line, line))
+            spans[letter] = (min(low, line), max(high, line))
+            for column in columns:
+                middle = grid.corner(column, row)[0] + grid.w / 2
+                _plate_stub(canvas, middle, y - grid.plate_margin / 2, line)
+    for letter, (low, high) in spans.items():
+        x = bars[letter]
+        canvas.box("Metal2", x - BAR_WIDTH / 2, low - BAR_WIDTH / 2, x + BAR_WIDTH / 2,
+                   high + BAR_WIDTH / 2)
+        canvas.text("Metal2.text", letter, x, low)
+
+
+def _plate_stub(canvas, x, rim, line) -> None:
+    """Via4 in the bottom plate's lower rim, clear of the MIM, and a Metal4 stub up to the
+    Via3 on the group line."""
+    canvas.box("Metal4", x - RIM_PAD_LENGTH / 2, rim - RIM_PAD_HEIGHT / 2, x + RIM_PAD_LENGTH / 2,
+               rim + RIM_PAD_HEIGHT / 2)
+    _via_row(canvas, "Via4", x - RIM_PAD_LENGTH / 2, x + RIM_PAD_LENGTH / 2, rim)
+    canvas.box("Metal4", x - STUB_WIDTH / 2, rim - RIM_PAD_HEIGHT / 2, x + STUB_WIDTH / 2,
+               line + STUB_WIDTH / 2)
+    canvas.box("Via3", x - VIA / 2, line - VIA / 2, x + VIA / 2, line + VIA / 2)

@@ -1,0 +1,103 @@
+import importlib.util
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from porcell import tech
+from porcell.checks import centroid
+from porcell.passives import PassiveError, cmim_array, rppd_array
+from porcell.patterns import PatternError
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ["rppd_array", "cmim_array"]
+SENSE = "tests/cases/passives_sense/passives_sense.toml"
+
+
+def load(path):
+    spec = importlib.util.spec_from_file_location(path.stem, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def groups_in(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    found = {}
+    for shape in layout.top_cell().shapes(layout.layer(*tech.MARKER)).each(db.Shapes.STexts):
+        found[shape.text_string] = found.get(shape.text_string, 0) + 1
+    return found
+
+
+@pytest.mark.parametrize("make, error, message", [
+    (lambda: rppd_array(w=0.4), PassiveError, "under the kit's minimum"),
+    (lambda: rppd_array(l=0.3), PassiveError, "under the kit's minimum"),
+    (lambda: rppd_array(w=1.005), PassiveError, "multiple of 0.01"),
+    (lambda: rppd_array(ratio=(1, 2, 2), pattern="DCBCBABCBCD"), PatternError, "cannot hold"),
+    (lambda: rppd_array(pattern="DBBBBACCCCD"), PatternError, "off the array centre"),
+    (lambda: rppd_array(ratio=(1, 4), pattern="BBABB/BBABB"), PassiveError, "one row"),
+    (lambda: cmim_array(w=1.0), PassiveError, "under the kit's minimum"),
+    (lambda: cmim_array(w=80.0, l=80.0), PassiveError, "MIM.g"),
+    (lambda: cmim_array(ratio=(1, 1, 4)), PatternError, "cannot hold"),
+    (lambda: cmim_array(pattern="DDDDD/DCBDD/DCACD/DDCBD/DDDDD"), PatternError, "off the array centre"),
+    (lambda: cmim_array(pattern="DBCDD/DCACD/DDCBD"), PassiveError, "full ring of dummies"),
+    (lambda: cmim_array(ratio=(1, 1), pattern="DDDDD/DABAD/DBDBD/DABAD/DDDDD"), PassiveError,
+     "touches no other dummy"),
+])
+def test_bad_parameters_raise_before_any_gds(tmp_path, make, error, message):
+    path = tmp_path / "bad.gds"
+    with pytest.raises(error, match=message):
+        make().write(path)
+    assert not path.exists()
+
+
+@pytest.mark.parametrize("cell, units", [
+    ("rppd_array", {"A": 1, "B": 4, "C": 4, "dummy": 2}),
+    ("cmim_array", {"A": 1, "B": 2, "C": 4, "dummy": 18}),
+])
+def test_generator_marks_its_groups(tmp_path, cell, units):
+    path = load(ROOT / "layout" / f"{cell}.py").build(tmp_path / f"{cell}.gds")
+    assert groups_in(path) == units
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_group_sits_on_the_array_centre(tmp_path, cell):
+    report = centroid.check(load(ROOT / "layout" / f"{cell}.py").build(tmp_path / f"{cell}.gds"))
+    assert report.passed and len(report.groups) == 4
+
+
+def test_schematics_equal_their_generator(tmp_path):
+    load(ROOT / "cells" / "primitives" / "make_spice.py").main(tmp_path)
+    for cell in CELLS:
+        committed = (ROOT / "cells" / "primitives" / f"{cell}.spice").read_text()
+        assert (tmp_path / f"{cell}.spice").read_text() == committed
+
+
+def test_bench_reads_known_unit_count_faults():
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on the path")
+    run = subprocess.run(["signoff", "sim", SENSE, "passives", "--schematic", "--corner", "tt"],
+                         cwd=ROOT, capture_output=True, text=True, timeout=600)
+    line = next((text for text in run.stdout.splitlines() if text.startswith("passives tt:")), None)
+    assert run.returncode == 0 and line, run.stdout + run.stderr
+    figures = {name: float(value) for name, value in re.findall(r"(\w+)=(\S+?)(?:,|$)", line)}
+    # B is three rppd units instead of four, and three cap_cmim units instead of two
+    assert figures["rppd_ratio_error_pct"] == pytest.approx(-25.0, abs=0.05)
+    assert figures["cmim_ratio_error_pct"] == pytest.approx(50.0, abs=0.05)
+
+
+GARBLED = "rppd_b_error_pct = 0.1\nrppd_c_error_pct = 0.2\ncmim_b_error_pct = nan\n"
+
+
+@pytest.mark.parametrize("log", [None, GARBLED])
+def test_post_fails_on_a_missing_or_garbled_log(tmp_path, log):
+    if log is not None:
+        (tmp_path / "run.log").write_text(log)
+    run = subprocess.run(["python3", "benches/passives_post.py"], cwd=ROOT, capture_output=True, text=True,
+                         env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert run.returncode == 1

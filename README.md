@@ -1,6 +1,6 @@
 # porcell
 
-porcell is a Python library of matched layout primitives for the IHP SG13G2 process, and the analog blocks built from them. The primitives are interdigitated and common-centroid sg13_hv mirrors and pairs with dummies, guard rings, and npn13G2 arrays with a ring of dummy units. The rppd and cap_cmim arrays, the bandgap reference and the 3.3 V charge-balancing converter follow in later steps. Every layout is generated from Python with klayout.db, every schematic is written apart from its layout, and every cell is signed off after extraction.
+porcell is a Python library of matched layout primitives for the IHP SG13G2 process, and the analog blocks built from them. The primitives are interdigitated and common-centroid sg13_hv mirrors and pairs with dummies, guard rings, npn13G2 arrays with a ring of dummy units, and rppd and cap_cmim arrays. The bandgap reference and the 3.3 V charge-balancing converter follow in later steps. Every layout is generated from Python with klayout.db, every schematic is written apart from its layout, and every cell is signed off after extraction.
 
 ## Set-up
 
@@ -17,7 +17,7 @@ On a fresh machine, two commands do everything. The first installs the Python pa
 
 | folder | contents |
 |---|---|
-| `porcell/` | the library: `tech`, `devices`, `patterns`, `primitives`, `checks` |
+| `porcell/` | the library: `tech`, `kit`, `devices`, `patterns`, `primitives`, `passives`, `checks` |
 | `layout/` | one generator a test cell, writing `build/gds/CELL.gds` |
 | `cells/primitives/` | schematics of the test cells and the script that writes them |
 | `benches/` | ngspice decks and their post-processing |
@@ -34,5 +34,7 @@ On a fresh machine, two commands do everything. The first installs the Python pa
 | `nmos_pair_cc` | sg13_hv nmos pair, ABBA/BAAB with dummies, p+ guard ring |
 | `hbt_array_1x8` | npn13G2 3 x 3 core, unit A in the centre and eight units B around it, a ring of 16 dummy units, p+ ring |
 | `hbt_array_4x32` | npn13G2 6 x 6 core, four units A on the centroid and 32 units B, a ring of 28 dummy units, p+ ring; the bandgap's array |
+| `rppd_array` | rppd units in groups of ratio 1:4:4, interleaved in one row, a dummy unit at each end, p+ ring |
+| `cmim_array` | cap_cmim units in groups of ratio 1:2:4, common centroid in a 3 x 3 core, a ring of dummy units |
 
-Each generator marks its device groups on layer 235/0, which the kit ignores, so that `make check-layout` reads the groups from the GDS.
+Each generator marks its device groups on layer 235/0, which the kit ignores, so that `make check-layout` reads the groups from the GDS. `make check-rules` runs the project's own scripts for the kit's rules LU.b and wide-metal spacing on every built layout. The wide-metal script also flags two wide lines that stand too close together, which the kit's deck misses.
