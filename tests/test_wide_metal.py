@@ -86,7 +86,7 @@ def test_limits(tmp_path, rule, name, first, second, space, run, flagged):
     ("TM2.bR", "TopMetal2", 6.0, 4.99, 60.0),
 ])
 def test_two_wide_lines(tmp_path, rule, name, width, space, run):
-    # The kit's deck lets all of these pass; see wide_metal.find.
+    # The kit's deck misses these, test_kit_deck_misses_two_wide_lines shows it for Metal1.
     report = check(write(tmp_path / "wide_wide.gds", pair(name, width, width, space, run)))
     assert {violation.rule for violation in report.violations} == {rule}
     assert report.worst.space_um == pytest.approx(space)
@@ -205,3 +205,11 @@ def test_kit_deck_agrees(tmp_path):
     assert script == deck == {"M1.e", "M2.e", "M5.f", "TM2.bR", "LU.b"}
     assert lu_report.max_distance_um == pytest.approx(26.0, abs=1e-6)
     assert len(report.violations) == 4
+
+
+def test_kit_deck_misses_two_wide_lines(tmp_path):
+    # The deck measures from the wide parts to the rest of the layer, so a wide
+    # neighbour's own edge hides the space; our script flags it.
+    gds = write(tmp_path / "wide_wide.gds", pair("Metal1", 0.50, 0.50, 0.21, 2.0))
+    assert {violation.rule for violation in check(gds).violations} == {"M1.e"}
+    assert "M1.e" not in deck_flags(gds, tmp_path / "deck")
