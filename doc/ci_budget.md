@@ -8,15 +8,15 @@ The run below is `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a cl
 
 | step | plan, minutes | measured, seconds | what ran |
 |---|---|---|---|
-| install | 8 (with build and tests) | 12 | Python packages into `build/venv` from PyPI; no apt package was missing |
-| build | | 1 | three layouts and three schematics |
-| tests | | 4 | `make check-layout` on three layouts and 79 pytest cases |
-| `primitives` sign-off | 10 | 22 | drc, lvs and pex of three cells; `mirrors` and `pair` at three corners and 30 mismatch samples |
+| install | 8 (with build and tests) | 15 | Python packages into `build/venv` from PyPI; no apt package was missing |
+| build | | 3 | seven layouts and seven schematics |
+| tests | | 28 | `make check-layout` and `make check-rules` on seven layouts, and 170 pytest cases |
+| `primitives` sign-off | 10 | 39 | drc, lvs and pex of seven cells; `mirrors`, `pair`, `hbt` and `passives` at three corners and 30 mismatch samples; the two guard-ring faults |
 | `bandgap` sign-off | 8 | not run | no bandgap yet |
 | `converter` drc, lvs, pex | 6 | not run | no converter yet |
 | `linearity`, `power`, `conversion` | 24 | not run | no converter yet |
-| total | 56 | 39 | |
+| total | 56 | 85 | |
 
 ## What is not known yet
 
-The primitives took well under their share, but they hold only the MOS test cells. The HBT and passive arrays add their own benches, and the converter's transients dominate the plan. The cost per clock of `sd_core` and `sd_adc` is measured when the converter is first simulated, and this table is renewed with each step that adds a configuration.
+The primitives took well under their share. The converter's transients dominate the plan. The cost per clock of `sd_core` and `sd_adc` is measured when the converter is first simulated, and this table is renewed with each step that adds a configuration.
