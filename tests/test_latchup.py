@@ -1,6 +1,5 @@
 """Tests of the LU.b latch-up check."""
 
-import importlib.util
 import os
 import subprocess
 import sys
@@ -9,12 +8,10 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from porcell.checks.gds import CheckError
 from porcell.checks.latchup import check
 from porcell.tech import layer
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ["nmos_mirror_id", "pmos_mirror_cc", "nmos_pair_cc"]
 
 # A substrate tie: 1 um square P+ Activ with one contact, corner at the origin.
 TIE = [("Activ", (0, 0, 1, 1)), ("pSD", (-0.1, -0.1, 1.1, 1.1)),
@@ -110,15 +107,6 @@ def test_cell_without_nplus_passes(tmp_path):
     assert report.lines()[-1].endswith("1 substrate ties, no N+ Activ in PWell: pass")
 
 
-def test_missing_and_garbled_files_fail(tmp_path):
-    with pytest.raises(CheckError, match="no such file"):
-        check(tmp_path / "absent.gds")
-    junk = tmp_path / "junk.gds"
-    junk.write_bytes(b"\x00\x06\x00\x02" + bytes(range(256)) * 4)
-    with pytest.raises(CheckError, match="cannot read GDS"):
-        check(junk)
-
-
 def test_command_line_exit_status(tmp_path):
     good = write(tmp_path / "good.gds", [("Activ", (5, 0, 21, 1))])
     bad = write(tmp_path / "bad.gds", [("Activ", (5, 0, 21.01, 1))])
@@ -136,15 +124,6 @@ def test_command_line_exit_status(tmp_path):
     assert run(good, bad).returncode == 1
     assert run(tmp_path / "absent.gds").returncode == 1
     assert run(good, junk).returncode == 1
-
-
-@pytest.mark.parametrize("cell", CELLS)
-def test_built_cells_pass(tmp_path, cell):
-    spec = importlib.util.spec_from_file_location(cell, ROOT / "layout" / f"{cell}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    report = check(module.build(str(tmp_path / f"{cell}.gds")))
-    assert report.passed, report.lines()
 
 
 # The comparison with the kit's deck runs LU.b and the wide-metal rules on one

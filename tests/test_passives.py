@@ -1,37 +1,17 @@
-import importlib.util
 import os
 import re
 import shutil
 import subprocess
-from pathlib import Path
 
-import klayout.db as db
 import pytest
 
-from porcell import tech
 from porcell.checks import centroid
 from porcell.passives import PassiveError, cmim_array, rppd_array
 from porcell.patterns import PatternError
+from support import ROOT, build
 
-ROOT = Path(__file__).resolve().parents[1]
 CELLS = ["rppd_array", "cmim_array"]
 SENSE = "tests/cases/passives_sense/passives_sense.toml"
-
-
-def load(path):
-    spec = importlib.util.spec_from_file_location(path.stem, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-def groups_in(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    found = {}
-    for shape in layout.top_cell().shapes(layout.layer(*tech.MARKER)).each(db.Shapes.STexts):
-        found[shape.text_string] = found.get(shape.text_string, 0) + 1
-    return found
 
 
 @pytest.mark.parametrize("make, error, message", [
@@ -56,26 +36,10 @@ def test_bad_parameters_raise_before_any_gds(tmp_path, make, error, message):
     assert not path.exists()
 
 
-@pytest.mark.parametrize("cell, units", [
-    ("rppd_array", {"A": 1, "B": 4, "C": 4, "dummy": 2}),
-    ("cmim_array", {"A": 1, "B": 2, "C": 4, "dummy": 18}),
-])
-def test_generator_marks_its_groups(tmp_path, cell, units):
-    path = load(ROOT / "layout" / f"{cell}.py").build(tmp_path / f"{cell}.gds")
-    assert groups_in(path) == units
-
-
 @pytest.mark.parametrize("cell", CELLS)
 def test_every_group_sits_on_the_array_centre(tmp_path, cell):
-    report = centroid.check(load(ROOT / "layout" / f"{cell}.py").build(tmp_path / f"{cell}.gds"))
+    report = centroid.check(build(cell, tmp_path))
     assert report.passed and len(report.groups) == 4
-
-
-def test_schematics_equal_their_generator(tmp_path):
-    load(ROOT / "cells" / "primitives" / "make_spice.py").main(tmp_path)
-    for cell in CELLS:
-        committed = (ROOT / "cells" / "primitives" / f"{cell}.spice").read_text()
-        assert (tmp_path / f"{cell}.spice").read_text() == committed
 
 
 def test_bench_reads_known_unit_count_faults():

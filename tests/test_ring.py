@@ -9,7 +9,6 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from porcell.checks.gds import CheckError
 from porcell.checks.ring import check
 from porcell.tech import MARKER, layer
 
@@ -159,15 +158,6 @@ def test_outermost_loop_is_checked(tmp_path):
     report = check(write(tmp_path / "nested.gds", activ=inner))
     assert report.passed
     assert report.contacts == 160
-
-
-def test_missing_and_garbled_files_fail(tmp_path):
-    with pytest.raises(CheckError, match="no such file"):
-        check(tmp_path / "absent.gds")
-    junk = tmp_path / "junk.gds"
-    junk.write_bytes(b"\x00\x06\x00\x02" + bytes(range(256)) * 4)
-    with pytest.raises(CheckError, match="cannot read GDS"):
-        check(junk)
 
 
 def test_command_line_exit_status(tmp_path):

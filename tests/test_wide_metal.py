@@ -1,6 +1,5 @@
 """Tests of the wide-metal spacing check."""
 
-import importlib.util
 import os
 import subprocess
 import sys
@@ -11,13 +10,11 @@ import klayout.db as kdb
 import pytest
 
 from porcell.checks import latchup
-from porcell.checks.gds import CheckError
 from porcell.checks.wide_metal import check
 from porcell.tech import kit_root, layer
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "rules"
-CELLS = ["nmos_mirror_id", "pmos_mirror_cc", "nmos_pair_cc"]
 
 
 def write(path, shapes):
@@ -122,15 +119,6 @@ def test_inductor_area_is_exempt_from_tm2_br(tmp_path, cover, passed):
     assert check(write(tmp_path / "ind.gds", shapes)).passed is passed
 
 
-def test_missing_and_garbled_files_fail(tmp_path):
-    with pytest.raises(CheckError, match="no such file"):
-        check(tmp_path / "absent.gds")
-    junk = tmp_path / "junk.gds"
-    junk.write_bytes(b"\x00\x06\x00\x02" + bytes(range(256)) * 4)
-    with pytest.raises(CheckError, match="cannot read GDS"):
-        check(junk)
-
-
 def test_command_line_exit_status(tmp_path):
     good = write(tmp_path / "good.gds", pair("Metal1", 0.5, 0.16, 0.22, 2.0))
     bad = write(tmp_path / "bad.gds", pair("Metal1", 0.5, 0.16, 0.21, 2.0))
@@ -150,15 +138,6 @@ def test_command_line_exit_status(tmp_path):
     assert "worst Metal1 0.210 um of 0.22 um (M1.e)" in result.stdout
     assert run(tmp_path / "absent.gds").returncode == 1
     assert run(good, junk).returncode == 1
-
-
-@pytest.mark.parametrize("cell", CELLS)
-def test_built_cells_pass(tmp_path, cell):
-    spec = importlib.util.spec_from_file_location(cell, ROOT / "layout" / f"{cell}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    report = check(module.build(str(tmp_path / f"{cell}.gds")))
-    assert report.passed, report.lines()
 
 
 def read_case(path):

@@ -1,0 +1,34 @@
+"""Shared pieces of the tests."""
+
+import importlib.util
+from pathlib import Path
+
+import klayout.db as db
+
+from porcell import tech
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ["nmos_mirror_id", "pmos_mirror_cc", "nmos_pair_cc", "hbt_array_1x8", "hbt_array_4x32",
+         "rppd_array", "cmim_array"]
+
+
+def load_script(path):
+    spec = importlib.util.spec_from_file_location(Path(path).stem, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def build(cell, folder):
+    """A test cell's layout, built by its generator into the folder."""
+    return load_script(ROOT / "layout" / f"{cell}.py").build(str(Path(folder) / f"{cell}.gds"))
+
+
+def groups_in(path):
+    """Marker texts of a layout, counted by group."""
+    layout = db.Layout()
+    layout.read(str(path))
+    found = {}
+    for shape in layout.top_cell().shapes(layout.layer(*tech.MARKER)).each(db.Shapes.STexts):
+        found[shape.text_string] = found.get(shape.text_string, 0) + 1
+    return found
