@@ -1,6 +1,7 @@
 """The kit's SG13_dev PCells, loaded into the klayout module."""
 
 import sys
+import tempfile
 from functools import lru_cache
 
 import klayout.db as db
@@ -22,7 +23,15 @@ def load_library() -> None:
             raise KitError(f"kit PCell code not found in {folder}")
         if str(folder) not in sys.path:
             sys.path.insert(0, str(folder))
-    import sg13g2_pycell_lib  # noqa: F401
+    # The kit's code writes preprocessed modules under fixed names in the temporary
+    # folder and deletes them after loading, so two builds at once would race.
+    shared = tempfile.tempdir
+    with tempfile.TemporaryDirectory() as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401
+        finally:
+            tempfile.tempdir = shared
     if LIBRARY not in db.Library.library_names():
         raise KitError(f"the kit's PCell code did not register {LIBRARY}")
 
