@@ -10,9 +10,14 @@ GDS := $(CELLS:%=build/gds/%.gds)
 SCHEMATICS := $(CELLS:%=cells/primitives/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install layouts schematics check-layout check-rules test signoff clean
+BLOCKS := bandgap
+NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 
-all: layouts schematics
+.PHONY: all install layouts schematics netlists check-layout check-rules test signoff clean
+
+all: layouts schematics netlists
+
+netlists: $(NETLISTS)
 
 install: $(VENV)/installed
 
@@ -51,4 +56,9 @@ signoff: all
 	done; exit $$status
 
 clean:
-	rm -rf build/gds build/signoff build/extracted
+	rm -rf build/gds build/signoff build/extracted build/netlist
+
+# The fragment turns on .SECONDEXPANSION, so it comes after every rule above.
+include mk/xschem.mk
+
+cells/bandgap/bandgap.sch: cells/bandgap/circuit.py sizing/bandgap/sizes.toml sizing/bandgap/parameters.toml

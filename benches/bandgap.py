@@ -1,0 +1,8 @@
+"""Bandgap benches as signoff commands: python3 benches/bandgap.py trim|dc|tc|psrr|startup."""
+
+import sys
+
+from porcell.bandgap_bench import main
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

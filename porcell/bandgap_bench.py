@@ -1,0 +1,376 @@
+"""Bandgap benches run by signoff as commands: trim, dc, tc, psrr and startup."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from porcell import trim
+from porcell.figures import FigureError, read
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# Temperatures, in C
+TRIM_TEMP_C = 27
+SWEEP_FIRST_C = 0
+SWEEP_LAST_C = 105
+SWEEP_STEP_C = 1
+TEMPERATURE_SWEEP = f"dc temp {SWEEP_FIRST_C} {SWEEP_LAST_C} {SWEEP_STEP_C}"
+
+# Supply rejection
+AC_FIRST_HZ = 1
+AC_LAST_HZ = 100e6
+AC_POINTS_PER_DECADE = 10
+HIGH_FREQUENCY_HZ = 10e6
+
+# Start-up
+SETTLE_BAND = 0.005
+FINAL_VREF_V = (1.15, 1.25)
+AFTER_RAMP_US = 60
+MAX_STEP_NS = 20
+
+# The trim search and the measurement are two ngspice runs, which draw the same mismatch only
+# because signoff gives both the same seed; the measurement run must therefore find the search's
+# VREF at the chosen code again, within a tenth of a step.
+REPEAT_TOLERANCE_V = 0.1e-3
+
+TRIM_BITS = 5
+NGSPICE_ERROR = re.compile(r"^\s*error\b|aborted|interrupted|timestep too small|doanalyses", re.IGNORECASE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# Plain computations
+
+def read_table(text: str, names) -> dict:
+    """Columns of a wrdata table with a header of vector names; each named column must be there, whole."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise BenchError("the table has no rows")
+    header = lines[0]
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise BenchError(f"the table has no column {', '.join(missing)}; its header is {' '.join(header)!r}")
+    rows = []
+    for number, row in enumerate(lines[1:], start=1):
+        if len(row) != len(header):
+            raise BenchError(f"row {number} of the table has {len(row)} columns, not {len(header)}")
+        try:
+            rows.append([float(value) for value in row])
+        except ValueError:
+            raise BenchError(f"row {number} of the table is not numbers: {' '.join(row)!r}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise BenchError("the table holds a value that is not finite")
+    return {name: data[:, header.index(name)] for name in names}
+
+
+def _checked(first, second, what):
+    first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
+    if first.ndim != 1 or first.shape != second.shape:
+        raise BenchError(f"{what}: the two series differ in shape")
+    if len(first) < 2:
+        raise BenchError(f"{what}: fewer than two points")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise BenchError(f"{what}: a value is not finite")
+    if not np.all(np.diff(first) > 0):
+        raise BenchError(f"{what}: the sweep does not rise steadily")
+    return first, second
+
+
+def box_ppm(temps, vref, reference_c: float = TRIM_TEMP_C) -> float:
+    """Box temperature coefficient: the spread of VREF, per kelvin of the sweep, per VREF at the reference."""
+    temps, vref = _checked(temps, vref, "box TC")
+    if not temps[0] <= reference_c <= temps[-1]:
+        raise BenchError(f"box TC: {reference_c} C lies outside the sweep, {temps[0]} to {temps[-1]} C")
+    reference = float(np.interp(reference_c, temps, vref))
+    if reference <= 0:
+        raise BenchError(f"box TC: VREF at {reference_c} C is {reference} V")
+    return float((vref.max() - vref.min()) / reference / (temps[-1] - temps[0]) * 1e6)
+
+
+def settle_us(times_s, vref, final: float, ramp_end_s: float, band: float = SETTLE_BAND) -> float:
+    """Microseconds from the end of the ramp until VREF stays within the band about its final value."""
+    times_s, vref = _checked(times_s, vref, "settle time")
+    if not (math.isfinite(final) and final > 0):
+        raise BenchError(f"settle time: the final value is {final} V")
+    if not times_s[0] <= ramp_end_s < times_s[-1]:
+        raise BenchError(f"settle time: the ramp ends at {ramp_end_s} s, outside the transient")
+    limit = band * final
+    outside = np.flatnonzero(np.abs(vref - final) > limit)
+    if len(outside) and outside[-1] == len(vref) - 1:
+        raise BenchError(f"VREF ends at {vref[-1]:.6g} V, outside {100 * band:g}% of its DC value {final:.6g} V")
+    if not len(outside):
+        return 0.0
+    # Linear crossing of the band's edge between the last point outside and the next
+    last = outside[-1]
+    edge = final + math.copysign(limit, vref[last] - final)
+    fraction = (vref[last] - edge) / (vref[last] - vref[last + 1])
+    crossing = times_s[last] + fraction * (times_s[last + 1] - times_s[last])
+    return max(0.0, (crossing - ramp_end_s) * 1e6)
+
+
+def rejection_db(frequencies, gains, at_hz: float) -> float:
+    """Supply rejection in dB at a frequency, from |vref/vdd|, interpolated on log scales."""
+    frequencies, gains = _checked(frequencies, gains, "supply rejection")
+    if frequencies[0] <= 0 or not np.all(gains > 0):
+        raise BenchError("supply rejection: a frequency or gain is not positive")
+    # The sweep's last point can miss its nominal frequency by a rounding
+    if not frequencies[0] * (1 - 1e-9) <= at_hz <= frequencies[-1] * (1 + 1e-9):
+        raise BenchError(f"supply rejection: {at_hz:g} Hz lies outside the sweep")
+    at = min(max(math.log10(at_hz), math.log10(frequencies[0])), math.log10(frequencies[-1]))
+    gain = np.interp(at, np.log10(frequencies), np.log10(gains))
+    return float(-20 * gain)
+
+
+def hbt_peak_v(table: dict) -> float:
+    """Largest HBT voltage magnitude; every HBT is diode-connected with its emitter on VSS, ground here."""
+    return float(max(np.abs(table["v(xdut.na)"]).max(), np.abs(table["v(xdut.nq)"]).max()))
+
+
+# ngspice runs
+
+def _trim_sources():
+    # Bit k of the code held on the Vcode source; 0.5 guards against a code solved a hair low
+    lines = []
+    for bit in range(TRIM_BITS):
+        low, high = 2 ** bit, 2 ** (bit + 1)
+        lines.append(f"Btrim{bit} trim{bit} 0 v = v(vdd) * (floor((v(code) + 0.5) / {low})"
+                     f" - 2 * floor((v(code) + 0.5) / {high}))")
+    return "\n".join(lines)
+
+
+class Run:
+    """One invocation's folder, with the corner's header and netlist from signoff."""
+
+    def __init__(self, bench: str):
+        self.header = self._input("SIGNOFF_HEADER")
+        self.netlist = self._input("SIGNOFF_NETLIST")
+        if shutil.which("ngspice") is None:
+            raise BenchError("ngspice is not on the path")
+        if os.environ.get("SIGNOFF_DIR"):
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.folder.mkdir(parents=True, exist_ok=True)
+        else:
+            (ROOT / "build" / "bandgap").mkdir(parents=True, exist_ok=True)
+            self.folder = Path(tempfile.mkdtemp(prefix=f"{bench}_", dir=ROOT / "build" / "bandgap"))
+        self._write_spiceinit()
+
+    @staticmethod
+    def _input(variable):
+        value = os.environ.get(variable)
+        if not value:
+            raise BenchError(f"{variable} is not set")
+        path = Path(value).resolve()
+        if not path.is_file():
+            raise BenchError(f"{variable} names no file: {value}")
+        return path
+
+    def _write_spiceinit(self):
+        # signoff's own .spiceinit stays in its spice folder, so a command loads the kit's OSDI models itself
+        if not os.environ.get("PDK_ROOT"):
+            raise BenchError("PDK_ROOT is not set")
+        folder = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+        models = sorted(folder.glob("*.osdi"))
+        if not models:
+            raise BenchError("no OSDI models under $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi")
+        lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {model}" for model in models]
+        (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    def simulate(self, name: str, code: int, control: str, supply: str = "dc {vdd} ac 1") -> str:
+        """Runs a deck around the DUT at a trim code; the log's text, once ngspice reported no error."""
+        deck = f"""Bandgap {name} run
+.include {self.header}
+.include {self.netlist}
+
+* Supply and trim code
+Vdd vdd 0 {supply}
+Vcode code 0 dc {code}
+{_trim_sources()}
+
+* Bias outputs held at 1.0 V
+Vibias1 ibias1 0 1.0
+Vibias2 ibias2 0 1.0
+
+xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 ibias1 ibias2 bandgap
+
+.control
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+{control.strip()}
+.endc
+.end
+"""
+        (self.folder / f"{name}.sp").write_text(deck)
+        log = self.folder / f"{name}.log"
+        with open(log, "w") as output:
+            run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=output,
+                                 stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        errors = [line.strip() for line in text.splitlines() if NGSPICE_ERROR.search(line)]
+        if run.returncode != 0 or errors:
+            detail = errors[0] if errors else f"exit status {run.returncode}"
+            raise BenchError(f"ngspice failed in {log}: {detail}")
+        return text
+
+    def table(self, name: str, names) -> dict:
+        path = self.folder / name
+        if not path.is_file():
+            raise BenchError(f"ngspice wrote no {path}")
+        try:
+            return read_table(path.read_text(), names)
+        except BenchError as error:
+            raise BenchError(f"{path}: {error}") from None
+
+
+def _repeat_at_trim(code: int) -> str:
+    return f"dc vcode {code} {code} 1 temp {TRIM_TEMP_C} {TRIM_TEMP_C} 1\nlet vref_trim_v = v(vref)\nprint vref_trim_v"
+
+
+def _check_repeat(log: str, trimmed: float):
+    repeated = read(log, ["vref_trim_v"])["vref_trim_v"]
+    if abs(repeated - trimmed) > REPEAT_TOLERANCE_V:
+        raise BenchError(f"VREF at the chosen code and {TRIM_TEMP_C} C is {repeated:.6f} V here but was "
+                         f"{trimmed:.6f} V in the trim search; the runs do not simulate the same circuit")
+
+
+def search(run: Run):
+    """The chosen code and its VREF, from VREF at every code at 27 C."""
+    run.simulate("trim", trim.CENTRE, f"dc vcode 0 {trim.CODES - 1} 1 temp {TRIM_TEMP_C} {TRIM_TEMP_C} 1\n"
+                                      "wrdata trim.txt v(vref)")
+    path = run.folder / "trim.txt"
+    if not path.is_file():
+        raise BenchError(f"ngspice wrote no {path}")
+    values = trim.read_sweep(path.read_text())
+    code = trim.nearest_code(values)
+    return code, values[code]
+
+
+def _temperature_table(run, name, names):
+    table = run.table(name, ["temp-sweep"] + names)
+    temps = table["temp-sweep"]
+    if abs(temps[0] - SWEEP_FIRST_C) > 1e-6 or abs(temps[-1] - SWEEP_LAST_C) > 1e-6:
+        raise BenchError(f"{name}: the sweep runs from {temps[0]} to {temps[-1]} C")
+    return table
+
+
+# Benches
+
+def bench_trim(run: Run) -> dict:
+    code, _ = search(run)
+    return {"code": code, "margin_codes": trim.margin(code)}
+
+
+def bench_dc(run: Run) -> dict:
+    code, trimmed = search(run)
+    log = run.simulate("dc", code, f"""
+op
+let vref_v = v(vref)
+let supply_ua = -1e6 * i(vdd)
+let ibias1_ua = 1e6 * i(vibias1)
+let ibias2_ua = 1e6 * i(vibias2)
+print vref_v supply_ua ibias1_ua ibias2_ua
+{TEMPERATURE_SWEEP}
+wrdata dc_temp.txt v(vref) v(xdut.na) v(xdut.nq)
+{_repeat_at_trim(code)}
+""")
+    _check_repeat(log, trimmed)
+    figures = read(log, ["vref_v", "supply_ua", "ibias1_ua", "ibias2_ua"])
+    table = _temperature_table(run, "dc_temp.txt", ["v(vref)", "v(xdut.na)", "v(xdut.nq)"])
+    return {"code": code, "vref_v": figures["vref_v"], "supply_ua": figures["supply_ua"],
+            "hbt_v_max_v": hbt_peak_v(table), "ibias1_ua": figures["ibias1_ua"], "ibias2_ua": figures["ibias2_ua"]}
+
+
+def bench_tc(run: Run) -> dict:
+    code, trimmed = search(run)
+    log = run.simulate("tc", code, f"""
+{TEMPERATURE_SWEEP}
+wrdata tc_trimmed.txt v(vref)
+alter vcode dc = {trim.CENTRE}
+{TEMPERATURE_SWEEP}
+wrdata tc_centre.txt v(vref)
+{_repeat_at_trim(code)}
+""")
+    _check_repeat(log, trimmed)
+    trimmed_sweep = _temperature_table(run, "tc_trimmed.txt", ["v(vref)"])
+    centre_sweep = _temperature_table(run, "tc_centre.txt", ["v(vref)"])
+    return {"code": code,
+            "box_ppm": box_ppm(trimmed_sweep["temp-sweep"], trimmed_sweep["v(vref)"]),
+            "untrimmed_box_ppm": box_ppm(centre_sweep["temp-sweep"], centre_sweep["v(vref)"])}
+
+
+def bench_psrr(run: Run) -> dict:
+    code, trimmed = search(run)
+    log = run.simulate("psrr", code, f"""
+ac dec {AC_POINTS_PER_DECADE} {AC_FIRST_HZ} {AC_LAST_HZ:g}
+let gain = mag(v(vref) / v(vdd))
+wrdata psrr.txt gain
+{_repeat_at_trim(code)}
+""")
+    _check_repeat(log, trimmed)
+    table = run.table("psrr.txt", ["frequency", "gain"])
+    frequencies, gains = table["frequency"], table["gain"]
+    return {"code": code, "dc_db": rejection_db(frequencies, gains, frequencies[0]),
+            "at_10meg_db": rejection_db(frequencies, gains, HIGH_FREQUENCY_HZ)}
+
+
+def bench_startup(run: Run) -> dict:
+    text = os.environ.get("SIGNOFF_RAMP_US")
+    if not text:
+        raise BenchError("SIGNOFF_RAMP_US is not set; the startup rows give it (at = {ramp_us = [...]})")
+    try:
+        ramp_us = float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_RAMP_US is not a number: {text!r}") from None
+    if not (math.isfinite(ramp_us) and ramp_us > 0):
+        raise BenchError(f"SIGNOFF_RAMP_US is {text}")
+    stop_us = ramp_us + AFTER_RAMP_US
+    code, trimmed = search(run)
+    # TRIM bits follow the ramped supply, as they would tied to VDD and VSS. The operating
+    # points come first: ngspice solved one from the end of a transient to a false point.
+    log = run.simulate("startup", code, f"""
+op
+let vref_final_v = v(vref)
+print vref_final_v
+{_repeat_at_trim(code)}
+tran 10n {stop_us:g}u 0 {MAX_STEP_NS}n
+wrdata startup.txt v(vref) v(xdut.na) v(xdut.nq)
+""", supply=f"dc {{vdd}} pwl(0 0 {ramp_us:g}u {{vdd}})")
+    _check_repeat(log, trimmed)
+    final = read(log, ["vref_final_v"])["vref_final_v"]
+    low, high = FINAL_VREF_V
+    if not low <= final <= high:
+        raise BenchError(f"the trimmed DC VREF is {final:.6g} V, outside {low} to {high} V, so start-up has no "
+                         "operating point to settle to")
+    table = run.table("startup.txt", ["time", "v(vref)", "v(xdut.na)", "v(xdut.nq)"])
+    if table["time"][-1] < stop_us * 1e-6 * (1 - 1e-6):
+        raise BenchError(f"the transient stopped at {table['time'][-1] * 1e6:g} us of {stop_us:g} us")
+    return {"code": code, "settle_us": settle_us(table["time"], table["v(vref)"], final, ramp_us * 1e-6),
+            "hbt_v_peak_v": hbt_peak_v(table)}
+
+
+BENCHES = {"trim": bench_trim, "dc": bench_dc, "tc": bench_tc, "psrr": bench_psrr, "startup": bench_startup}
+
+
+def main(argv) -> int:
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: bandgap.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    bench = argv[0]
+    try:
+        figures = BENCHES[bench](Run(bench))
+    except (BenchError, trim.TrimError, FigureError, OSError) as error:
+        print(f"bandgap {bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.7g}")
+    return 0

@@ -1,0 +1,31 @@
+* Ideal stand-in for the bandgap, whose figures follow from its equations; a test fixture only.
+.subckt bandgap VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBIAS1 IBIAS2
+.param tzero = 300.15
+.param threshold = 2.0
+
+* Trim code from the logic levels
+Bcode code VSS v = (v(TRIM0, VSS) > 0.5 * v(VDD, VSS) ? 1 : 0) + (v(TRIM1, VSS) > 0.5 * v(VDD, VSS) ? 2 : 0)
++ + (v(TRIM2, VSS) > 0.5 * v(VDD, VSS) ? 4 : 0) + (v(TRIM3, VSS) > 0.5 * v(VDD, VSS) ? 8 : 0)
++ + (v(TRIM4, VSS) > 0.5 * v(VDD, VSS) ? 16 : 0)
+
+* Start-up once the supply passes the threshold
+Benable enable VSS v = 0.5 * (1 + tanh((v(VDD, VSS) - threshold) / 0.02))
+
+* Core: 1.200 V at code 18, 27 C and 3.3 V; a PTAT step of 1.1 mV at 27 C, a bow peaking at 52.5 C
+Bcore core VSS v = v(enable, VSS) * (1.2 + 1.1m * (v(code, VSS) - 18) * (temper + 273.15) / tzero
++ - 0.2u * ((temper - 52.5) ** 2 - (27 - 52.5) ** 2) + 1m * (v(VDD, VSS) - 3.3))
+
+* Output filter, 2 us
+Rfilter core VREF 200k
+Cfilter VREF VSS 10p
+Ccouple VDD VREF 1f
+
+* Supply load and PTAT bias outputs
+Rload VDD VSS 330k
+Bibias1 VDD IBIAS1 i = v(enable, VSS) * 1u * (temper + 273.15) / tzero
+Bibias2 VDD IBIAS2 i = v(enable, VSS) * 1u * (temper + 273.15) / tzero
+
+* Diode-connected HBT branches, the B units 54.75 mV under the A unit at 27 C
+Bna na VSS v = v(enable, VSS) * (0.68 - 2m * (temper - 27))
+Bnq nq VSS v = v(enable, VSS) * (0.68 - 2m * (temper - 27) - 54.75m * (temper + 273.15) / tzero)
+.ends bandgap

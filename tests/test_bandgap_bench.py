@@ -1,0 +1,310 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from porcell import bandgap_bench as bench
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "tests/cases/bandgap_stub/bandgap_stub.toml"
+STUB = ROOT / "tests" / "cases" / "bandgap_stub" / "bandgap.spice"
+FIGURE_LINE = re.compile(r"^[A-Za-z_][A-Za-z0-9_]* = \S+$")
+
+
+# Expected figures from the stub's equations
+
+def stub_vref(code, temp, vdd):
+    return (1.2 + 1.1e-3 * (code - 18) * (temp + 273.15) / 300.15
+            - 0.2e-6 * ((temp - 52.5) ** 2 - (27 - 52.5) ** 2) + 1e-3 * (vdd - 3.3))
+
+
+def stub_box_ppm(code, vdd):
+    # Slope from the trim, bow about 52.5 C; the extremes are the vertex and the sweep's ends
+    slope = 1.1e-3 * (code - 18) / 300.15
+    vertex = min(max(52.5 + slope / 0.4e-6, 0), 105)
+    values = [stub_vref(code, temp, vdd) for temp in (0, vertex, 105)]
+    return (max(values) - min(values)) / stub_vref(code, 27, vdd) / 105 * 1e6
+
+
+# Plain computations
+
+def test_box_ppm_of_a_line_in_either_direction():
+    temps = np.arange(0.0, 106.0)
+    rising = 1.2 + 10e-6 * (temps - 27)
+    falling = 1.2 - 10e-6 * (temps - 27)
+    # 1.05 mV over 105 K at 1.2 V
+    assert bench.box_ppm(temps, rising) == pytest.approx(8.3333, abs=1e-4)
+    assert bench.box_ppm(temps, falling) == pytest.approx(8.3333, abs=1e-4)
+
+
+def test_box_ppm_with_the_extreme_inside_the_sweep():
+    temps = np.arange(0.0, 106.0)
+    bowed = 1.2 - 0.2e-6 * ((temps - 52) ** 2 - 25 ** 2)
+    # From the vertex at 52 C to the far end at 105 C
+    expected = 0.2e-6 * 53 ** 2 / 1.2 / 105 * 1e6
+    assert bench.box_ppm(temps, bowed) == pytest.approx(expected, rel=1e-9)
+    assert bench.box_ppm(temps, 2.4 - bowed) == pytest.approx(expected, rel=1e-9)
+
+
+def test_box_ppm_takes_the_reference_at_27_c_between_points():
+    temps = np.array([0.0, 20.0, 40.0, 105.0])
+    vref = np.array([1.0, 1.0, 2.0, 2.0])
+    # VREF at 27 C is 1.35 V by interpolation
+    assert bench.box_ppm(temps, vref) == pytest.approx(1.0 / 1.35 / 105 * 1e6)
+
+
+@pytest.mark.parametrize("temps, vref", [
+    ([30.0, 105.0], [1.2, 1.2]),
+    ([0.0], [1.2]),
+    ([0.0, 50.0, 105.0], [1.2, float("nan"), 1.2]),
+    ([0.0, 105.0, 50.0], [1.2, 1.2, 1.2]),
+    ([0.0, 50.0, 105.0], [1.2, 1.2]),
+    ([0.0, 105.0], [0.0, 0.0]),
+], ids=["27 C outside", "one point", "nan", "unsorted", "lengths", "zero reference"])
+def test_box_ppm_rejects_broken_input(temps, vref):
+    with pytest.raises(bench.BenchError):
+        bench.box_ppm(temps, vref)
+
+
+def test_settle_time_of_an_exponential_approach():
+    times = np.linspace(0, 60e-6, 60001)
+    vref = 1.2 * (1 - np.exp(-times / 2e-6))
+    assert bench.settle_us(times, vref, 1.2, 1e-6) == pytest.approx(2 * math.log(200) - 1, abs=1e-4)
+
+
+def test_settle_time_counts_a_last_excursion_just_before_the_end():
+    times = np.linspace(0, 100e-6, 101)
+    vref = np.full(101, 1.2)
+    # 6 mV is 0.5% of 1.2 V; 7 mV lies outside
+    vref[98] = 1.2 + 0.007
+    settle = bench.settle_us(times, vref, 1.2, 10e-6)
+    assert settle == pytest.approx(98 + 1 / 7 - 10, abs=1e-9)
+    vref[98] = 1.2 - 0.007
+    assert bench.settle_us(times, vref, 1.2, 10e-6) == pytest.approx(settle, abs=1e-9)
+
+
+def test_settle_time_just_inside_the_band_is_zero():
+    times = np.linspace(0, 100e-6, 101)
+    vref = np.full(101, 1.2)
+    vref[50:99] = 1.2 * 1.00499
+    vref[60] = 1.2 * 0.99501
+    assert bench.settle_us(times, vref, 1.2, 10e-6) == 0.0
+
+
+def test_settle_time_is_zero_when_vref_settles_during_the_ramp():
+    times = np.linspace(0, 100e-6, 101)
+    vref = np.minimum(times / 5e-6, 1.2)
+    assert bench.settle_us(times, vref, 1.2, 10e-6) == 0.0
+
+
+def test_settle_time_raises_when_vref_ends_outside_the_band():
+    times = np.linspace(0, 100e-6, 101)
+    vref = np.full(101, 1.2)
+    vref[-1] = 1.2 * 1.00501
+    with pytest.raises(bench.BenchError, match="outside 0.5%"):
+        bench.settle_us(times, vref, 1.2, 10e-6)
+    vref[-1] = 0.6
+    with pytest.raises(bench.BenchError, match="outside 0.5%"):
+        bench.settle_us(times, vref, 1.2, 10e-6)
+
+
+@pytest.mark.parametrize("times, vref, final, ramp_end", [
+    ([0.0, 1e-6, 2e-6], [1.2, float("nan"), 1.2], 1.2, 0.5e-6),
+    ([0.0, 2e-6, 1e-6], [1.2, 1.2, 1.2], 1.2, 0.5e-6),
+    ([0.0, 1e-6, 2e-6], [1.2, 1.2, 1.2], 1.2, 3e-6),
+    ([0.0, 1e-6, 2e-6], [1.2, 1.2, 1.2], float("nan"), 0.5e-6),
+    ([0.0, 1e-6, 2e-6], [1.2, 1.2], 1.2, 0.5e-6),
+], ids=["nan", "time runs back", "ramp past the end", "no final value", "lengths"])
+def test_settle_time_rejects_broken_input(times, vref, final, ramp_end):
+    with pytest.raises(bench.BenchError):
+        bench.settle_us(times, vref, final, ramp_end)
+
+
+def test_rejection_between_points_on_log_scales():
+    frequencies = np.array([1.0, 10.0, 100.0])
+    gains = np.array([1e-3, 1e-3, 1e-2])
+    assert bench.rejection_db(frequencies, gains, 1.0) == pytest.approx(60)
+    assert bench.rejection_db(frequencies, gains, 10 ** 1.5) == pytest.approx(50)
+    # The sweep's last point a rounding short of 100 Hz
+    assert bench.rejection_db(frequencies * (1 - 1e-12), gains, 100.0) == pytest.approx(40)
+
+
+@pytest.mark.parametrize("frequencies, gains, at", [
+    ([1.0, 10.0], [1e-3, 1e-3], 20.0),
+    ([1.0, 10.0], [1e-3, 0.0], 5.0),
+    ([1.0, 10.0], [1e-3, float("nan")], 5.0),
+], ids=["outside", "zero gain", "nan"])
+def test_rejection_rejects_broken_input(frequencies, gains, at):
+    with pytest.raises(bench.BenchError):
+        bench.rejection_db(frequencies, gains, at)
+
+
+TABLE = " temp-sweep          v(vref)             v(xdut.na)         \n" \
+        " 0.000000000000e+00  1.199279000000e+00  7.340000000000e-01 \n" \
+        " 1.000000000000e+00  1.199300000000e+00  7.320000000000e-01 \n"
+
+
+def test_read_table():
+    table = bench.read_table(TABLE, ["temp-sweep", "v(vref)"])
+    assert list(table["temp-sweep"]) == [0.0, 1.0]
+    assert table["v(vref)"][1] == pytest.approx(1.1993)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    TABLE.splitlines()[0],
+    TABLE.replace("v(vref)", "v(out)"),
+    TABLE.replace("1.199300000000e+00", "1.1993000x0000e+00"),
+    TABLE.replace("1.199300000000e+00", "nan"),
+    TABLE.replace("7.320000000000e-01 ", ""),
+], ids=["empty", "header only", "column missing", "garbled", "nan", "short row"])
+def test_read_table_rejects_broken_output(text):
+    with pytest.raises(bench.BenchError):
+        bench.read_table(text, ["temp-sweep", "v(vref)"])
+
+
+def test_a_repeat_that_moves_vref_by_a_tenth_of_a_step_fails():
+    bench._check_repeat("vref_trim_v = 1.20009\n", 1.2)
+    with pytest.raises(bench.BenchError, match="same circuit"):
+        bench._check_repeat("vref_trim_v = 1.20011\n", 1.2)
+
+
+# The benches through signoff on the stand-in
+
+def simulate(name, *options):
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on the path")
+    run = subprocess.run(["signoff", "sim", CONFIG, name, "--schematic", *options],
+                         cwd=ROOT, capture_output=True, text=True, timeout=600)
+    found = {}
+    for line in run.stdout.splitlines():
+        match = re.match(rf"{name} (\S+(?: ramp_us=\S+)?): (.*)$", line)
+        if match:
+            found[match.group(1)] = {key: float(value) for key, value in re.findall(r"(\w+)=(\S+?)(?:,|$)",
+                                                                                     match.group(2))}
+    assert run.returncode == 0 and found, run.stdout + run.stderr
+    return found
+
+
+CORNERS = {"tt": (27, 3.3), "slow_cold": (0, 3.0), "fast_hot": (105, 3.6)}
+
+
+def test_trim_picks_the_stub_code_at_27_c():
+    found = simulate("trim")
+    for corner in CORNERS:
+        assert found[corner]["code"] == 18
+        assert found[corner]["margin_codes"] == 13
+    # At slow_cold's own 0 C, code 19 would lie nearer the target, so code 18 shows the trim ran at 27 C
+    assert abs(stub_vref(19, 0, 3.0) - 1.2) < abs(stub_vref(18, 0, 3.0) - 1.2)
+
+
+def test_dc_figures_at_each_corner():
+    found = simulate("dc")
+    for corner, (temp, vdd) in CORNERS.items():
+        figures = found[corner]
+        bias_ua = (temp + 273.15) / 300.15
+        assert figures["code"] == 18
+        assert figures["vref_v"] == pytest.approx(stub_vref(18, temp, vdd), abs=1e-4)
+        assert figures["supply_ua"] == pytest.approx(vdd / 330e3 * 1e6 + 2 * bias_ua, rel=1e-3)
+        assert figures["ibias1_ua"] == pytest.approx(bias_ua, rel=1e-3)
+        assert figures["ibias2_ua"] == pytest.approx(bias_ua, rel=1e-3)
+        # The A unit at 0 C
+        assert figures["hbt_v_max_v"] == pytest.approx(0.734, abs=1e-4)
+
+
+def test_startup_figures_at_tt():
+    found = simulate("startup", "--corner", "tt")
+    # The core starts as the supply passes 2.0 V, then the 2 us filter closes to 0.5%
+    fast = found["tt ramp_us=1"]
+    assert fast["settle_us"] == pytest.approx(2.0 / 3.3 + 2 * math.log(200) - 1, abs=0.02)
+    assert fast["hbt_v_peak_v"] == pytest.approx(0.68, abs=1e-4)
+    slow = found["tt ramp_us=100"]
+    assert slow["settle_us"] == 0
+    assert slow["hbt_v_peak_v"] == pytest.approx(0.68, abs=1e-4)
+
+
+def test_tc_figures_at_tt():
+    figures = simulate("tc", "--corner", "tt")["tt"]
+    assert figures["box_ppm"] == pytest.approx(stub_box_ppm(18, 3.3), rel=1e-3)
+    assert figures["untrimmed_box_ppm"] == pytest.approx(stub_box_ppm(16, 3.3), rel=1e-3)
+
+
+def test_psrr_figures_at_tt():
+    figures = simulate("psrr", "--corner", "tt")["tt"]
+    # 1 mV/V through 200 kOhm and 10 pF, with 1 fF from VDD to VREF
+    omega = 2 * math.pi * 10e6
+    gain = abs((1e-3 + 1j * omega * 200e3 * 1e-15) / (1 + 1j * omega * 200e3 * (10e-12 + 1e-15)))
+    assert figures["dc_db"] == pytest.approx(60, abs=0.01)
+    assert figures["at_10meg_db"] == pytest.approx(-20 * math.log10(gain), abs=0.01)
+
+
+# The command alone, on broken circuits
+
+def command(tmp_path, name, netlist, ramp_us="1"):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=3.3\n")
+    environment = {**os.environ, "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                   "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_RAMP_US": ramp_us}
+    if netlist is None:
+        del environment["SIGNOFF_NETLIST"]
+    return subprocess.run(["python3", "benches/bandgap.py", name], cwd=ROOT, capture_output=True, text=True,
+                          env=environment)
+
+
+def variant(tmp_path, old, new):
+    text = STUB.read_text()
+    assert old in text
+    path = tmp_path / "bandgap.spice"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_the_command_prints_figures_only(tmp_path):
+    run = command(tmp_path, "dc", STUB)
+    assert run.returncode == 0, run.stderr
+    lines = run.stdout.splitlines()
+    assert lines and all(FIGURE_LINE.match(line) for line in lines), run.stdout
+
+
+def test_startup_fails_when_the_transient_sticks_away_from_the_dc_point(tmp_path):
+    # At time zero, so in every DC analysis, the core is whole; in the transient it sticks at half
+    netlist = variant(tmp_path, "Bcore core VSS v = v(enable, VSS) *",
+                      "Bcore core VSS v = (time > 0 ? 0.5 : 1) * v(enable, VSS) *")
+    run = command(tmp_path, "startup", netlist)
+    assert run.returncode == 1
+    assert "outside 0.5% of its DC value" in run.stderr
+
+
+def test_startup_fails_when_the_dc_vref_is_out_of_its_window(tmp_path):
+    netlist = variant(tmp_path, "(1.2 + 1.1m", "(0.9 + 1.1m")
+    run = command(tmp_path, "startup", netlist)
+    assert run.returncode == 1
+    assert "outside 1.15 to 1.25 V" in run.stderr
+
+
+def test_startup_fails_without_its_ramp(tmp_path):
+    run = command(tmp_path, "startup", STUB, ramp_us="")
+    assert run.returncode == 1
+    assert "SIGNOFF_RAMP_US" in run.stderr
+
+
+def test_a_failed_simulation_fails_the_command(tmp_path):
+    netlist = variant(tmp_path, ".subckt bandgap ", ".subckt other ")
+    run = command(tmp_path, "dc", netlist)
+    assert run.returncode == 1
+    assert "ngspice failed" in run.stderr
+
+
+def test_the_command_fails_without_a_netlist(tmp_path):
+    run = command(tmp_path, "trim", None)
+    assert run.returncode == 1
+    assert "SIGNOFF_NETLIST" in run.stderr
+
+
+def test_the_command_needs_a_known_bench(tmp_path):
+    assert command(tmp_path, "noise", STUB).returncode == 2
