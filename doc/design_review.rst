@@ -12,12 +12,13 @@ is "porcell architecture".
 State of the repository
 -----------------------
 
-The repository holds so far the primitives: sg13_hv current mirrors, the
+The repository holds the primitives (sg13_hv current mirrors, the
 differential pair, guard rings, the npn13G2 arrays and the rppd and cap_cmim
-arrays, with their test cells.
-The bandgap, the converter, the sizing studies and the charge-balance model
-``porcell.adc`` are not built yet. Most findings are
-therefore open, and each row names the later part that will cover it.
+arrays, with their test cells) and the bandgap's schematic, its sizing study
+and its benches. The bandgap's layout, the converter and the charge-balance
+model ``porcell.adc`` are not built yet. The bandgap's figures quoted below
+come from ``signoff run signoff/bandgap.toml`` on the schematic and from the
+studies that the bandgap design note names.
 
 Findings of the first plan
 --------------------------
@@ -43,8 +44,11 @@ Findings of the first plan
        within 1.15 to 1.25 V and a box TC of at most 16 ppm/K in one design.
        The design note's calculated V_CORE agrees with simulation within 2%.
        The ``hbt_ratio_1to1`` fault follows.
-     - Open. Covered by the bandgap schematic and benches (``dc`` and ``tc``
-       rows), and by the bandgap layout for the fault.
+     - Partly. On the schematic, VREF lies within 1.1986 to 1.2011 V and
+       the box TC within 5.79 to 6.67 ppm/K at the three corners. The core
+       node sits at 0.907 V with a divider gain of 1.149, and the hand
+       calculation of VC agrees with simulation within 0.1%. The rows wait
+       for the layout, and the ``hbt_ratio_1to1`` fault for the layout.
    * - DR-2
      - The HBT and rppd corners shift VBE by a pure PTAT slope, which tilts
        VREF to 17 to 25 ppm/K at slow_cold and to 31 ppm/K where res bcs
@@ -58,9 +62,11 @@ Findings of the first plan
      - After the trim search, ``tc`` and the converter's drift hold 16 ppm/K
        and 2 LSB at slow_cold, fast_hot and the two crossings of passives
        against HBTs.
-     - Open. Covered by the bandgap schematic and benches (trim search,
-       ``tc`` and ``trim`` rows), by the ``linearity`` bench for drift and
-       by the corner study for the crossings.
+     - Partly. After the trim the box TC is 5.79 to 6.67 ppm/K at the three
+       corners and 4.84 to 5.64 ppm/K at the six crossings of passives
+       against HBTs, all on the schematic (``studies/bandgap_crossings.py``).
+       The trim LSB was widened after a 300-sample run left one sample at
+       the end of the range. The converter's drift waits for the converter.
    * - DR-3
      - The kit's mismatch card varies IS by 10% in each npn13G2 instance.
        With one A unit against eight B units, sigma(VREF) is about 31 mV
@@ -74,8 +80,10 @@ Findings of the first plan
        300-sample study outside CI agrees with the calculated sigma(VREF)
        within 20%.
      - Partly. The 4:32 array ``hbt_array_4x32`` passes drc and lvs in the
-       primitives sign-off. The mismatch rows wait for the bandgap schematic
-       and benches.
+       primitives sign-off. On the schematic, 30 samples give VREF of 1.1982
+       to 1.2020 V and a trim margin of at least 6 codes. A 300-sample trim
+       run gave sigma(VREF) at code 16 of 15.03 mV against 15.57 mV by hand,
+       and a least margin of 4 codes. The rows wait for the layout.
    * - DR-4
      - At slow_cold a start-up released at VREF = 0.5 V leaves about 0.17 nA
        in each branch. The amplifier then sees 0.23 mV, and an offset of
@@ -88,8 +96,14 @@ Findings of the first plan
        study adds +6 mV and -6 mV in series with the amplifier input and a
        start from VREF = 0.55 V with the supply up. Each case settles within
        20 us.
-     - Open. Covered by the bandgap schematic and benches (``startup``
-       rows) and by the corner study. R2-2 and R2-3 below add to it.
+     - Partly. The start-up releases on one eighth of the pass current
+       against a threshold from a bias that does not depend on the core.
+       The ``startup`` rows settle within 1.48 to 15.10 us on the
+       schematic. The project's own row ``startup_time_offset`` adds +6 and
+       -6 mV at the amplifier input after the trim and settles within 17.53
+       us at every corner. Of the corner study's 18 start-up cases at code
+       16, 17 settle within 18.34 us and one stops in ngspice (tt, -6 mV,
+       1 us ramp). The rows wait for the layout.
    * - DR-5
      - With the comparator latch and the synchronising flip-flop on the same
        clock edge, the reference acts one clock late and each threshold
@@ -173,10 +187,10 @@ Findings of the first plan
 Cases of the second review
 --------------------------
 
-The four cases below were found by reading the plan. None has been simulated
-yet, because the blocks they concern are not built. Each states the rule that
-the design of its part must follow, and each stays on the pending list until
-the shortest run that would show it has been made on that part.
+The four cases below were found by reading the plan. Each states the rule
+that the design of its part must follow. The two bandgap cases were run on
+the bandgap's schematic. The two converter cases stay on the pending list
+until the shortest run that would show them has been made on the converter.
 
 .. list-table::
    :header-rows: 1
@@ -210,7 +224,11 @@ the shortest run that would show it has been made on that part.
        V_CORE = 0.7 V and below the lowest running current of the pass
        device. The start-up cases with an offset in series with the
        amplifier input run on the schematic, before layout.
-     - Not built yet. Listed as ``bandgap:review:startup_release_divider``.
+     - Already handled by the design. The threshold lies between the
+       divider's share at VC = 0.7 V and the running current at every corner
+       (0.31 to 0.37 uA, 0.52 to 0.60 uA and 0.83 to 1.17 uA on the sensed
+       copy). The offset cases run on the schematic as the row
+       ``startup_time_offset`` and settle within 17.53 us.
    * - R2-3
      - bandgap ``startup`` bench, row ``startup_time``
      - A bench that takes the final value from the end of the transient
@@ -220,7 +238,10 @@ the shortest run that would show it has been made on that part.
      - The final value is the trimmed DC VREF of the same corner, which must
        lie within 1.15 to 1.25 V. The run fails when the transient does not
        end within 0.5% of it.
-     - Not built yet. Listed as ``bandgap:review:startup_final_value``.
+     - Fixed in the ``startup`` bench, which takes its final value from the
+       trimmed DC VREF, checks it within 1.15 to 1.25 V and fails when the
+       transient ends outside 0.5% of it. A test makes a stand-in bandgap
+       stick at half its output in the transient, and the bench fails.
    * - R2-4
      - ``sd_adc`` pins and ``sd_counter``
      - No bench reads D or DONE from the joined converter. A counter that

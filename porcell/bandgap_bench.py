@@ -1,4 +1,4 @@
-"""Bandgap benches run by signoff as commands: trim, dc, tc, psrr and startup."""
+"""Bandgap benches run by signoff as commands: trim, dc, tc, psrr, startup and startup_offset."""
 
 import math
 import os
@@ -136,6 +136,16 @@ def hbt_peak_v(table: dict) -> float:
     return float(max(np.abs(table["v(xdut.na)"]).max(), np.abs(table["v(xdut.nq)"]).max()))
 
 
+def with_offset(netlist: str, offset_mv: float) -> str:
+    """The netlist with a source in series with the gate of XMIA, so that the amplifier holds
+    V(NA) - V(NB) at minus the offset."""
+    line = re.search(r"^XMIA D1A NA TAIL TAIL .*$", netlist, re.M)
+    if line is None:
+        raise BenchError("no input device XMIA on NA in the netlist")
+    shifted = line.group(0).replace("XMIA D1A NA ", "XMIA D1A NAOFFSET ", 1)
+    return netlist.replace(line.group(0), f"{shifted}\nVOFFSET NAOFFSET NA {offset_mv:g}m")
+
+
 # ngspice runs
 
 def _trim_sources():
@@ -244,7 +254,7 @@ def _check_repeat(log: str, trimmed: float):
 
 
 def search(run: Run):
-    """The chosen code and its VREF, from VREF at every code at 27 C."""
+    """The chosen code, VREF at every code at 27 C, and VREF at the chosen code."""
     run.simulate("trim", trim.CENTRE, f"dc vcode 0 {trim.CODES - 1} 1 temp {TRIM_TEMP_C} {TRIM_TEMP_C} 1\n"
                                       "wrdata trim.txt v(vref)")
     path = run.folder / "trim.txt"
@@ -252,7 +262,7 @@ def search(run: Run):
         raise BenchError(f"ngspice wrote no {path}")
     values = trim.read_sweep(path.read_text())
     code = trim.nearest_code(values)
-    return code, values[code]
+    return code, values, values[code]
 
 
 def _temperature_table(run, name, names):
@@ -266,12 +276,12 @@ def _temperature_table(run, name, names):
 # Benches
 
 def bench_trim(run: Run) -> dict:
-    code, _ = search(run)
-    return {"code": code, "margin_codes": trim.margin(code)}
+    code, values, _ = search(run)
+    return {"code": code, "margin_codes": trim.margin(code), "vref_centre_v": values[trim.CENTRE]}
 
 
 def bench_dc(run: Run) -> dict:
-    code, trimmed = search(run)
+    code, _, trimmed = search(run)
     log = run.simulate("dc", code, f"""
 op
 let vref_v = v(vref)
@@ -291,7 +301,7 @@ wrdata dc_temp.txt v(vref) v(xdut.na) v(xdut.nq)
 
 
 def bench_tc(run: Run) -> dict:
-    code, trimmed = search(run)
+    code, _, trimmed = search(run)
     log = run.simulate("tc", code, f"""
 {TEMPERATURE_SWEEP}
 wrdata tc_trimmed.txt v(vref)
@@ -309,7 +319,7 @@ wrdata tc_centre.txt v(vref)
 
 
 def bench_psrr(run: Run) -> dict:
-    code, trimmed = search(run)
+    code, _, trimmed = search(run)
     log = run.simulate("psrr", code, f"""
 ac dec {AC_POINTS_PER_DECADE} {AC_FIRST_HZ} {AC_LAST_HZ:g}
 let gain = mag(v(vref) / v(vdd))
@@ -323,18 +333,26 @@ wrdata psrr.txt gain
             "at_10meg_db": rejection_db(frequencies, gains, HIGH_FREQUENCY_HZ)}
 
 
-def bench_startup(run: Run) -> dict:
-    text = os.environ.get("SIGNOFF_RAMP_US")
+def _parameter(name: str) -> float:
+    variable = f"SIGNOFF_{name.upper()}"
+    text = os.environ.get(variable)
     if not text:
-        raise BenchError("SIGNOFF_RAMP_US is not set; the startup rows give it (at = {ramp_us = [...]})")
+        raise BenchError(f"{variable} is not set; the rows of this bench give it (at = {{{name} = [...]}})")
     try:
-        ramp_us = float(text)
+        value = float(text)
     except ValueError:
-        raise BenchError(f"SIGNOFF_RAMP_US is not a number: {text!r}") from None
-    if not (math.isfinite(ramp_us) and ramp_us > 0):
-        raise BenchError(f"SIGNOFF_RAMP_US is {text}")
+        raise BenchError(f"{variable} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{variable} is {text}")
+    return value
+
+
+def bench_startup(run: Run) -> dict:
+    ramp_us = _parameter("ramp_us")
+    if ramp_us <= 0:
+        raise BenchError(f"SIGNOFF_RAMP_US is {ramp_us:g}")
     stop_us = ramp_us + AFTER_RAMP_US
-    code, trimmed = search(run)
+    code, _, trimmed = search(run)
     # TRIM bits follow the ramped supply, as they would tied to VDD and VSS. The operating
     # points come first: ngspice solved one from the end of a transient to a false point.
     log = run.simulate("startup", code, f"""
@@ -358,7 +376,17 @@ wrdata startup.txt v(vref) v(xdut.na) v(xdut.nq)
             "hbt_v_peak_v": hbt_peak_v(table)}
 
 
-BENCHES = {"trim": bench_trim, "dc": bench_dc, "tc": bench_tc, "psrr": bench_psrr, "startup": bench_startup}
+def bench_startup_offset(run: Run) -> dict:
+    # The trim search runs with the offset in place, as a 27 C trim of the part would
+    offset_mv = _parameter("offset_mv")
+    shifted = run.folder / "bandgap_offset.spice"
+    shifted.write_text(with_offset(run.netlist.read_text(), offset_mv))
+    run.netlist = shifted
+    return bench_startup(run)
+
+
+BENCHES = {"trim": bench_trim, "dc": bench_dc, "tc": bench_tc, "psrr": bench_psrr, "startup": bench_startup,
+           "startup_offset": bench_startup_offset}
 
 
 def main(argv) -> int:

@@ -245,11 +245,13 @@ def test_psrr_figures_at_tt():
 
 # The command alone, on broken circuits
 
-def command(tmp_path, name, netlist, ramp_us="1"):
+def command(tmp_path, name, netlist, ramp_us="1", offset_mv=None):
     header = tmp_path / "header.spice"
     header.write_text(".temp 27\n.param vdd=3.3\n")
     environment = {**os.environ, "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
                    "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_RAMP_US": ramp_us}
+    if offset_mv is not None:
+        environment["SIGNOFF_OFFSET_MV"] = offset_mv
     if netlist is None:
         del environment["SIGNOFF_NETLIST"]
     return subprocess.run(["python3", "benches/bandgap.py", name], cwd=ROOT, capture_output=True, text=True,
@@ -291,6 +293,35 @@ def test_startup_fails_without_its_ramp(tmp_path):
     run = command(tmp_path, "startup", STUB, ramp_us="")
     assert run.returncode == 1
     assert "SIGNOFF_RAMP_US" in run.stderr
+
+
+INPUT_PAIR = """XMIA D1A NA TAIL TAIL sg13_hv_pmos w=20u l=2u ng=4
+XMIB D1B NB TAIL TAIL sg13_hv_pmos w=20u l=2u ng=4
+"""
+
+
+def test_offset_source_lies_in_series_with_the_gate_on_na():
+    shifted = bench.with_offset(INPUT_PAIR, -6)
+    assert "XMIA D1A NAOFFSET TAIL TAIL sg13_hv_pmos w=20u l=2u ng=4\nVOFFSET NAOFFSET NA -6m\n" in shifted
+    assert "XMIB D1B NB TAIL TAIL" in shifted
+
+
+def test_offset_needs_the_input_device():
+    with pytest.raises(bench.BenchError, match="XMIA"):
+        bench.with_offset(INPUT_PAIR.replace("XMIA D1A NA", "XMIA D1A NB"), 6)
+
+
+def test_startup_offset_fails_on_a_netlist_without_the_input_device(tmp_path):
+    run = command(tmp_path, "startup_offset", STUB, offset_mv="6")
+    assert run.returncode == 1
+    assert "no input device XMIA" in run.stderr
+
+
+@pytest.mark.parametrize("offset_mv", [None, "", "6x", "nan"], ids=["missing", "empty", "garbled", "nan"])
+def test_startup_offset_fails_without_a_number_for_its_offset(tmp_path, offset_mv):
+    run = command(tmp_path, "startup_offset", STUB, offset_mv=offset_mv)
+    assert run.returncode == 1
+    assert "SIGNOFF_OFFSET_MV" in run.stderr
 
 
 def test_a_failed_simulation_fails_the_command(tmp_path):

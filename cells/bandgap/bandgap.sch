@@ -189,13 +189,13 @@ C {devices/lab_pin.sym} 620 800 0 1 {name=l144 lab=VSS}
 C {sg13g2_pr/rppd.sym} 800 800 0 0 {name=R1 w=1u l=105.38u m=1 b=0 body=VSS}
 C {devices/lab_pin.sym} 800 770 0 0 {name=l145 lab=NB}
 C {devices/lab_pin.sym} 800 830 0 0 {name=l146 lab=NQ}
-C {sg13g2_pr/rppd.sym} 1000 800 0 0 {name=R2A w=1u l=417.84u m=1 b=0 body=VSS}
+C {sg13g2_pr/rppd.sym} 1000 800 0 0 {name=R2A w=1u l=392.07u m=1 b=0 body=VSS}
 C {devices/lab_pin.sym} 1000 770 0 0 {name=l147 lab=VS}
 C {devices/lab_pin.sym} 1000 830 0 0 {name=l148 lab=NA}
-C {sg13g2_pr/rppd.sym} 1200 800 0 0 {name=R2B w=1u l=417.84u m=1 b=0 body=VSS}
+C {sg13g2_pr/rppd.sym} 1200 800 0 0 {name=R2B w=1u l=392.07u m=1 b=0 body=VSS}
 C {devices/lab_pin.sym} 1200 770 0 0 {name=l149 lab=VS}
 C {devices/lab_pin.sym} 1200 830 0 0 {name=l150 lab=NB}
-C {sg13g2_pr/rppd.sym} 1400 800 0 0 {name=RTOP w=1u l=150u m=1 b=0 body=VSS}
+C {sg13g2_pr/rppd.sym} 1400 800 0 0 {name=RTOP w=1u l=150.02u m=1 b=0 body=VSS}
 C {devices/lab_pin.sym} 1400 770 0 0 {name=l151 lab=VREF}
 C {devices/lab_pin.sym} 1400 830 0 0 {name=l152 lab=VC}
 C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=RBOT w=1u l=1007.69u m=1 b=0 body=VSS}
@@ -204,7 +204,7 @@ C {devices/lab_pin.sym} 0 1030 0 0 {name=l154 lab=VSS}
 C {sg13g2_pr/rppd.sym} 200 1000 0 0 {name=RC0 w=4u l=8u m=1 b=0 body=VSS}
 C {devices/lab_pin.sym} 200 970 0 0 {name=l155 lab=VC}
 C {devices/lab_pin.sym} 200 1030 0 0 {name=l156 lab=T5}
-C {sg13g2_pr/rppd.sym} 400 1000 0 0 {name=RT4 w=4u l=147.2u m=1 b=0 body=VSS}
+C {sg13g2_pr/rppd.sym} 400 1000 0 0 {name=RT4 w=4u l=200u m=1 b=0 body=VSS}
 C {devices/lab_pin.sym} 400 970 0 0 {name=l157 lab=T5}
 C {devices/lab_pin.sym} 400 1030 0 0 {name=l158 lab=T4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 1000 0 0 {name=MSW4 w=40u l=0.45u ng=1 m=1}
@@ -222,7 +222,7 @@ C {devices/lab_pin.sym} 1020 970 0 1 {name=l167 lab=TRIMB4}
 C {devices/lab_pin.sym} 980 1000 0 0 {name=l168 lab=TRIM4}
 C {devices/lab_pin.sym} 1020 1030 0 1 {name=l169 lab=VSS}
 C {devices/lab_pin.sym} 1020 1000 0 1 {name=l170 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1200 1000 0 0 {name=RT3 w=4u l=73.6u m=1 b=0 body=VSS}
+C {sg13g2_pr/rppd.sym} 1200 1000 0 0 {name=RT3 w=4u l=100u m=1 b=0 body=VSS}
 C {devices/lab_pin.sym} 1200 970 0 0 {name=l171 lab=T4}
 C {devices/lab_pin.sym} 1200 1030 0 0 {name=l172 lab=T3}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1000 0 0 {name=MSW3 w=40u l=0.45u ng=1 m=1}
@@ -240,7 +240,7 @@ C {devices/lab_pin.sym} 220 1170 0 1 {name=l181 lab=TRIMB3}
 C {devices/lab_pin.sym} 180 1200 0 0 {name=l182 lab=TRIM3}
 C {devices/lab_pin.sym} 220 1230 0 1 {name=l183 lab=VSS}
 C {devices/lab_pin.sym} 220 1200 0 1 {name=l184 lab=VSS}
-C {sg13g2_pr/rppd.sym} 400 1200 0 0 {name=RT2 w=4u l=36.8u m=1 b=0 body=VSS}
+C {sg13g2_pr/rppd.sym} 400 1200 0 0 {name=RT2 w=4u l=50u m=1 b=0 body=VSS}
 C {devices/lab_pin.sym} 400 1170 0 0 {name=l185 lab=T3}
 C {devices/lab_pin.sym} 400 1230 0 0 {name=l186 lab=T2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 1200 0 0 {name=MSW2 w=40u l=0.45u ng=1 m=1}
@@ -258,7 +258,7 @@ C {devices/lab_pin.sym} 1020 1170 0 1 {name=l195 lab=TRIMB2}
 C {devices/lab_pin.sym} 980 1200 0 0 {name=l196 lab=TRIM2}
 C {devices/lab_pin.sym} 1020 1230 0 1 {name=l197 lab=VSS}
 C {devices/lab_pin.sym} 1020 1200 0 1 {name=l198 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1200 1200 0 0 {name=RT1 w=4u l=18.4u m=1 b=0 body=VSS}
+C {sg13g2_pr/rppd.sym} 1200 1200 0 0 {name=RT1 w=4u l=25u m=1 b=0 body=VSS}
 C {devices/lab_pin.sym} 1200 1170 0 0 {name=l199 lab=T2}
 C {devices/lab_pin.sym} 1200 1230 0 0 {name=l200 lab=T1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1200 0 0 {name=MSW1 w=40u l=0.45u ng=1 m=1}
@@ -276,7 +276,7 @@ C {devices/lab_pin.sym} 220 1370 0 1 {name=l209 lab=TRIMB1}
 C {devices/lab_pin.sym} 180 1400 0 0 {name=l210 lab=TRIM1}
 C {devices/lab_pin.sym} 220 1430 0 1 {name=l211 lab=VSS}
 C {devices/lab_pin.sym} 220 1400 0 1 {name=l212 lab=VSS}
-C {sg13g2_pr/rppd.sym} 400 1400 0 0 {name=RT0 w=4u l=9.2u m=1 b=0 body=VSS}
+C {sg13g2_pr/rppd.sym} 400 1400 0 0 {name=RT0 w=4u l=12.5u m=1 b=0 body=VSS}
 C {devices/lab_pin.sym} 400 1370 0 0 {name=l213 lab=T1}
 C {devices/lab_pin.sym} 400 1430 0 0 {name=l214 lab=VS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 1400 0 0 {name=MSW0 w=40u l=0.45u ng=1 m=1}

@@ -80,7 +80,7 @@ def objective(figures):
 
 study = Study(
     name="bandgap",
-    parameters=(Parameter("r2_l", 400.0, 460.0, step=0.01), Parameter("rtop_l", 130.0, 170.0, step=0.01)),
+    parameters=(Parameter("r2_l", 370.0, 430.0, step=0.01), Parameter("rtop_l", 130.0, 170.0, step=0.01)),
     decks=(Deck("tt", NETLIST, FIGURES, kit_models("tt") + (".temp 27",)),
            Deck("slow_cold", NETLIST, FIGURES, kit_models("ss", "wcs", "wcs", "wcs") + (".temp 0",), {"vdd": 3.0}),
            Deck("fast_hot", NETLIST, FIGURES, kit_models("ff", "bcs", "bcs", "bcs") + (".temp 105",), {"vdd": 3.6})),

@@ -1,0 +1,340 @@
+"""Hand calculation of the bandgap core, divider, trim and mismatch, from the kit's model cards.
+
+The equations are the textbook ones for a Kuijk core with an ideal amplifier, so that a
+simulation of the schematic can be held against them. The VBIC card's reverse Early effect is
+kept, as it raises VBE by about 3 mV. Left out: base current, the trim switches' on-resistance,
+self-heating and the amplifier's finite gain.
+"""
+
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from porcell.bandgap_bench import with_offset
+from porcell.sizing import kit_models, load_parameters, spice_init
+
+ROOT = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "build" / "netlist" / "bandgap.spice"
+SIZING = ROOT / "sizing" / "bandgap"
+FIGURE = re.compile(r"^(\S+) = (\S+)$", re.M)
+ERROR = re.compile(r"^\s*error\b|aborted|timestep too small", re.I | re.M)
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+ZERO_C_K = 273.15
+
+A_UNITS, B_UNITS = 4, 32
+TRIM_BITS = 5
+RATIO_WIDTH_UM = 1.0
+
+# Mismatch of the kit's cards, per unit of area in um2 for the MOS threshold
+HBT_AREA_SIGMA = 0.1
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class CardError(ValueError):
+    pass
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def design_sizes() -> dict:
+    """The bandgap's sizes: the design's table, then the sizing study's result over it."""
+    found = load_parameters(SIZING / "sizes.toml")
+    found.update(load_parameters(SIZING / "parameters.toml"))
+    return found
+
+
+@dataclass(frozen=True)
+class Hbt:
+    """One npn13G2 unit of Nx = 1 as its VBIC card gives it."""
+    saturation_a: float
+    emission: float
+    emission_tc: float
+    gap_ev: float
+    saturation_exponent: float
+    nominal_c: float
+    emitter_ohm: float
+    emitter_exponent: float
+    junction_v: float
+    grading: float
+    reverse_early_v: float
+    forward_bias_fraction: float
+
+
+@dataclass(frozen=True)
+class Rppd:
+    """The rppd card: sheet resistance, width offset in um, head resistance in ohm um, and TC."""
+    sheet_ohm: float
+    width_offset_um: float
+    head_ohm_um: float
+    tc1: float
+    tc2: float
+    nominal_c: float = 27.0
+
+    def ohm(self, length_um: float, width_um: float, temp_c: float = 27.0) -> float:
+        if length_um <= 0 or width_um <= 0:
+            raise ValueError(f"rppd of {width_um} x {length_um} um")
+        body = self.sheet_ohm * length_um / (width_um + self.width_offset_um)
+        heads = 2 * self.head_ohm_um / width_um
+        rise = temp_c - self.nominal_c
+        return (body + heads) * (1 + self.tc1 * rise + self.tc2 * rise ** 2)
+
+
+# Model cards
+
+def _block(text: str, start: str, end: str, what: str) -> str:
+    match = re.search(rf"^\s*{start}\s*$(.*?)^\s*{end}\b", text, re.M | re.S | re.I)
+    if match is None:
+        raise CardError(f"no {what} in the card")
+    return match.group(1)
+
+
+def _value(block: str, name: str, what: str) -> str:
+    match = re.search(rf"^\s*(?:\+|\.param)\s*{name}\s*=\s*('[^']*'|\S+)", block, re.M | re.I)
+    if match is None:
+        raise CardError(f"{what} has no {name}")
+    return match.group(1).strip("'")
+
+
+def _number(text: str, name: str, what: str) -> float:
+    try:
+        return float(text)
+    except ValueError:
+        raise CardError(f"{what}: {name} = {text!r} is not a number") from None
+
+
+def _scaled(text: str, pattern: str, name: str, what: str) -> float:
+    """The leading coefficient of a card expression of a known form."""
+    match = re.fullmatch(rf"({NUMBER})\*{pattern}", text.replace(" ", ""))
+    if match is None:
+        raise CardError(f"{what}: {name} = {text!r} is not of the form number*{pattern}")
+    return float(match.group(1))
+
+
+def read_hbt(card: str, corner: str, section: str) -> Hbt:
+    """npn13G2 at Nx = 1 from the model file and its corner section's vbic_ factors."""
+    what = "npn13G2"
+    block = _block(card, r"\.subckt\s+npn13G2\s+c\s+b\s+e\s+bn", r"\.ends\s+npn13G2", what)
+    factors = _block(corner, rf"\.LIB\s+{section}", r"\.ENDL", f"section {section}")
+    vbic_is = _number(_value(factors, "vbic_is", section), "vbic_is", section)
+    vbic_re = _number(_value(factors, "vbic_re", section), "vbic_re", section)
+    plain = {name: _number(_value(block, name, what), name, what)
+             for name in ("nf", "tnf", "ea", "xis", "tnom", "xre", "pe", "me", "ver", "fc")}
+    saturation = _scaled(_value(block, "is", what), r"\(Nx\*0\.25\)\*vbic_is", "is", what)
+    emitter = _scaled(_value(block, "re", what), r"\(4/Nx\)\*\*1\*vbic_re", "re", what)
+    return Hbt(saturation_a=saturation * 0.25 * vbic_is, emission=plain["nf"], emission_tc=plain["tnf"],
+               gap_ev=plain["ea"], saturation_exponent=plain["xis"], nominal_c=plain["tnom"],
+               emitter_ohm=emitter * 4 * vbic_re, emitter_exponent=plain["xre"], junction_v=plain["pe"],
+               grading=plain["me"], reverse_early_v=plain["ver"], forward_bias_fraction=plain["fc"])
+
+
+def read_rppd(card: str, corner: str, section: str) -> Rppd:
+    """rppd from the resistor file and its corner section's sheet resistance."""
+    what = "rppd"
+    block = _block(card, r"\.subckt\s+rppd\s+1\s+2\s+bn", r"\.ends\s+rppd", what)
+    sheet = _block(corner, rf"\.LIB\s+{section}", r"\.ENDL", f"section {section}")
+    card_offset = re.search(rf"^\+\s*weff\s*=\s*w\s*\+\s*({NUMBER})\s*$", block, re.M)
+    if card_offset is None:
+        raise CardError("rppd: weff is not of the form w+number")
+    # The subcircuit widens W once and the r3_cmc model by xw again
+    offset_um = float(card_offset.group(1)) * 1e6 + _number(_value(block, "xw", what), "xw", what)
+    return Rppd(sheet_ohm=_number(_value(sheet, "rsh_rppd", section), "rsh_rppd", section),
+                width_offset_um=offset_um,
+                head_ohm_um=_number(_value(block, "rzspec", what), "rzspec", what) * 1e6,
+                tc1=_number(_value(block, "tc1", what), "tc1", what),
+                tc2=_number(_value(block, "tc2", what), "tc2", what))
+
+
+def kit_cards(hbt: str = "typ", res: str = "typ"):
+    """The npn13G2 and rppd cards of a corner, read from the kit under PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CardError("PDK_ROOT is not set")
+    folder = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    files = {name: folder / name for name in
+             ("sg13g2_hbt_mod.lib", "cornerHBT.lib", "resistors_mod.lib", "cornerRES.lib")}
+    missing = [str(path) for path in files.values() if not path.is_file()]
+    if missing:
+        raise CardError(f"missing model files: {', '.join(missing)}")
+    text = {name: path.read_text(errors="replace") for name, path in files.items()}
+    return (read_hbt(text["sg13g2_hbt_mod.lib"], text["cornerHBT.lib"], f"hbt_{hbt}"),
+            read_rppd(text["resistors_mod.lib"], text["cornerRES.lib"], f"res_{res}"))
+
+
+# Devices
+
+def thermal_v(temp_c: float) -> float:
+    return BOLTZMANN * (temp_c + ZERO_C_K) / CHARGE
+
+
+def saturation_a(hbt: Hbt, temp_c: float) -> float:
+    """IS(T) of one unit, as ngspice's VBIC scales it."""
+    ratio = (temp_c + ZERO_C_K) / (hbt.nominal_c + ZERO_C_K)
+    scale = ratio ** hbt.saturation_exponent * math.exp(-hbt.gap_ev * (1 - ratio) / thermal_v(temp_c))
+    return hbt.saturation_a * scale ** (1 / hbt.emission)
+
+
+def vbe(hbt: Hbt, current_a: float, units: int, temp_c: float, area: float = 1.0) -> float:
+    """Base-emitter voltage of a group of units in parallel carrying a current."""
+    if current_a <= 0:
+        raise ValueError(f"HBT current {current_a} A")
+    emission = hbt.emission * (1 + hbt.emission_tc * (temp_c - hbt.nominal_c))
+    ratio = (temp_c + ZERO_C_K) / (hbt.nominal_c + ZERO_C_K)
+    emitter = hbt.emitter_ohm * ratio ** hbt.emitter_exponent
+    per_unit = current_a / units
+    saturation = saturation_a(hbt, temp_c) * area
+    slope = emission * thermal_v(temp_c)
+    junction = slope * math.log(per_unit / saturation + 1)
+    # Reverse Early effect: the base-emitter depletion charge over VER divides the transfer current
+    for _ in range(20):
+        if junction >= hbt.forward_bias_fraction * hbt.junction_v:
+            raise ValueError(f"VBE {junction:.3f} V lies past the card's depletion charge formula")
+        depletion = hbt.junction_v * (1 - (1 - junction / hbt.junction_v) ** (1 - hbt.grading)) / (1 - hbt.grading)
+        junction = slope * math.log(per_unit * (1 + depletion / hbt.reverse_early_v) / saturation + 1)
+    return junction + per_unit * emitter
+
+
+# Core, divider and trim
+
+def trim_ohm(sizes: dict, rppd: Rppd, code: int, temp_c: float = 27.0) -> float:
+    """The common resistor: RC0 and every segment whose bit is high."""
+    if not 0 <= code < 2 ** TRIM_BITS:
+        raise ValueError(f"trim code {code}")
+    total = rppd.ohm(sizes["rc0_l"], sizes["trim_w"], temp_c)
+    for bit in range(TRIM_BITS):
+        if code >> bit & 1:
+            total += rppd.ohm(sizes["rlsb_l"] * 2 ** bit, sizes["trim_w"], temp_c)
+    return total
+
+
+def core(sizes: dict, hbt: Hbt, rppd: Rppd, code: int = 16, temp_c: float = 27.0, offset_v: float = 0.0,
+         area_a: float = 1.0, area_b: float = 1.0) -> dict:
+    """Operating point with the amplifier holding V(NA) - V(NB) at offset_v.
+
+    area_a and area_b scale the saturation current of the A and B groups, for mismatch.
+    """
+    r1 = rppd.ohm(sizes["r1_l"], RATIO_WIDTH_UM, temp_c)
+    r2 = rppd.ohm(sizes["r2_l"], RATIO_WIDTH_UM, temp_c)
+    top = rppd.ohm(sizes["rtop_l"], RATIO_WIDTH_UM, temp_c)
+    bottom = rppd.ohm(sizes["rbot_l"], RATIO_WIDTH_UM, temp_c)
+    common = trim_ohm(sizes, rppd, code, temp_c)
+
+    # Equal voltage across both R2 gives IA = IB - offset / R2
+    def excess(current_b):
+        current_a = current_b - offset_v / r2
+        return (vbe(hbt, current_a, A_UNITS, temp_c, area_a) - vbe(hbt, current_b, B_UNITS, temp_c, area_b)
+                - current_b * r1 - offset_v)
+
+    # A second, false root lies where IA is near zero; starting above twice that keeps it out
+    # The upper bound keeps VBE inside the card's depletion charge formula at 0 C.
+    low, high = 2 * max(offset_v / r2, 0.0) + 1e-9, 10e-6
+    if excess(low) <= 0 or excess(high) >= 0:
+        raise ValueError(f"the core has no operating point between {low:.3g} A and {high:.3g} A")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    current_b = math.sqrt(low * high)
+    current_a = current_b - offset_v / r2
+    vbe_a = vbe(hbt, current_a, A_UNITS, temp_c, area_a)
+    vbe_b = vbe(hbt, current_b, B_UNITS, temp_c, area_b)
+    node_s = vbe_a + current_a * r2
+    node_c = node_s + (current_a + current_b) * common
+    vref = node_c + top * (node_c / bottom + current_a + current_b)
+    return {"current_a": current_a, "current_b": current_b, "vbe_a": vbe_a, "vbe_b": vbe_b,
+            "delta_vbe": vbe_a - vbe_b, "node_c": node_c, "vref": vref, "r1": r1, "r2": r2,
+            "common": common, "gain": 1 + top / bottom, "supply_a": current_a + current_b + node_c / bottom}
+
+
+def trim_step_v(sizes, hbt, rppd, code=16, temp_c=27.0) -> float:
+    """VREF per code about a code, from its two neighbours."""
+    return (core(sizes, hbt, rppd, code + 1, temp_c)["vref"] - core(sizes, hbt, rppd, code - 1, temp_c)["vref"]) / 2
+
+
+def box_ppm(sizes, hbt, rppd, code=16, first_c=0, last_c=105, reference_c=27.0) -> float:
+    values = [core(sizes, hbt, rppd, code, temp)["vref"] for temp in range(first_c, last_c + 1)]
+    reference = core(sizes, hbt, rppd, code, reference_c)["vref"]
+    return (max(values) - min(values)) / reference / (last_c - first_c) * 1e6
+
+
+def offset_gain(sizes, hbt, rppd, code=16, temp_c=27.0, step_v=1e-3) -> float:
+    """dVREF / d(V(NA) - V(NB)) about zero offset."""
+    plus = core(sizes, hbt, rppd, code, temp_c, offset_v=step_v)["vref"]
+    minus = core(sizes, hbt, rppd, code, temp_c, offset_v=-step_v)["vref"]
+    return (plus - minus) / (2 * step_v)
+
+
+def threshold_sigma_v(coefficient_v_um: float, width_um: float, length_um: float) -> float:
+    """Pelgrom threshold sigma of one device, as the kit's mismatch card scales it."""
+    return coefficient_v_um / math.sqrt(width_um * length_um)
+
+
+def offset_sigma_v(sizes, pmos_v_um: float, nmos_v_um: float, load_to_input_gm: float) -> float:
+    """Input offset sigma of the first stage: the pmos pair and its nmos load referred to the input."""
+    pair = math.sqrt(2) * threshold_sigma_v(pmos_v_um, sizes["w_in"], sizes["l_in"])
+    load = math.sqrt(2) * threshold_sigma_v(nmos_v_um, sizes["w_load"], sizes["l_load"]) * load_to_input_gm
+    return math.hypot(pair, load)
+
+
+def vref_sigma_v(sizes, hbt, rppd, offset_sigma, code=16, temp_c=27.0) -> dict:
+    """sigma(VREF) at a fixed code from HBT area mismatch and amplifier offset, and each part."""
+    step = 0.01
+    sigma_a = HBT_AREA_SIGMA / math.sqrt(A_UNITS)
+    sigma_b = HBT_AREA_SIGMA / math.sqrt(B_UNITS)
+
+    def slope(**area):
+        up = core(sizes, hbt, rppd, code, temp_c, **{key: 1 + step for key in area})["vref"]
+        down = core(sizes, hbt, rppd, code, temp_c, **{key: 1 - step for key in area})["vref"]
+        return (up - down) / (2 * step)
+
+    parts = {"hbt_a": slope(area_a=1) * sigma_a, "hbt_b": slope(area_b=1) * sigma_b,
+             "amplifier": offset_gain(sizes, hbt, rppd, code, temp_c) * offset_sigma}
+    parts = {key: abs(value) for key, value in parts.items()}
+    parts["total"] = math.sqrt(sum(value ** 2 for value in parts.values()))
+    return parts
+
+
+def tilt_ppm_per_k(sizes, hbt, rppd, offset_v: float, code=16, temp_c=27.0) -> float:
+    """Slope of VREF in ppm/K left by an offset that a 27 C trim has taken out of VREF.
+
+    The offset's share of VREF does not change with temperature, but the trim takes it out with
+    a PTAT step, so the two cancel only at 27 C and leave minus the share over T as a slope.
+    """
+    share = offset_gain(sizes, hbt, rppd, code, temp_c) * offset_v
+    vref = core(sizes, hbt, rppd, code, temp_c)["vref"]
+    return -share / (temp_c + ZERO_C_K) / vref * 1e6
+
+
+# Simulation of the same figures
+
+def simulate(folder: Path, name: str, code=16, temp=27, models=("tt",), offset_mv=0.0, control=None):
+    """Figures that ngspice prints for the schematic at a code, temperature, corner and offset."""
+    if not NETLIST.is_file():
+        raise SimulationError(f"{NETLIST} is missing; make netlists builds it")
+    netlist = NETLIST.read_text()
+    if offset_mv:
+        netlist = with_offset(netlist, offset_mv)
+    trims = "\n".join(f"Vtrim{bit} trim{bit} 0 {3.3 * (code >> bit & 1)}" for bit in range(5))
+    control = control or "op\nprint v(vref) v(xdut.na) v(xdut.nb) v(xdut.nq) v(xdut.vc)"
+    deck = "\n".join([f"Hand check {name}", *kit_models(*models), f".temp {temp}", netlist, "Vdd vdd 0 3.3",
+                      trims, "Vbias1 bias1 0 1.0", "Vbias2 bias2 0 1.0",
+                      "xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 bias1 bias2 bandgap",
+                      ".control", "set wr_singlescale", "set wr_vecnames", control, ".endc", ".end", ""])
+    run = folder / name
+    run.mkdir()
+    (run / ".spiceinit").write_text(spice_init())
+    (run / "run.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
+    figures = {key: float(value) for key, value in FIGURE.findall(result.stdout)}
+    if result.returncode or not figures or ERROR.search(result.stdout + result.stderr):
+        raise SimulationError(f"ngspice failed in {run}")
+    return figures

@@ -1,0 +1,87 @@
+"""Bandgap start-up with an offset in series with the amplifier input, on the schematic.
+
+Second review of the plan, case 2: an adverse offset must not hold the loop at a low
+operating point. Runs outside CI: python studies/bandgap_startup_offset.py
+
+An offset of 6 mV moves VREF by about 50 mV, past what the trim corrects, so each case
+settles to its own operating point at code 16. That point must be the upper one.
+"""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from porcell.bandgap_bench import read_table, settle_us, with_offset
+from porcell.sizing import kit_models, spice_init
+
+ROOT = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "build" / "netlist" / "bandgap.spice"
+RUNS = ROOT / "build" / "studies" / "bandgap_startup_offset"
+CORNERS = {"tt": (("tt",), 3.3, 27), "slow_cold": (("ss", "wcs", "wcs", "wcs"), 3.0, 0),
+           "fast_hot": (("ff", "bcs", "bcs", "bcs"), 3.6, 105)}
+OFFSETS_MV = (6.0, -6.0)
+RAMPS_US = (1, 100)
+AFTER_RAMP_US = 60
+CODE = 16
+UPPER_POINT_V = 1.0
+
+
+def deck(netlist, corner, ramp_us, start):
+    models, vdd, temp = CORNERS[corner]
+    trims = "\n".join(f"Btrim{bit} trim{bit} 0 v = v(vdd) * {(CODE >> bit) & 1}" for bit in range(5))
+    supply = f"dc {vdd} pwl(0 0 {ramp_us}u {vdd})" if start == "ramp" else f"dc {vdd}"
+    initial = ".ic v(vref)=0.55" if start == "held" else ""
+    analysis = "tran 10n 61u 0 20n" if start == "held" else f"tran 10n {ramp_us + AFTER_RAMP_US}u 0 20n"
+    return "\n".join([
+        f"Start-up with offset, {corner}", *kit_models(*models), f".temp {temp}", netlist,
+        f"Vdd vdd 0 {supply}", trims, "Vbias1 bias1 0 1.0", "Vbias2 bias2 0 1.0",
+        "xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 bias1 bias2 bandgap", initial,
+        ".control", "set wr_singlescale", "set wr_vecnames", "op", "let vref_dc = v(vref)", "print vref_dc",
+        analysis, "wrdata wave.txt v(vref)", ".endc", ".end", ""])
+
+
+def run(name, text):
+    folder = RUNS / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spice_init())
+    (folder / "run.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    match = re.search(r"^vref_dc\s*=\s*(\S+)", log, re.M)
+    if result.returncode or match is None or not (folder / "wave.txt").is_file():
+        return None
+    return float(match.group(1)), read_table((folder / "wave.txt").read_text(), ["time", "v(vref)"])
+
+
+def main() -> int:
+    if not NETLIST.is_file():
+        raise SystemExit(f"{NETLIST} is missing; run make netlists")
+    netlist = NETLIST.read_text()
+    failed = 0
+    print("| corner | offset, mV | start | DC VREF, V | end VREF, V | settle, us |")
+    print("|---|---|---|---|---|---|")
+    for corner in CORNERS:
+        for offset in OFFSETS_MV:
+            cases = [("ramp", ramp) for ramp in RAMPS_US] + [("held", 0)]
+            for start, ramp in cases:
+                name = f"{corner}_{offset:+g}mV_{start}{ramp or ''}"
+                label = f"{ramp} us ramp" if start == "ramp" else "from 0.55 V"
+                result = run(name, deck(with_offset(netlist, offset), corner, ramp, start))
+                if result is None:
+                    failed += 1
+                    print(f"| {corner} | {offset:+g} | {label} | ngspice failed, see {RUNS / name}/run.log | | |")
+                    continue
+                dc, wave = result
+                end = wave["v(vref)"][-1]
+                settled = abs(end - dc) <= 0.005 * dc and dc >= UPPER_POINT_V
+                settle = settle_us(wave["time"], wave["v(vref)"], dc, ramp * 1e-6) if settled else float("nan")
+                failed += not (settled and settle <= 20)
+                print(f"| {corner} | {offset:+g} | {label} | {dc:.4f} | {end:.4f} | {settle:.2f} |")
+    print(f"{failed} of {len(CORNERS) * len(OFFSETS_MV) * 3} cases failed to simulate, missed 20 us or ended off the upper DC point")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,10 +1,10 @@
 # porcell
 
-porcell is a Python library of matched layout primitives for the IHP SG13G2 process, and the analog blocks built from them. The primitives are interdigitated and common-centroid sg13_hv mirrors and pairs with dummies, guard rings, npn13G2 arrays with a ring of dummy units, and rppd and cap_cmim arrays. The bandgap reference and the 3.3 V charge-balancing converter follow in later steps. Every layout is generated from Python with klayout.db, every schematic is written apart from its layout, and every cell is signed off after extraction.
+porcell is a Python library of matched layout primitives for the IHP SG13G2 process, and the analog blocks built from them. The primitives are interdigitated and common-centroid sg13_hv mirrors and pairs with dummies, guard rings, npn13G2 arrays with a ring of dummy units, and rppd and cap_cmim arrays. The npn13G2 bandgap reference is drawn as a schematic and sized, and its layout follows in the next step. The 3.3 V charge-balancing converter comes after it. Every layout is generated from Python with klayout.db, every schematic is written apart from its layout, and every cell is signed off after extraction.
 
 ## Set-up
 
-The machine needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, KLayout, Magic and Netgen on the path, and `signoff`, the sign-off command that judges the project. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`.
+The machine needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, KLayout, xschem, Magic and Netgen on the path, and `signoff`, the sign-off command that judges the project. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`.
 
 On a fresh machine, two commands do everything. The first installs the Python packages into `build/venv`, builds every layout and schematic from source, and runs `signoff run` on every configuration in `signoff/`. The second runs the tests and the own layout checks.
 
@@ -20,6 +20,9 @@ On a fresh machine, two commands do everything. The first installs the Python pa
 | `porcell/` | the library: `tech`, `kit`, `devices`, `patterns`, `primitives`, `passives`, `checks` |
 | `layout/` | one generator a test cell, writing `build/gds/CELL.gds` |
 | `cells/primitives/` | schematics of the test cells and the script that writes them |
+| `cells/bandgap/` | the bandgap's xschem schematic and the script that writes it from its sizes |
+| `sizing/` | sizing studies, their parameter files and reports |
+| `studies/` | runs outside CI that the design notes quote |
 | `benches/` | ngspice decks and their post-processing |
 | `signoff/` | configurations, locked limits and the pending list |
 | `doc/` | design notes, the design review table and the CI time plan |
@@ -38,3 +41,13 @@ On a fresh machine, two commands do everything. The first installs the Python pa
 | `cmim_array` | cap_cmim units in groups of ratio 1:2:4, common centroid in a 3 x 3 core, a ring of dummy units |
 
 Each generator marks its device groups on layer 235/0, which the kit ignores, so that `make check-layout` reads the groups from the GDS. `make check-rules` runs the project's own scripts for the kit's rules LU.b and wide-metal spacing on every built layout. The wide-metal script also flags two wide lines that stand too close together, which the kit's deck misses.
+
+## Bandgap
+
+The bandgap is a Kuijk core on `hbt_array_4x32` with a five-bit PTAT trim, a PMOS-input two-stage amplifier and an rppd divider to VREF, near 1.20 V. `cells/bandgap/make_sch.py` writes `cells/bandgap/bandgap.sch` from `sizing/bandgap/sizes.toml` and the study's `sizing/bandgap/parameters.toml`, and `make netlists` turns it into `build/netlist/bandgap.spice` with the kit's xschemrc. `signoff/bandgap.toml` runs the benches `trim`, `dc`, `tc`, `psrr`, `startup` and `startup_offset` (`benches/bandgap.py`) on the schematic at the three corners of the specification, each after a trim search at 27 C. The design, its hand calculations and its figures are in `doc/bandgap.md`.
+
+## Sizing
+
+`porcell.sizing` runs Optuna or SciPy over spicelib batches of ngspice, one thread a run and one folder a worker, with a fixed seed and a fixed number of trials. A study writes its parameter file and report beside its definition. Sizing is a design step and does not run in CI.
+
+    python -m porcell.sizing sizing/bandgap/study.py --trials 60 --workers 6 --seed 1 --engine optuna --out sizing/bandgap
