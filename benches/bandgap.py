@@ -1,4 +1,4 @@
-"""Bandgap benches as signoff commands: python3 benches/bandgap.py trim|dc|tc|psrr|startup|startup_offset."""
+"""Bandgap benches as signoff commands: python3 benches/bandgap.py trim|dc|tc|psrr|startup|startup_offset|loop."""
 
 import sys
 

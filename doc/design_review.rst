@@ -44,8 +44,8 @@ Findings of the first plan
        within 1.15 to 1.25 V and a box TC of at most 16 ppm/K in one design.
        The design note's calculated V_CORE agrees with simulation within 2%.
        The ``hbt_ratio_1to1`` fault follows.
-     - Partly. On the schematic, VREF lies within 1.1986 to 1.2011 V and
-       the box TC within 5.79 to 6.67 ppm/K at the three corners. The core
+     - Partly. On the schematic, VREF lies within 1.1978 to 1.2006 V and
+       the box TC within 5.79 to 7.50 ppm/K at the three corners. The core
        node sits at 0.907 V with a divider gain of 1.149, and the hand
        calculation of VC agrees with simulation within 0.1%. The rows wait
        for the layout, and the ``hbt_ratio_1to1`` fault for the layout.
@@ -63,7 +63,7 @@ Findings of the first plan
        and 2 LSB at slow_cold, fast_hot and the two crossings of passives
        against HBTs.
      - Partly. After the trim the box TC is 5.79 to 6.67 ppm/K at the three
-       corners and 4.84 to 5.64 ppm/K at the six crossings of passives
+       corners and 5.10 to 6.36 ppm/K at the six crossings of passives
        against HBTs, all on the schematic (``studies/bandgap_crossings.py``).
        The trim LSB was widened after a 300-sample run left one sample at
        the end of the range. The converter's drift waits for the converter.
@@ -80,9 +80,9 @@ Findings of the first plan
        300-sample study outside CI agrees with the calculated sigma(VREF)
        within 20%.
      - Partly. The 4:32 array ``hbt_array_4x32`` passes drc and lvs in the
-       primitives sign-off. On the schematic, 30 samples give VREF of 1.1982
-       to 1.2020 V and a trim margin of at least 6 codes. A 300-sample trim
-       run gave sigma(VREF) at code 16 of 15.03 mV against 15.57 mV by hand,
+       primitives sign-off. On the schematic, 30 samples give VREF of 1.1984
+       to 1.2018 V and a trim margin of at least 6 codes. A 300-sample trim
+       run gave sigma(VREF) at code 16 of 15.04 mV against 15.57 mV by hand,
        and a least margin of 4 codes. The rows wait for the layout.
    * - DR-4
      - At slow_cold a start-up released at VREF = 0.5 V leaves about 0.17 nA
@@ -98,12 +98,12 @@ Findings of the first plan
        20 us.
      - Partly. The start-up releases on one eighth of the pass current
        against a threshold from a bias that does not depend on the core.
-       The ``startup`` rows settle within 1.48 to 15.10 us on the
+       The ``startup`` rows settle within 0.38 to 4.36 us on the
        schematic. The project's own row ``startup_time_offset`` adds +6 and
-       -6 mV at the amplifier input after the trim and settles within 17.53
-       us at every corner. Of the corner study's 18 start-up cases at code
-       16, 17 settle within 18.34 us and one stops in ngspice (tt, -6 mV,
-       1 us ramp). The rows wait for the layout.
+       -6 mV at the amplifier input after the trim and settles within 4.48
+       us at every corner. All 18 start-up cases of the corner study at
+       code 16, with ramps and with VREF held at 0.55 V until a release,
+       settle within 6.55 us. The rows wait for the layout.
    * - DR-5
      - With the comparator latch and the synchronising flip-flop on the same
        clock edge, the reference acts one clock late and each threshold
@@ -228,7 +228,7 @@ until the shortest run that would show them has been made on the converter.
        divider's share at VC = 0.7 V and the running current at every corner
        (0.31 to 0.37 uA, 0.52 to 0.60 uA and 0.83 to 1.17 uA on the sensed
        copy). The offset cases run on the schematic as the row
-       ``startup_time_offset`` and settle within 17.53 us.
+       ``startup_time_offset`` and settle within 4.48 us.
    * - R2-3
      - bandgap ``startup`` bench, row ``startup_time``
      - A bench that takes the final value from the end of the transient

@@ -1,4 +1,4 @@
-"""Bandgap benches run by signoff as commands: trim, dc, tc, psrr, startup and startup_offset."""
+"""Bandgap benches run by signoff as commands: trim, dc, tc, psrr, startup, startup_offset and loop."""
 
 import math
 import os
@@ -28,6 +28,15 @@ AC_FIRST_HZ = 1
 AC_LAST_HZ = 100e6
 AC_POINTS_PER_DECADE = 10
 HIGH_FREQUENCY_HZ = 10e6
+
+# Loop gain, opened where the second stage drives GATE
+LOOP_FIRST_HZ = 1
+LOOP_LAST_HZ = 1e9
+LOOP_POINTS_PER_DECADE = 40
+LOOP_DRIVERS = ("XMCS", "XMCL", "XRZ")
+LOOP_NODES = {"gate_re": "real(v(xdut.gate))", "gate_im": "imag(v(xdut.gate))",
+              "driver_re": "real(v(xdut.gateamp))", "driver_im": "imag(v(xdut.gateamp))",
+              "series_re": "real(i(v.xdut.vloop))", "series_im": "imag(i(v.xdut.vloop))"}
 
 # Start-up
 SETTLE_BAND = 0.005
@@ -129,6 +138,81 @@ def rejection_db(frequencies, gains, at_hz: float) -> float:
     at = min(max(math.log10(at_hz), math.log10(frequencies[0])), math.log10(frequencies[-1]))
     gain = np.interp(at, np.log10(frequencies), np.log10(gains))
     return float(-20 * gain)
+
+
+def loop_gain(voltage_ratio, current_ratio):
+    """Middlebrook's loop gain from the two injections' return ratios."""
+    voltage_ratio, current_ratio = np.asarray(voltage_ratio), np.asarray(current_ratio)
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def _log_crossing(frequencies, values, index, level):
+    """Frequency and fraction where values cross level between index and index + 1, on a log axis."""
+    fraction = (values[index] - level) / (values[index] - values[index + 1])
+    first, second = math.log10(frequencies[index]), math.log10(frequencies[index + 1])
+    return 10 ** (first + fraction * (second - first)), fraction
+
+
+def margins(frequencies, gains) -> dict:
+    """Unity-gain frequency, phase margin and gain margin of a loop gain sweep.
+
+    Where the magnitude or the phase crosses more than once, the least margin counts."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    gains = np.asarray(gains, dtype=complex)
+    if frequencies.ndim != 1 or frequencies.shape != gains.shape or len(frequencies) < 2:
+        raise BenchError("loop gain: the frequencies and gains differ in shape or hold fewer than two points")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(gains))):
+        raise BenchError("loop gain: a value is not finite")
+    if frequencies[0] <= 0 or not np.all(np.diff(frequencies) > 0):
+        raise BenchError("loop gain: the frequencies do not rise steadily from above zero")
+    if np.any(gains == 0):
+        raise BenchError("loop gain: a gain is zero")
+    magnitude = 20 * np.log10(np.abs(gains))
+    phase = np.degrees(np.unwrap(np.angle(gains)))
+    if magnitude[0] <= 0:
+        raise BenchError(f"loop gain: {magnitude[0]:.3g} dB at {frequencies[0]:g} Hz, not above unity")
+    if abs(phase[0]) >= 90:
+        raise BenchError(f"loop gain: the phase at {frequencies[0]:g} Hz is {phase[0]:.1f} degrees; "
+                         "the loop is not negative feedback there")
+    unity = [index for index in range(len(gains) - 1) if (magnitude[index] > 0) != (magnitude[index + 1] > 0)]
+    if not unity:
+        raise BenchError(f"loop gain: the magnitude does not fall to unity by {frequencies[-1]:g} Hz")
+    crossings = []
+    for index in unity:
+        frequency, fraction = _log_crossing(frequencies, magnitude, index, 0.0)
+        crossings.append((180 + phase[index] + fraction * (phase[index + 1] - phase[index]), frequency))
+    phase_margin, unity_hz = min(crossings)
+    beyond = [index for index in range(len(gains) - 1) if (phase[index] > -180) != (phase[index + 1] > -180)]
+    if not beyond:
+        raise BenchError(f"loop gain: the phase does not reach -180 degrees by {frequencies[-1]:g} Hz")
+    gain_margin = min(-(magnitude[index] + _log_crossing(frequencies, phase, index, -180.0)[1]
+                        * (magnitude[index + 1] - magnitude[index])) for index in beyond)
+    return {"dc_gain_db": float(magnitude[0]), "unity_hz": float(unity_hz),
+            "phase_margin_deg": float(phase_margin), "gain_margin_db": float(gain_margin)}
+
+
+def opened_loop(netlist: str, voltage: float, current: float) -> str:
+    """The netlist with the loop opened at GATE for Middlebrook's double injection.
+
+    The devices that drive GATE move to GATEAMP; a source in series from GATE to GATEAMP and a
+    current into GATE carry the AC injections, and both are zero at DC."""
+    lines = netlist.splitlines()
+    found = {}
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0].upper() in LOOP_DRIVERS:
+            if words[0].upper() in found:
+                raise BenchError(f"two devices {words[0]} in the netlist")
+            if len(words) < 3 or words[1] != "GATE":
+                raise BenchError(f"{words[0]} does not drive GATE from its first pin: {line!r}")
+            found[words[0].upper()] = index
+            lines[index] = " ".join([words[0], "GATEAMP"] + words[2:])
+    missing = [name for name in LOOP_DRIVERS if name not in found]
+    if missing:
+        raise BenchError(f"no {', '.join(missing)} driving GATE in the netlist")
+    last = max(found.values())
+    lines[last + 1:last + 1] = [f"VLOOP GATE GATEAMP dc 0 ac {voltage:g}", f"ILOOP 0 GATE dc 0 ac {current:g}"]
+    return "\n".join(lines) + "\n"
 
 
 def hbt_peak_v(table: dict) -> float:
@@ -376,6 +460,40 @@ wrdata startup.txt v(vref) v(xdut.na) v(xdut.nq)
             "hbt_v_peak_v": hbt_peak_v(table)}
 
 
+def bench_loop(run: Run) -> dict:
+    code, _, trimmed = search(run)
+    original = run.netlist.read_text()
+    ratios = {}
+    for name, voltage, current in (("loop_voltage", 1, 0), ("loop_current", 0, 1)):
+        opened = run.folder / f"bandgap_{name}.spice"
+        opened.write_text(opened_loop(original, voltage, current))
+        run.netlist = opened
+        lets = "\n".join(f"let {vector} = {expression}" for vector, expression in LOOP_NODES.items())
+        log = run.simulate(name, code, f"""
+{_repeat_at_trim(code)}
+ac dec {LOOP_POINTS_PER_DECADE} {LOOP_FIRST_HZ} {LOOP_LAST_HZ:g}
+{lets}
+wrdata {name}.txt {' '.join(LOOP_NODES)}
+""", supply="dc {vdd}")
+        _check_repeat(log, trimmed)
+        table = run.table(f"{name}.txt", ["frequency"] + list(LOOP_NODES))
+        gate = table["gate_re"] + 1j * table["gate_im"]
+        driver = table["driver_re"] + 1j * table["driver_im"]
+        # Current from the drivers into GATE; ngspice gives the source's current from GATE to GATEAMP
+        from_driver = -(table["series_re"] + 1j * table["series_im"])
+        if name == "loop_voltage":
+            if np.any(gate == 0):
+                raise BenchError(f"{name}: GATE carries no signal")
+            ratios["voltage"] = -driver / gate
+        else:
+            into_load = current + from_driver
+            if np.any(into_load == 0):
+                raise BenchError(f"{name}: no current enters the load on GATE")
+            ratios["current"] = -from_driver / into_load
+        ratios["frequency"] = table["frequency"]
+    return {"code": code, **margins(ratios["frequency"], loop_gain(ratios["voltage"], ratios["current"]))}
+
+
 def bench_startup_offset(run: Run) -> dict:
     # The trim search runs with the offset in place, as a 27 C trim of the part would
     offset_mv = _parameter("offset_mv")
@@ -386,7 +504,7 @@ def bench_startup_offset(run: Run) -> dict:
 
 
 BENCHES = {"trim": bench_trim, "dc": bench_dc, "tc": bench_tc, "psrr": bench_psrr, "startup": bench_startup,
-           "startup_offset": bench_startup_offset}
+           "startup_offset": bench_startup_offset, "loop": bench_loop}
 
 
 def main(argv) -> int:

@@ -3,7 +3,7 @@
 Second review of the plan, case 2: an adverse offset must not hold the loop at a low
 operating point. Runs outside CI: python studies/bandgap_startup_offset.py
 
-An offset of 6 mV moves VREF by about 50 mV, past what the trim corrects, so each case
+An offset of 6 mV moves VREF by about 70 mV, past what the trim corrects, so each case
 settles to its own operating point at code 16. That point must be the upper one.
 """
 
@@ -25,14 +25,20 @@ RAMPS_US = (1, 100)
 AFTER_RAMP_US = 60
 CODE = 16
 UPPER_POINT_V = 1.0
+HELD_V = 0.55
+RELEASE_US = 1
 
 
 def deck(netlist, corner, ramp_us, start):
     models, vdd, temp = CORNERS[corner]
     trims = "\n".join(f"Btrim{bit} trim{bit} 0 v = v(vdd) * {(CODE >> bit) & 1}" for bit in range(5))
     supply = f"dc {vdd} pwl(0 0 {ramp_us}u {vdd})" if start == "ramp" else f"dc {vdd}"
-    initial = ".ic v(vref)=0.55" if start == "held" else ""
-    analysis = "tran 10n 61u 0 20n" if start == "held" else f"tran 10n {ramp_us + AFTER_RAMP_US}u 0 20n"
+    # A switch holds VREF until the release; the operating point takes the sources' DC values,
+    # so it is the free circuit's, and the transient starts from the held one.
+    initial = "\n".join([f"Vhold hold 0 {HELD_V}", f"Vrelease release 0 dc 0 pwl(0 1 {RELEASE_US}u 1 {RELEASE_US + 0.01}u 0)",
+                         "Shold vref hold release 0 hold_switch",
+                         ".model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12"]) if start == "held" else ""
+    analysis = f"tran 10n {ramp_us + AFTER_RAMP_US}u 0 20n"
     return "\n".join([
         f"Start-up with offset, {corner}", *kit_models(*models), f".temp {temp}", netlist,
         f"Vdd vdd 0 {supply}", trims, "Vbias1 bias1 0 1.0", "Vbias2 bias2 0 1.0",
@@ -64,16 +70,21 @@ def main() -> int:
     print("|---|---|---|---|---|---|")
     for corner in CORNERS:
         for offset in OFFSETS_MV:
-            cases = [("ramp", ramp) for ramp in RAMPS_US] + [("held", 0)]
+            cases = [("ramp", ramp) for ramp in RAMPS_US] + [("held", RELEASE_US)]
             for start, ramp in cases:
-                name = f"{corner}_{offset:+g}mV_{start}{ramp or ''}"
-                label = f"{ramp} us ramp" if start == "ramp" else "from 0.55 V"
+                name = f"{corner}_{offset:+g}mV_{start}{ramp if start == 'ramp' else ''}"
+                label = f"{ramp} us ramp" if start == "ramp" else f"from {HELD_V} V"
                 result = run(name, deck(with_offset(netlist, offset), corner, ramp, start))
                 if result is None:
                     failed += 1
                     print(f"| {corner} | {offset:+g} | {label} | ngspice failed, see {RUNS / name}/run.log | | |")
                     continue
                 dc, wave = result
+                if start == "held" and abs(wave["v(vref)"][0] - HELD_V) > 1e-3:
+                    failed += 1
+                    print(f"| {corner} | {offset:+g} | {label} | the hold did not take, VREF starts at "
+                          f"{wave['v(vref)'][0]:.4f} V | | |")
+                    continue
                 end = wave["v(vref)"][-1]
                 settled = abs(end - dc) <= 0.005 * dc and dc >= UPPER_POINT_V
                 settle = settle_us(wave["time"], wave["v(vref)"], dc, ramp * 1e-6) if settled else float("nan")

@@ -339,3 +339,135 @@ def test_the_command_fails_without_a_netlist(tmp_path):
 
 def test_the_command_needs_a_known_bench(tmp_path):
     assert command(tmp_path, "noise", STUB).returncode == 2
+
+
+# Loop gain
+
+def three_poles(frequencies, gain=1000.0, poles=(100.0, 1e5, 1e6)):
+    s = 1j * np.asarray(frequencies)
+    result = gain * np.ones_like(s)
+    for pole in poles:
+        result = result / (1 + s / pole)
+    return result
+
+
+def test_margins_of_three_poles_against_a_fine_sweep():
+    coarse = np.logspace(0, 9, 9 * 40 + 1)
+    figures = bench.margins(coarse, three_poles(coarse))
+    fine = np.logspace(0, 9, 9 * 20000 + 1)
+    gains = three_poles(fine)
+    magnitude = 20 * np.log10(np.abs(gains))
+    phase = np.degrees(np.unwrap(np.angle(gains)))
+    unity = np.flatnonzero(magnitude < 0)[0]
+    turn = np.flatnonzero(phase < -180)[0]
+    assert figures["unity_hz"] == pytest.approx(fine[unity], rel=2e-3)
+    assert figures["phase_margin_deg"] == pytest.approx(180 + phase[unity], abs=0.1)
+    assert figures["gain_margin_db"] == pytest.approx(-magnitude[turn], abs=0.05)
+    assert figures["dc_gain_db"] == pytest.approx(60, abs=1e-3)
+
+
+def polar(magnitudes_db, phases_deg):
+    return 10 ** (np.asarray(magnitudes_db) / 20) * np.exp(1j * np.radians(phases_deg))
+
+
+FREQUENCIES = [1.0, 10.0, 100.0, 1e3, 1e4, 1e5]
+EIGHT = [1.0, 10.0, 100.0, 1e3, 1e4, 1e5, 1e6, 1e7]
+
+
+@pytest.mark.parametrize("magnitudes, phases, least", [
+    # Down at 133.3, up at 110 and down at 60 degrees of margin
+    ([20, 10, -20, 20, -20, -30, -40, -50], [-10, -40, -60, -80, -160, -170, -190, -200], 60),
+    # Down at 33.3, up at 45 and down at 85 degrees of margin
+    ([20, 10, -20, 20, -20, -30, -40, -50], [-10, -140, -160, -110, -80, -120, -190, -200], 100 / 3),
+], ids=["last least", "first least"])
+def test_phase_margin_is_the_least_of_several_crossings(magnitudes, phases, least):
+    figures = bench.margins(EIGHT, polar(magnitudes, phases))
+    assert figures["phase_margin_deg"] == pytest.approx(least)
+
+
+PAST_AND_BACK = [-10, -90, -170, -190, -170, -190, -200, -210]
+
+
+@pytest.mark.parametrize("magnitudes, least", [
+    # Past -180 degrees at -12 dB, back at -9.5 dB, past again at -12.5 dB
+    ([20, 5, -10, -14, -5, -20, -30, -40], 9.5),
+    # At -4, -12.5 and -22.5 dB
+    ([20, 5, -3, -5, -20, -25, -30, -40], 4),
+    # At -22.5, -22.5 and -13 dB
+    ([20, 5, -20, -25, -20, -6, -30, -40], 13),
+], ids=["middle least", "first least", "last least"])
+def test_gain_margin_is_the_least_of_several_crossings(magnitudes, least):
+    assert bench.margins(EIGHT, polar(magnitudes, PAST_AND_BACK))["gain_margin_db"] == pytest.approx(least)
+
+
+@pytest.mark.parametrize("frequencies, gains", [
+    (FREQUENCIES, polar([20, 15, 10, 5, 3, 1], [-10, -90, -120, -150, -190, -200])),
+    (FREQUENCIES, polar([-1, -5, -10, -20, -30, -40], [-10, -90, -120, -150, -190, -200])),
+    (FREQUENCIES, polar([20, -5, -10, -20, -30, -40], [170, 100, 50, 0, -10, -20])),
+    (FREQUENCIES, polar([20, -5, -10, -20, -30, -40], [-10, -90, -120, -150, -160, -170])),
+    (FREQUENCIES, np.append(polar([20, -5, -10, -20, -30], [-10, -90, -120, -150, -190]), np.nan)),
+    (FREQUENCIES, np.append(polar([20, -5, -10, -20, -30], [-10, -90, -120, -150, -190]), 0)),
+    ([1.0, 10.0, 10.0, 1e3, 1e4, 1e5], polar([20, -5, -10, -20, -30, -40], [-10, -90, -120, -150, -190, -200])),
+    (FREQUENCIES[:5], polar([20, -5, -10, -20, -30, -40], [-10, -90, -120, -150, -190, -200])),
+], ids=["never unity", "starts below unity", "positive feedback", "never -180", "nan", "zero", "repeated frequency",
+        "short"])
+def test_margins_refuse_a_sweep_they_cannot_judge(frequencies, gains):
+    with pytest.raises(bench.BenchError):
+        bench.margins(frequencies, gains)
+
+
+def test_double_injection_gives_the_loop_gain_of_driver_and_load_in_parallel():
+    # A transconductance x through the loop, into the driver's Za and the load's Zl
+    x = np.array([3.0 - 4.0j, 100.0, 0.2 + 1.0j])
+    driver = np.array([2.0 + 1.0j, 5e3 - 2e3j, 10.0])
+    load = np.array([0.5 - 3.0j, 1e4 + 0j, 1.0 - 1.0j])
+    voltage_ratio = x * driver + driver / load
+    current_ratio = x * load + load / driver
+    assert bench.loop_gain(voltage_ratio, current_ratio) == pytest.approx(x * driver * load / (driver + load))
+
+
+DRIVERS = """XMCS GATE D1B VSS VSS sg13_hv_nmos w=4u l=2u ng=1 m=1
+XMCL GATE VBP VDD VDD sg13_hv_pmos w=4u l=4u ng=1 m=1
+XRZ GATE GZ VSS rppd w=1u l=600u m=1 b=0
+XMPASS VREF GATE VDD VDD sg13_hv_pmos w=10u l=1u ng=1 m=1
+"""
+
+
+def test_the_loop_opens_between_the_drivers_and_the_pass_device():
+    opened = bench.opened_loop(DRIVERS, 1, 0)
+    assert opened.splitlines() == [
+        "XMCS GATEAMP D1B VSS VSS sg13_hv_nmos w=4u l=2u ng=1 m=1",
+        "XMCL GATEAMP VBP VDD VDD sg13_hv_pmos w=4u l=4u ng=1 m=1",
+        "XRZ GATEAMP GZ VSS rppd w=1u l=600u m=1 b=0",
+        "VLOOP GATE GATEAMP dc 0 ac 1",
+        "ILOOP 0 GATE dc 0 ac 0",
+        "XMPASS VREF GATE VDD VDD sg13_hv_pmos w=10u l=1u ng=1 m=1"]
+
+
+@pytest.mark.parametrize("netlist, message", [
+    (DRIVERS.replace("XRZ GATE GZ", "XRZ GZ GATE"), "XRZ does not drive GATE"),
+    (DRIVERS.replace("XMCL GATE VBP VDD VDD sg13_hv_pmos w=4u l=4u ng=1 m=1\n", ""), "no XMCL"),
+    (DRIVERS + "XMCS GATE D1B VSS VSS sg13_hv_nmos w=4u l=2u ng=1 m=1\n", "two devices XMCS"),
+], ids=["wrong pin", "missing", "twice"])
+def test_the_loop_needs_each_driver_once_on_gate(netlist, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.opened_loop(netlist, 1, 0)
+
+
+def test_loop_figures_of_the_stub_against_its_elements():
+    figures = simulate("loop", "--corner", "tt")["tt"]
+    # The stub's loop: 100 uS into 1 MOhm and 1 pF beside 20 kOhm and 0.5 pF, 0.5 pF of load,
+    # and poles at 5 MHz and 50 MHz; the same sum on a fine sweep
+    fine = np.logspace(0, 9, 9 * 20000 + 1)
+    s = 2j * math.pi * fine
+    driver = 1 / (1 / 1e6 + s * 1e-12 + 1 / (20e3 + 1 / (s * 0.5e-12)))
+    load = 1 / (s * 0.5e-12)
+    gains = 100e-6 * driver * load / (driver + load) / ((1 + s / (2 * math.pi * 5e6)) * (1 + s / (2 * math.pi * 50e6)))
+    magnitude = 20 * np.log10(np.abs(gains))
+    phase = np.degrees(np.unwrap(np.angle(gains)))
+    unity = np.flatnonzero(magnitude < 0)[0]
+    turn = np.flatnonzero(phase < -180)[0]
+    assert figures["dc_gain_db"] == pytest.approx(40, abs=0.01)
+    assert figures["unity_hz"] == pytest.approx(fine[unity], rel=2e-3)
+    assert figures["phase_margin_deg"] == pytest.approx(180 + phase[unity], abs=0.2)
+    assert figures["gain_margin_db"] == pytest.approx(-magnitude[turn], abs=0.1)

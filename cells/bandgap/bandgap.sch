@@ -189,13 +189,13 @@ C {devices/lab_pin.sym} 620 800 0 1 {name=l144 lab=VSS}
 C {sg13g2_pr/rppd.sym} 800 800 0 0 {name=R1 w=1u l=105.38u m=1 b=0 body=VSS}
 C {devices/lab_pin.sym} 800 770 0 0 {name=l145 lab=NB}
 C {devices/lab_pin.sym} 800 830 0 0 {name=l146 lab=NQ}
-C {sg13g2_pr/rppd.sym} 1000 800 0 0 {name=R2A w=1u l=392.07u m=1 b=0 body=VSS}
+C {sg13g2_pr/rppd.sym} 1000 800 0 0 {name=R2A w=1u l=392.82u m=1 b=0 body=VSS}
 C {devices/lab_pin.sym} 1000 770 0 0 {name=l147 lab=VS}
 C {devices/lab_pin.sym} 1000 830 0 0 {name=l148 lab=NA}
-C {sg13g2_pr/rppd.sym} 1200 800 0 0 {name=R2B w=1u l=392.07u m=1 b=0 body=VSS}
+C {sg13g2_pr/rppd.sym} 1200 800 0 0 {name=R2B w=1u l=392.82u m=1 b=0 body=VSS}
 C {devices/lab_pin.sym} 1200 770 0 0 {name=l149 lab=VS}
 C {devices/lab_pin.sym} 1200 830 0 0 {name=l150 lab=NB}
-C {sg13g2_pr/rppd.sym} 1400 800 0 0 {name=RTOP w=1u l=150.02u m=1 b=0 body=VSS}
+C {sg13g2_pr/rppd.sym} 1400 800 0 0 {name=RTOP w=1u l=149.73u m=1 b=0 body=VSS}
 C {devices/lab_pin.sym} 1400 770 0 0 {name=l151 lab=VREF}
 C {devices/lab_pin.sym} 1400 830 0 0 {name=l152 lab=VC}
 C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=RBOT w=1u l=1007.69u m=1 b=0 body=VSS}
@@ -344,62 +344,65 @@ C {devices/lab_pin.sym} 1420 1570 0 1 {name=l263 lab=D1B}
 C {devices/lab_pin.sym} 1380 1600 0 0 {name=l264 lab=D1A}
 C {devices/lab_pin.sym} 1420 1630 0 1 {name=l265 lab=VSS}
 C {devices/lab_pin.sym} 1420 1600 0 1 {name=l266 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1800 0 0 {name=MCS w=4u l=2u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1800 0 0 {name=MCS w=8u l=2u ng=1 m=1}
 C {devices/lab_pin.sym} 20 1770 0 1 {name=l267 lab=GATE}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l268 lab=D1B}
 C {devices/lab_pin.sym} 20 1830 0 1 {name=l269 lab=VSS}
 C {devices/lab_pin.sym} 20 1800 0 1 {name=l270 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 1800 0 0 {name=MCL w=4u l=4u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1800 0 0 {name=MCL w=16u l=4u ng=1 m=1}
 C {devices/lab_pin.sym} 220 1830 0 1 {name=l271 lab=GATE}
 C {devices/lab_pin.sym} 180 1800 0 0 {name=l272 lab=VBP}
 C {devices/lab_pin.sym} 220 1770 0 1 {name=l273 lab=VDD}
 C {devices/lab_pin.sym} 220 1800 0 1 {name=l274 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 400 1800 0 0 {name=CC w=25.82u l=25.82u m=1}
-C {devices/lab_pin.sym} 400 1770 0 0 {name=l275 lab=D1B}
-C {devices/lab_pin.sym} 400 1830 0 0 {name=l276 lab=GATE}
-C {sg13g2_pr/cap_cmim.sym} 600 1800 0 0 {name=CG w=12u l=12u m=1}
-C {devices/lab_pin.sym} 600 1770 0 0 {name=l277 lab=VDD}
-C {devices/lab_pin.sym} 600 1830 0 0 {name=l278 lab=GATE}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1800 0 0 {name=MPASS w=10u l=1u ng=1 m=1}
-C {devices/lab_pin.sym} 820 1830 0 1 {name=l279 lab=VREF}
-C {devices/lab_pin.sym} 780 1800 0 0 {name=l280 lab=GATE}
-C {devices/lab_pin.sym} 820 1770 0 1 {name=l281 lab=VDD}
-C {devices/lab_pin.sym} 820 1800 0 1 {name=l282 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1800 0 0 {name=MLEG1 w=1.25u l=1u ng=1 m=1}
-C {devices/lab_pin.sym} 1020 1830 0 1 {name=l283 lab=IBIAS1}
-C {devices/lab_pin.sym} 980 1800 0 0 {name=l284 lab=GATE}
-C {devices/lab_pin.sym} 1020 1770 0 1 {name=l285 lab=VDD}
-C {devices/lab_pin.sym} 1020 1800 0 1 {name=l286 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1800 0 0 {name=MLEG2 w=1.25u l=1u ng=1 m=1}
-C {devices/lab_pin.sym} 1220 1830 0 1 {name=l287 lab=IBIAS2}
-C {devices/lab_pin.sym} 1180 1800 0 0 {name=l288 lab=GATE}
-C {devices/lab_pin.sym} 1220 1770 0 1 {name=l289 lab=VDD}
-C {devices/lab_pin.sym} 1220 1800 0 1 {name=l290 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1800 0 0 {name=MSENSE w=1.25u l=1u ng=1 m=1}
-C {devices/lab_pin.sym} 1420 1830 0 1 {name=l291 lab=X}
-C {devices/lab_pin.sym} 1380 1800 0 0 {name=l292 lab=GATE}
-C {devices/lab_pin.sym} 1420 1770 0 1 {name=l293 lab=VDD}
-C {devices/lab_pin.sym} 1420 1800 0 1 {name=l294 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2000 0 0 {name=MTH w=1.5u l=4u ng=1 m=1}
-C {devices/lab_pin.sym} 20 1970 0 1 {name=l295 lab=X}
-C {devices/lab_pin.sym} -20 2000 0 0 {name=l296 lab=VBN}
-C {devices/lab_pin.sym} 20 2030 0 1 {name=l297 lab=VSS}
-C {devices/lab_pin.sym} 20 2000 0 1 {name=l298 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 2000 0 0 {name=MYP w=1u l=0.45u ng=1 m=1}
-C {devices/lab_pin.sym} 220 2030 0 1 {name=l299 lab=Y}
-C {devices/lab_pin.sym} 180 2000 0 0 {name=l300 lab=X}
-C {devices/lab_pin.sym} 220 1970 0 1 {name=l301 lab=VDD}
-C {devices/lab_pin.sym} 220 2000 0 1 {name=l302 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 2000 0 0 {name=MYN w=0.5u l=0.45u ng=1 m=1}
-C {devices/lab_pin.sym} 420 1970 0 1 {name=l303 lab=Y}
-C {devices/lab_pin.sym} 380 2000 0 0 {name=l304 lab=X}
-C {devices/lab_pin.sym} 420 2030 0 1 {name=l305 lab=VSS}
-C {devices/lab_pin.sym} 420 2000 0 1 {name=l306 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 2000 0 0 {name=MSU w=0.5u l=8u ng=1 m=1}
-C {devices/lab_pin.sym} 620 1970 0 1 {name=l307 lab=GATE}
-C {devices/lab_pin.sym} 580 2000 0 0 {name=l308 lab=Y}
-C {devices/lab_pin.sym} 620 2030 0 1 {name=l309 lab=VSS}
-C {devices/lab_pin.sym} 620 2000 0 1 {name=l310 lab=VSS}
+C {sg13g2_pr/rppd.sym} 400 1800 0 0 {name=RZ w=1u l=400u m=1 b=0 body=VSS}
+C {devices/lab_pin.sym} 400 1770 0 0 {name=l275 lab=GATE}
+C {devices/lab_pin.sym} 400 1830 0 0 {name=l276 lab=GZ}
+C {sg13g2_pr/cap_cmim.sym} 600 1800 0 0 {name=CC w=30u l=30u m=1}
+C {devices/lab_pin.sym} 600 1770 0 0 {name=l277 lab=D1B}
+C {devices/lab_pin.sym} 600 1830 0 0 {name=l278 lab=GZ}
+C {sg13g2_pr/cap_cmim.sym} 800 1800 0 0 {name=CG w=12u l=12u m=1}
+C {devices/lab_pin.sym} 800 1770 0 0 {name=l279 lab=VDD}
+C {devices/lab_pin.sym} 800 1830 0 0 {name=l280 lab=GATE}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1800 0 0 {name=MPASS w=10u l=1u ng=1 m=1}
+C {devices/lab_pin.sym} 1020 1830 0 1 {name=l281 lab=VREF}
+C {devices/lab_pin.sym} 980 1800 0 0 {name=l282 lab=GATE}
+C {devices/lab_pin.sym} 1020 1770 0 1 {name=l283 lab=VDD}
+C {devices/lab_pin.sym} 1020 1800 0 1 {name=l284 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1800 0 0 {name=MLEG1 w=1.25u l=1u ng=1 m=1}
+C {devices/lab_pin.sym} 1220 1830 0 1 {name=l285 lab=IBIAS1}
+C {devices/lab_pin.sym} 1180 1800 0 0 {name=l286 lab=GATE}
+C {devices/lab_pin.sym} 1220 1770 0 1 {name=l287 lab=VDD}
+C {devices/lab_pin.sym} 1220 1800 0 1 {name=l288 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1800 0 0 {name=MLEG2 w=1.25u l=1u ng=1 m=1}
+C {devices/lab_pin.sym} 1420 1830 0 1 {name=l289 lab=IBIAS2}
+C {devices/lab_pin.sym} 1380 1800 0 0 {name=l290 lab=GATE}
+C {devices/lab_pin.sym} 1420 1770 0 1 {name=l291 lab=VDD}
+C {devices/lab_pin.sym} 1420 1800 0 1 {name=l292 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2000 0 0 {name=MSENSE w=1.25u l=1u ng=1 m=1}
+C {devices/lab_pin.sym} 20 2030 0 1 {name=l293 lab=X}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l294 lab=GATE}
+C {devices/lab_pin.sym} 20 1970 0 1 {name=l295 lab=VDD}
+C {devices/lab_pin.sym} 20 2000 0 1 {name=l296 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 2000 0 0 {name=MTH w=1.5u l=4u ng=1 m=1}
+C {devices/lab_pin.sym} 220 1970 0 1 {name=l297 lab=X}
+C {devices/lab_pin.sym} 180 2000 0 0 {name=l298 lab=VBN}
+C {devices/lab_pin.sym} 220 2030 0 1 {name=l299 lab=VSS}
+C {devices/lab_pin.sym} 220 2000 0 1 {name=l300 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 2000 0 0 {name=MYP w=1u l=0.45u ng=1 m=1}
+C {devices/lab_pin.sym} 420 2030 0 1 {name=l301 lab=Y}
+C {devices/lab_pin.sym} 380 2000 0 0 {name=l302 lab=X}
+C {devices/lab_pin.sym} 420 1970 0 1 {name=l303 lab=VDD}
+C {devices/lab_pin.sym} 420 2000 0 1 {name=l304 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 2000 0 0 {name=MYN w=0.5u l=0.45u ng=1 m=1}
+C {devices/lab_pin.sym} 620 1970 0 1 {name=l305 lab=Y}
+C {devices/lab_pin.sym} 580 2000 0 0 {name=l306 lab=X}
+C {devices/lab_pin.sym} 620 2030 0 1 {name=l307 lab=VSS}
+C {devices/lab_pin.sym} 620 2000 0 1 {name=l308 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 2000 0 0 {name=MSU w=0.5u l=8u ng=1 m=1}
+C {devices/lab_pin.sym} 820 1970 0 1 {name=l309 lab=GATE}
+C {devices/lab_pin.sym} 780 2000 0 0 {name=l310 lab=Y}
+C {devices/lab_pin.sym} 820 2030 0 1 {name=l311 lab=VSS}
+C {devices/lab_pin.sym} 820 2000 0 1 {name=l312 lab=VSS}
 C {devices/iopin.sym} -200 40 0 0 {name=p1 lab=VDD sim_pinnumber=1}
 C {devices/iopin.sym} -200 80 0 0 {name=p2 lab=VSS sim_pinnumber=2}
 C {devices/opin.sym} -200 120 0 0 {name=p3 lab=VREF sim_pinnumber=3}

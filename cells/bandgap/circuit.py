@@ -74,10 +74,14 @@ def devices(sizes):
     mos("nmos", "XMLA", "D1A", "D1A", "VSS", "VSS", sizes["w_load"], sizes["l_load"])
     mos("nmos", "XMLB", "D1B", "D1A", "VSS", "VSS", sizes["w_load"], sizes["l_load"])
 
-    # Second stage with Miller compensation, and the gate held to the supply in fast ramps
+    # Second stage with Miller compensation, and the gate held to the supply in fast ramps.
+    # XMCL's current also slews the pass device's gate when the start-up lets go. The second
+    # stage's gm is still small beside the Miller capacitor, so RZ moves the Miller zero from
+    # near the crossover into the left half-plane.
     mos("nmos", "XMCS", "GATE", "D1B", "VSS", "VSS", sizes["w_cs"], sizes["l_cs"])
-    mos("pmos", "XMCL", "GATE", "VBP", "VDD", "VDD", sizes["w_tail"], sizes["l_tail"])
-    cap("XCC", "D1B", "GATE", sizes["cc_side"])
+    mos("pmos", "XMCL", "GATE", "VBP", "VDD", "VDD", sizes["w_cl"], sizes["l_tail"])
+    rppd("XRZ", "GATE", "GZ", sizes["rz_l"])
+    cap("XCC", "D1B", "GZ", sizes["cc_side"])
     cap("XCG", "VDD", "GATE", sizes["cgate_side"])
 
     # Pass device and the bias legs, which copy its current

@@ -25,7 +25,35 @@ Rload VDD VSS 330k
 Bibias1 VDD IBIAS1 i = v(enable, VSS) * 1u * (temper + 273.15) / tzero
 Bibias2 VDD IBIAS2 i = v(enable, VSS) * 1u * (temper + 273.15) / tzero
 
+* Loop of known gain for the loop bench, apart from the rest: the second stage's drivers on
+* GATE as in the bandgap, GATE's load, and two poles at 5 MHz and 50 MHz back to FB
+XMCS GATE FB VSS VSS loop_transconductor
+XMCL GATE VSS VSS VSS loop_output
+XRZ GATE GZ VSS loop_zero
+Cz GZ VSS 0.5p
+Cgate GATE VSS 0.5p
+Efirst first VSS GATE VSS 1
+Rfirst first second 1k
+Csecond second VSS 31.831p
+Esecond third VSS second VSS 1
+Rthird third FB 1k
+Cfb FB VSS 3.1831p
+
 * Diode-connected HBT branches, the B units 54.75 mV under the A unit at 27 C
 Bna na VSS v = v(enable, VSS) * (0.68 - 2m * (temper - 27))
 Bnq nq VSS v = v(enable, VSS) * (0.68 - 2m * (temper - 27) - 54.75m * (temper + 273.15) / tzero)
 .ends bandgap
+
+* Parts of the loop
+.subckt loop_transconductor d g s b
+Gdrive d s g s 100u
+.ends loop_transconductor
+
+.subckt loop_output d g s b
+Rout d s 1Meg
+Cout d s 1p
+.ends loop_output
+
+.subckt loop_zero p m b
+Rzero p m 20k
+.ends loop_zero

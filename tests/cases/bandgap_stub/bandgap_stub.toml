@@ -56,6 +56,11 @@ name = "startup"
 cell = "bandgap"
 command = "python3 benches/bandgap.py startup"
 
+[[bench]]
+name = "loop"
+cell = "bandgap"
+command = "python3 benches/bandgap.py loop"
+
 # The startup bench runs at the ramps that its rows name
 [[spec]]
 name = "startup_time"

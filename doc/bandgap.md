@@ -12,9 +12,9 @@ The divider RTOP and RBOT runs from VREF to VC and from VC to VSS. RTOP carries 
 
     VREF = (1 + RTOP/RBOT) VC + RTOP (IA + IB)
 
-The first term is the divider's gain G near 1.15 applied to VC. The second term adds more PTAT voltage. The point of zero temperature coefficient therefore lies at VREF itself, near 1.20 V. The node VC sits below the zero-TC voltage of the core at about 0.907 V, and VREF/G, the core voltage that an ideal divider would need, is 1.043 V. Every resistor of the core, the trim and the divider is rppd from one array.
+The first term is the divider's gain G near 1.15 applied to VC. The second term adds more PTAT voltage, 0.156 V at 27 C. The point of zero temperature coefficient therefore lies at VREF itself, near 1.20 V. The node VC sits at about 0.907 V, below the zero-TC voltage of the core, and VREF/G, the core voltage that an ideal divider would need, is 1.043 V. Every resistor of the core, the trim and the divider is rppd from one array.
 
-The amplifier's first stage is a PMOS pair with an nmos mirror load. The second stage is an nmos common source with a PMOS current-source load and Miller compensation in cap_cmim. A second cap_cmim holds the pass device's gate to VDD during fast supply ramps. The amplifier's bias comes from a long grounded-gate PMOS into an nmos diode, so it does not depend on the core.
+The amplifier's first stage is a PMOS pair with an nmos mirror load. The second stage is an nmos common source with a PMOS current-source load, compensated by a cap_cmim Miller capacitor in series with an rppd resistor RZ. A second cap_cmim holds the pass device's gate to VDD during fast supply ramps. The amplifier's bias comes from a long grounded-gate PMOS into an nmos diode, so it does not depend on the core.
 
 The start-up senses a copy of the pass current at one eighth, against a threshold current from the same bias. While the copy is below the threshold, an inverter turns on a weak nmos that pulls the pass device's gate down. Once started it draws no current. Two more copies at one eighth of the pass current are the bias outputs.
 
@@ -35,17 +35,18 @@ The sizes are in `sizing/bandgap/sizes.toml`, and `sizing/bandgap/parameters.tom
 | device | size |
 |---|---|
 | R1 | rppd, 1 wide, 105.38 long |
-| R2A, R2B | rppd, 1 wide, 392.07 long (study) |
+| R2A, R2B | rppd, 1 wide, 392.82 long (study) |
 | RC0 | rppd, 4 wide, 8 long |
 | trim LSB | rppd, 4 wide, 12.5 long, segments of 1 to 16 LSB |
-| RTOP | rppd, 1 wide, 150.02 long (study) |
+| RTOP | rppd, 1 wide, 149.73 long (study) |
 | RBOT | rppd, 1 wide, 1007.69 long |
 | trim switches | sg13_hv nmos, 40 / 0.45 |
 | input pair | sg13_hv pmos, 40 / 8 each |
 | first-stage load | sg13_hv nmos, 20 / 20 each |
 | tail | two sg13_hv pmos, 4 / 4 each |
-| second stage | sg13_hv nmos 4 / 2, PMOS load 4 / 4 |
-| Miller capacitor | cap_cmim, 25.82 square, about 1.0 pF |
+| second stage | sg13_hv nmos 8 / 2, PMOS load 16 / 4 |
+| Miller capacitor | cap_cmim, 30 square, about 1.35 pF |
+| RZ | rppd, 1 wide, 400 long |
 | gate capacitor | cap_cmim, 12 square, about 0.22 pF |
 | pass device | sg13_hv pmos, 10 / 1 |
 | sense and bias legs | sg13_hv pmos, 1.25 / 1 |
@@ -58,21 +59,21 @@ The sizes are in `sizing/bandgap/sizes.toml`, and `sizing/bandgap/parameters.tom
 
 | figure | hand | simulation |
 |---|---|---|
-| VBE of the A group | 647.4 mV | 647.4 mV |
-| delta VBE | 55.05 mV | 55.05 mV |
+| VBE of the A group | 647.4 mV | 647.3 mV |
+| delta VBE | 55.04 mV | 55.05 mV |
 | branch current, delta VBE / R1 | 2.03 uA | |
-| core node VC | 0.9068 V | 0.9075 V |
-| VREF at code 16 | 1.199 V | 1.200 V |
-| R2/R1 | 3.714 | |
+| core node VC | 0.9069 V | 0.9076 V |
+| VREF at code 16 | 1.198 V | 1.199 V |
+| R2/R1 | 3.721 | |
 | divider gain G | 1.149 | |
-| trim step at code 16 | 3.69 mV | 3.91 mV |
+| trim step at code 16 | 3.69 mV | 3.90 mV |
 | VREF per mV of V(NA) - V(NB) | -11.79 | -11.81 |
 | VREF shift, res wcs with hbt wcs | +6.32 mV | +6.24 mV |
 | VREF shift, res bcs with hbt bcs | -3.90 mV | -3.81 mV |
-| VREF shift, res wcs with hbt bcs | -9.94 mV | -10.01 mV |
+| VREF shift, res wcs with hbt bcs | -9.93 mV | -10.00 mV |
 | VREF shift, res bcs with hbt wcs | +12.37 mV | +12.46 mV |
 
-The hand figures of VC and VREF take the offset V(NA) - V(NB) that the simulation shows, -0.03 mV. The trim step comes out 6% higher in simulation, because the on-resistance of each switch, about 55 ohm, adds to the segment that it shorts. The same resistance grows with temperature, which the hand model does not hold: at code 16 it gives a box TC of 10.7 ppm/K against 5.8 ppm/K simulated at tt. The two differ by 0.7 mV at 0 C and 1.5 mV at 105 C, which is smaller than one trim step.
+The hand figures of VC and VREF take the offset V(NA) - V(NB) that the simulation shows, +0.015 mV. The trim step comes out 6% higher in simulation, because the on-resistance of each switch, about 55 ohm, adds to the segment that it shorts. The same resistance grows with temperature, which the hand model does not hold: at code 16 it gives a box TC of 10.3 ppm/K against 6.4 ppm/K simulated at tt. The hand VREF lies 0.7 mV below the simulated one at 0 C and 1.5 mV below it at 105 C, less than one trim step.
 
 ### Trim range
 
@@ -87,13 +88,21 @@ The HBT and rppd corners move VBE by a PTAT slope, and so does the trim ("Design
 
 The amplifier's offset sigma takes the threshold terms of the kit's sg13_hv mismatch card, 4.5 mV um for the pmos pair and 7 mV um for the nmos load, with the load's gm taken equal to the pair's, which is its upper bound. The card's current-factor terms are left out.
 
-One side of the range must hold the worst crossing and three sigma of mismatch, about 12.5 + 45 = 58 mV, over 15 codes, so about 3.9 mV a code. A first design with an LSB of 9.2 um had a step of 2.91 mV. Its 300-sample run left sample 108 at margin 0, and its sigma(VREF) at code 16 came out 14.98 mV. The LSB is now 12.5 um, with R2 resized by the study so that code 16 stays near the target. The 300-sample run of the present design (`signoff sim signoff/bandgap.toml trim --schematic --samples 300`) gave codes 5 to 27, a least margin of 4 codes at sample 108, and sigma(VREF) at code 16 of 15.03 mV, 3.5% below the hand figure.
+One side of the range must hold the worst crossing and three sigma of mismatch, about 12.5 + 45 = 58 mV, over 15 codes, so about 3.9 mV a code. A first design with an LSB of 9.2 um had a step of 2.91 mV. Its 300-sample run left sample 108 at margin 0, and its sigma(VREF) at code 16 came out 14.98 mV. The LSB is now 12.5 um, with R2 resized by the study so that code 16 stays near the target. The 300-sample run of the present design (`signoff sim signoff/bandgap.toml trim --schematic --samples 300`) gave codes 5 to 27, a least margin of 4 codes at sample 108, and sigma(VREF) at code 16 of 15.04 mV, 3.4% below the hand figure.
 
 ### Temperature coefficient after the trim
 
-The trim corrects only PTAT errors. An amplifier offset adds a constant share to VREF, and a 27 C trim takes that share out with a PTAT step, which leaves a slope of minus the share over 300 K. By hand that is 32.8 ppm/K per mV of V(NA) - V(NB), and `tests/test_bandgap_hand.py` compares it with the simulated slope at +1 and -1 mV within 25%. With an offset sigma of 0.61 mV the slope has a sigma of 20 ppm/K, so the box TC of a sample is the magnitude of such a slope plus the bow of about 6 ppm/K. A normal slope of sigma 20 ppm/K has a mean magnitude of 16 ppm/K and a sigma of 12 ppm/K. The 30 samples of the sign-off run gave a box TC of 6.1 to 50.9 ppm/K, mean 18.1 and sigma 11.5 ppm/K, so the stretch row `tempco_mismatch` (mean plus three sigma) reads 52.6 ppm/K against 16. Larger input devices reduce it only with their square root, so meeting that row needs chopping of the amplifier.
+The trim corrects only PTAT errors. An amplifier offset adds a constant share to VREF, and a 27 C trim takes that share out with a PTAT step, which leaves a slope of minus the share over 300 K. By hand that is 32.8 ppm/K per mV of V(NA) - V(NB), and `tests/test_bandgap_hand.py` compares it with the simulated slope at +1 and -1 mV within 25%. With an offset sigma of 0.61 mV the slope has a sigma of 20 ppm/K, so the box TC of a sample is the magnitude of such a slope plus the bow of about 6 ppm/K. A normal slope of sigma 20 ppm/K has a mean magnitude of 16 ppm/K and a sigma of 12 ppm/K. The 30 samples of the sign-off run gave a box TC of 5.9 to 50.0 ppm/K, mean 17.7 and sigma 11.0 ppm/K, so the stretch row `tempco_mismatch` (mean plus three sigma) reads 50.7 ppm/K against 16. Larger input devices reduce it only with their square root, so meeting that row needs chopping of the amplifier.
 
 The corners leave a half step of the trim at most, and the residual PTAT slope after the trim is at most half a step over 300 K, about 5.4 ppm/K.
+
+### Loop stability
+
+The first schematic had the Miller capacitor alone, on a second stage that ran at about 0.8 uA. Its loop, opened where the second stage drives the pass device's gate, had a phase margin of 18.6 degrees and a gain margin of 3.8 dB at tt, and its supply rejection peaked at +23 dB near 1 MHz. Its start-up took up to 15.1 us at slow_cold. RZ in series with the Miller capacitor moves the zero of the second stage's feedforward into the left half-plane, which alone raised the phase margin to 61 to 68 degrees. The second stage's 0.8 uA then slewed the gate so slowly that after a 1 us ramp at tt VREF sat at the supply rail for 5 us and rang on its way down, and ngspice stopped in that ringing. Four times the second stage's current, 3.1 uA at tt, with its nmos widened to the same current density as the first stage's load, mends that and brought the start-up time down to at most 4.4 us. The supply current rose by 1.9 to 2.5 uA.
+
+The `loop` bench opens the loop at the gate with Middlebrook's double injection, a voltage in series and a current into the node, and reports the phase margin at the unity crossing and the gain margin where the phase passes -180 degrees. `tests/test_bandgap_bench.py` runs the same bench on a stand-in loop of two ideal stages and compares its figures with the loop gain summed from the stand-in's element values, within 0.2 degrees and 0.1 dB. On the present design the loop crosses unity at 0.49 to 0.57 MHz, with a phase margin of 69.0 to 75.5 degrees and a gain margin of 16.7 to 19.6 dB over the three corners.
+
+The planted fault in `tests/faults/miller_capacitor_small.patch` draws the Miller capacitor 10 um square, a ninth of its capacitance, and the sign-off run catches it in `loop_phase_margin` at -3.5 degrees at tt. The row does not catch a missing RZ on its own: with RZ at 2 um the phase margin is still 45.2 degrees at tt, just above the row's 45.
 
 ### Start-up
 
@@ -103,13 +112,13 @@ The start-up must release only once the core carries current ("Design review of 
 |---|---|---|---|---|
 | tt | 7.56 uA | 0.945 uA | 0.596 uA | 0.338 uA |
 | slow_cold | 6.62 uA | 0.827 uA | 0.599 uA | 0.309 uA |
-| fast_hot | 9.32 uA | 1.17 uA | 0.516 uA | 0.370 uA |
+| fast_hot | 9.32 uA | 1.16 uA | 0.516 uA | 0.370 uA |
 
 The threshold lies above what the divider alone draws at VC = 0.7 V and below the running current at every corner, so the divider cannot release the start-up while the HBTs are off.
 
 The `startup` bench takes its final value from the trimmed DC VREF of the same corner, which must lie within 1.15 to 1.25 V, and fails when the transient does not end within 0.5% of it (case 3 of the second review). The project's own row `startup_time_offset` runs the same bench with +6 mV and -6 mV in series with the amplifier input, after a 27 C trim with the offset in place, with ramps of 1 us and 100 us at the three corners. At 6 mV the trim runs to code 0 or 1 for +6 mV and to code 31 for -6 mV, and VREF stays within 1.15 to 1.25 V.
 
-`python studies/bandgap_startup_offset.py` runs the corner study's start-up cases at code 16, without the trim: ramps of 1 us and 100 us, and a start from VREF held at 0.55 V with the supply up, each at +6 and -6 mV and at the three corners. Of the 18 cases, 17 settled to the upper operating point within 1.56 to 18.34 us. The case at tt with -6 mV and a 1 us ramp stopped in ngspice at 6.4 us with "timestep too small" in the A units, after the VBIC self-heating node received a value that was not a number. The same case after the trim passes in the sign-off row. The earlier design, with the 9.2 um LSB, failed to simulate the held start at slow_cold and fast_hot with -6 mV in the same way.
+`python studies/bandgap_startup_offset.py` runs the corner study's start-up cases at code 16, without the trim: ramps of 1 us and 100 us, and a start with the supply up from VREF held at 0.55 V by a switch that opens at 1 us, each at +6 and -6 mV and at the three corners. All 18 cases settled to the upper operating point, within 0.34 to 6.55 us of the end of the ramp or the release. The study counts a held case as failed when VREF does not start at 0.55 V: an earlier version held VREF with an initial condition, which ngspice dropped at slow_cold with -6 mV when its operating point failed, and then reported a settle time of zero.
 
 ## Results on the schematic
 
@@ -117,42 +126,43 @@ The `startup` bench takes its final value from the trimmed DC VREF of the same c
 
 | row | limit | least | greatest | where the worst lies |
 |---|---|---|---|---|
-| vref | 1.15 to 1.25 V | 1.1986 V | 1.2011 V | fast_hot |
-| vref_mismatch | 1.15 to 1.25 V | 1.1982 V | 1.2020 V | tt, 30 samples |
-| tempco | at most 16 ppm/K | 5.79 | 6.67 | fast_hot |
-| psrr_dc | at least 60 dB | 79.7 | 92.1 | tt |
-| psrr_10meg (stretch) | at least 40 dB | -5.55 | -3.70 | tt, missed |
-| supply_current | at most 30 uA | 12.0 | 16.6 | fast_hot |
+| vref | 1.15 to 1.25 V | 1.1978 V | 1.2006 V | fast_hot |
+| vref_mismatch | 1.15 to 1.25 V | 1.1984 V | 1.2018 V | tt, 30 samples |
+| tempco | at most 16 ppm/K | 5.79 | 7.50 | fast_hot |
+| psrr_dc | at least 60 dB | 70.9 | 79.4 | tt |
+| psrr_10meg (stretch) | at least 40 dB | -12.1 | -11.1 | tt, missed |
+| supply_current | at most 30 uA | 13.9 | 19.1 | fast_hot |
 | hbt_voltage | at most 1.2 V | 0.681 | 0.689 | slow_cold |
-| startup_time | at most 20 us | 1.48 | 15.10 | slow_cold, 1 us ramp |
+| startup_time | at most 20 us | 0.38 | 4.36 | slow_cold, 1 us ramp |
 | hbt_voltage_startup | at most 1.2 V | 0.557 | 0.731 | slow_cold, 1 us ramp |
 | trim_range | at least 1 code | 14 | 15 | fast_hot |
 | trim_range_mismatch | at least 1 code | 6 | 15 | tt, 30 samples |
-| tempco_untrimmed (stretch) | at most 16 ppm/K | 5.79 | 16.9 | slow_cold, missed |
-| tempco_mismatch (stretch) | at most 16 ppm/K | | 52.6 | tt, mean plus 3 sigma, missed |
-| startup_time_offset (own row) | at most 20 us | 1.43 | 17.53 | slow_cold, +6 mV, 1 us ramp |
+| tempco_untrimmed (stretch) | at most 16 ppm/K | 6.42 | 16.3 | slow_cold, missed |
+| tempco_mismatch (stretch) | at most 16 ppm/K | | 50.7 | tt, mean plus 3 sigma, missed |
+| startup_time_offset (own row) | at most 20 us | 0.33 | 4.48 | slow_cold, -6 mV, 1 us ramp |
+| loop_phase_margin (own row) | at least 45 degrees | 69.0 | 75.5 | fast_hot |
+| loop_gain_margin (own row) | at least 10 dB | 16.7 | 19.6 | slow_cold |
 
 The crossings of the passive corners against the HBT corners are not corners of the specification. `python studies/bandgap_crossings.py` runs the `trim`, `dc` and `tc` benches at the MOS corner, supply and temperature of each specification corner with res and cap bcs against hbt wcs, and the reverse:
 
 | MOS corner, supply, temperature | crossing | code | margin | VREF | box TC | untrimmed box TC |
 |---|---|---|---|---|---|---|
-| tt, 3.3 V, 27 C | res bcs, hbt wcs | 13 | 13 | 1.2004 V | 5.43 ppm/K | 34.37 ppm/K |
-| tt, 3.3 V, 27 C | res wcs, hbt bcs | 19 | 12 | 1.2007 V | 4.84 ppm/K | 31.67 ppm/K |
-| slow_cold, 3.0 V, 0 C | res bcs, hbt wcs | 13 | 13 | 1.2000 V | 5.09 ppm/K | 35.55 ppm/K |
-| slow_cold, 3.0 V, 0 C | res wcs, hbt bcs | 19 | 12 | 1.2002 V | 5.02 ppm/K | 30.74 ppm/K |
-| fast_hot, 3.6 V, 105 C | res bcs, hbt wcs | 13 | 13 | 1.1998 V | 5.64 ppm/K | 33.59 ppm/K |
-| fast_hot, 3.6 V, 105 C | res wcs, hbt bcs | 19 | 12 | 1.2002 V | 4.96 ppm/K | 32.28 ppm/K |
+| tt, 3.3 V, 27 C | res bcs, hbt wcs | 13 | 13 | 1.1998 V | 6.00 ppm/K | 33.56 ppm/K |
+| tt, 3.3 V, 27 C | res wcs, hbt bcs | 19 | 12 | 1.2000 V | 5.47 ppm/K | 32.57 ppm/K |
+| slow_cold, 3.0 V, 0 C | res bcs, hbt wcs | 13 | 13 | 1.1995 V | 5.53 ppm/K | 34.92 ppm/K |
+| slow_cold, 3.0 V, 0 C | res wcs, hbt bcs | 19 | 12 | 1.1997 V | 5.10 ppm/K | 31.44 ppm/K |
+| fast_hot, 3.6 V, 105 C | res bcs, hbt wcs | 13 | 13 | 1.1990 V | 6.36 ppm/K | 32.55 ppm/K |
+| fast_hot, 3.6 V, 105 C | res wcs, hbt bcs | 19 | 12 | 1.1994 V | 5.75 ppm/K | 33.42 ppm/K |
 
-The trim brings every crossing from 31 to 36 ppm/K down to under 6 ppm/K.
+The trim brings every crossing from 31 to 35 ppm/K down to at most 6.4 ppm/K.
 
 ## Sizing
 
-`porcell.sizing` varied R2 and RTOP with Optuna over the `dc`, `tc` and trim figures at the three corners. The report of the study, with its best and runner-up trials and the command that made it, is `sizing/bandgap/report.md`.
+`porcell.sizing` varied R2 and RTOP with Optuna over the `dc`, `tc` and trim figures at the three corners, on the present amplifier. The report of the study, with its best and runner-up trials and the command that made it, is `sizing/bandgap/report.md`.
 
 ## Not built yet
 
 - The layout, and with it every row on extracted netlists.
-- Curvature correction. The trimmed box TC is 5.79 to 6.67 ppm/K without it.
-- The RC filter on VREF. VREF follows the supply at 10 MHz with a gain near 1.5 to 1.9, so the stretch row `psrr_10meg` misses by about 45 dB. A passive filter with a pole low enough for 40 dB would add several time constants to the start-up time.
-- A check of the amplifier's loop stability and DC gain. The start-up transients settle without a failure at every corner, but no phase margin has been measured.
+- Curvature correction. The trimmed box TC is 5.79 to 7.50 ppm/K without it.
+- The RC filter on VREF. Above the loop's bandwidth the pass device's gate follows VDD only in part, and VREF follows the supply at 10 MHz with a gain of 3.6 to 4.0, so the stretch row `psrr_10meg` misses by 51 to 52 dB. A passive filter with a pole low enough for 40 dB, near 25 kHz, would add about 34 us to the start-up time.
 - The B units run at a VBE of 0.59 V at 27 C, below the range that the HBT card states as fitted.

@@ -17,23 +17,23 @@ Made by:
 
 | | best | runner-up |
 |---|---|---|
-| trial | 55 | 26 |
-| score | 6.86971 | 8.54857 |
+| trial | 55 | 43 |
+| score | 8.02321 | 8.18894 |
 | penalty | 0 | 0 |
-| r2_l | 392.07 | 387.17 |
-| rtop_l | 150.02 | 150.75 |
-| tt.box_ppm | 5.79081 | 5.50048 |
+| r2_l | 392.82 | 389.89 |
+| rtop_l | 149.73 | 149.86 |
+| tt.box_ppm | 6.41863 | 6.16187 |
 | tt.margin_codes | 15 | 14 |
-| tt.vref_v | 1.19958 | 1.20172 |
-| tt.supply_ua | 14.1567 | 14.1599 |
-| tt.centre_error_mv | -0.417072 | -1.93638 |
-| slow_cold.box_ppm | 5.99979 | 7.58038 |
+| tt.vref_v | 1.19896 | 1.20111 |
+| tt.supply_ua | 16.4837 | 16.4918 |
+| tt.centre_error_mv | -1.04183 | -2.54373 |
+| slow_cold.box_ppm | 5.78825 | 6.91708 |
 | slow_cold.margin_codes | 15 | 15 |
-| slow_cold.vref_v | 1.20112 | 1.19982 |
-| slow_cold.supply_ua | 12.0241 | 12.0137 |
-| slow_cold.centre_error_mv | 5.94276 | 4.42614 |
-| fast_hot.box_ppm | 6.66118 | 5.27973 |
+| slow_cold.vref_v | 1.20059 | 1.19924 |
+| slow_cold.supply_ua | 13.887 | 13.8808 |
+| slow_cold.centre_error_mv | 5.39586 | 3.8937 |
+| fast_hot.box_ppm | 7.5023 | 5.83153 |
 | fast_hot.margin_codes | 14 | 13 |
-| fast_hot.vref_v | 1.1986 | 1.20127 |
-| fast_hot.supply_ua | 16.6173 | 16.6223 |
-| fast_hot.centre_error_mv | -4.28711 | -5.80794 |
+| fast_hot.vref_v | 1.19777 | 1.20062 |
+| fast_hot.supply_ua | 19.0694 | 19.0814 |
+| fast_hot.centre_error_mv | -4.99627 | -6.49783 |
