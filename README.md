@@ -36,7 +36,7 @@ On a fresh machine, two commands do everything. The first installs the Python pa
 | `pmos_mirror_cc` | sg13_hv pmos 1:1:2 mirror, common centroid in two rows, dummies, n+ ring in its NWell |
 | `nmos_pair_cc` | sg13_hv nmos pair, ABBA/BAAB with dummies, p+ guard ring |
 | `hbt_array_1x8` | npn13G2 3 x 3 core, unit A in the centre and eight units B around it, a ring of 16 dummy units, p+ ring |
-| `hbt_array_4x32` | npn13G2 6 x 6 core, four units A on the centroid and 32 units B, a ring of 28 dummy units, p+ ring; the bandgap's array |
+| `hbt_array_4x32` | npn13G2 6 x 6 core, four units A on the centroid and 32 units B, a ring of 28 dummy units, p+ ring, the array of the bandgap |
 | `rppd_array` | rppd units in groups of ratio 1:4:4, interleaved in one row, a dummy unit at each end, p+ ring |
 | `cmim_array` | cap_cmim units in groups of ratio 1:2:4, common centroid in a 3 x 3 core, a ring of dummy units |
 

@@ -25,7 +25,7 @@ The start-up senses a copy of the pass current at one eighth, against a threshol
 | VDD | supply | 3.0 to 3.6 V |
 | VSS | supply | ground |
 | VREF | output | reference, about 1.20 V after the trim, no load |
-| TRIM0 to TRIM4 | input | trim code, TRIM4 the most significant bit; code 16 is the centre |
+| TRIM0 to TRIM4 | input | trim code with TRIM4 the most significant bit, centre at code 16 |
 | IBIAS1, IBIAS2 | output | bias currents, 1.03 uA each into 1.0 V at tt, 27 C and code 16 |
 
 ## Sizes
@@ -92,7 +92,7 @@ One side of the range must hold the worst crossing and three sigma of mismatch, 
 
 ### Temperature coefficient after the trim
 
-The trim corrects only PTAT errors. An amplifier offset adds a constant share to VREF, and a 27 C trim takes that share out with a PTAT step, which leaves a slope of minus the share over 300 K. By hand that is 32.8 ppm/K per mV of V(NA) - V(NB), and `tests/test_bandgap_hand.py` compares it with the simulated slope at +1 and -1 mV within 25%. With an offset sigma of 0.61 mV the slope has a sigma of 20 ppm/K, so the box TC of a sample is the magnitude of such a slope plus the bow of about 6 ppm/K. A normal slope of sigma 20 ppm/K has a mean magnitude of 16 ppm/K and a sigma of 12 ppm/K. The 30 samples of the sign-off run gave a box TC of 5.9 to 50.0 ppm/K, mean 17.7 and sigma 11.0 ppm/K, so the stretch row `tempco_mismatch` (mean plus three sigma) reads 50.7 ppm/K against 16. Larger input devices reduce it only with their square root, so meeting that row needs chopping of the amplifier.
+The trim corrects only PTAT errors. An amplifier offset adds a constant share to VREF, and a 27 C trim takes that share out with a PTAT step, which leaves a slope of minus the share over 300 K. By hand that is 32.8 ppm/K per mV of V(NA) - V(NB), and `tests/test_bandgap_hand.py` compares it with the simulated slope at +1 and -1 mV within 25%. With an offset sigma of 0.61 mV the slope has a sigma of 20 ppm/K, so the box TC of a sample is about the magnitude of such a slope plus the bow of 4.9 ppm/K. A normal slope of sigma 20 ppm/K has a mean magnitude of 16 ppm/K and a sigma of 12 ppm/K. The 30 samples of the sign-off run gave a box TC of 5.9 to 50.0 ppm/K, mean 17.7 and sigma 11.0 ppm/K, so the stretch row `tempco_mismatch` (mean plus three sigma) reads 50.7 ppm/K against 16. Larger input devices reduce it only with their square root, so meeting that row needs chopping of the amplifier.
 
 The corners leave a half step of the trim at most, and the residual PTAT slope after the trim is at most half a step over 300 K, about 5.4 ppm/K.
 
@@ -163,6 +163,6 @@ The trim brings every crossing from 31 to 35 ppm/K down to at most 6.4 ppm/K.
 ## Not built yet
 
 - The layout, and with it every row on extracted netlists.
-- Curvature correction. The trimmed box TC is 5.79 to 7.50 ppm/K without it.
+- Curvature correction. The trimmed box TC is 5.79 to 7.50 ppm/K without it. At tt the bow alone, with the best slope taken out of the `tc` sweep, is 0.62 mV, or 4.9 ppm/K, against the 0.2 mV that the plan aims at. The plan's VBE/R current does not help where it is simplest to draw. `python studies/bandgap_curvature_shunt.py` puts an rppd resistor from the top of either diode group to VSS and computes the bow by hand: 0.666 mV without it, which the simulated 0.62 mV matches within 8%, and 0.673 to 0.926 mV with it across the A group or 0.681 to 0.710 mV across the B group, for lengths of 40000 to 12000 um.
 - The RC filter on VREF. Above the loop's bandwidth the pass device's gate follows VDD only in part, and VREF follows the supply at 10 MHz with a gain of 3.6 to 4.0, so the stretch row `psrr_10meg` misses by 51 to 52 dB. A passive filter with a pole low enough for 40 dB, near 25 kHz, would add about 34 us to the start-up time.
 - The B units run at a VBE of 0.59 V at 27 C, below the range that the HBT card states as fitted.
