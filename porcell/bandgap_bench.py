@@ -191,6 +191,25 @@ def margins(frequencies, gains) -> dict:
             "phase_margin_deg": float(phase_margin), "gain_margin_db": float(gain_margin)}
 
 
+def injection_ratios(voltage_run: dict, current_run: dict):
+    """Frequencies and the return ratios of the voltage and the current injection, from the tables
+    of the two AC runs (LOOP_NODES and frequency)."""
+    frequencies = np.asarray(voltage_run["frequency"])
+    if np.shape(current_run["frequency"]) != frequencies.shape or not np.allclose(
+            current_run["frequency"], frequencies, rtol=1e-9, atol=0):
+        raise BenchError("loop gain: the two injection runs swept different frequencies")
+    gate = voltage_run["gate_re"] + 1j * voltage_run["gate_im"]
+    driver = voltage_run["driver_re"] + 1j * voltage_run["driver_im"]
+    if np.any(gate == 0):
+        raise BenchError("loop gain: GATE carries no signal under the voltage injection")
+    # Current from the drivers into GATE; ngspice gives the source's current from GATE to GATEAMP
+    from_driver = -(current_run["series_re"] + 1j * current_run["series_im"])
+    into_load = 1 + from_driver
+    if np.any(into_load == 0):
+        raise BenchError("loop gain: no current enters the load on GATE under the current injection")
+    return frequencies, -driver / gate, -from_driver / into_load
+
+
 def opened_loop(netlist: str, voltage: float, current: float) -> str:
     """The netlist with the loop opened at GATE for Middlebrook's double injection.
 
@@ -463,12 +482,11 @@ wrdata startup.txt v(vref) v(xdut.na) v(xdut.nq)
 def bench_loop(run: Run) -> dict:
     code, _, trimmed = search(run)
     original = run.netlist.read_text()
-    ratios = {}
+    lets = "\n".join(f"let {vector} = {expression}" for vector, expression in LOOP_NODES.items())
+    tables = []
     for name, voltage, current in (("loop_voltage", 1, 0), ("loop_current", 0, 1)):
-        opened = run.folder / f"bandgap_{name}.spice"
-        opened.write_text(opened_loop(original, voltage, current))
-        run.netlist = opened
-        lets = "\n".join(f"let {vector} = {expression}" for vector, expression in LOOP_NODES.items())
+        run.netlist = run.folder / f"bandgap_{name}.spice"
+        run.netlist.write_text(opened_loop(original, voltage, current))
         log = run.simulate(name, code, f"""
 {_repeat_at_trim(code)}
 ac dec {LOOP_POINTS_PER_DECADE} {LOOP_FIRST_HZ} {LOOP_LAST_HZ:g}
@@ -476,22 +494,9 @@ ac dec {LOOP_POINTS_PER_DECADE} {LOOP_FIRST_HZ} {LOOP_LAST_HZ:g}
 wrdata {name}.txt {' '.join(LOOP_NODES)}
 """, supply="dc {vdd}")
         _check_repeat(log, trimmed)
-        table = run.table(f"{name}.txt", ["frequency"] + list(LOOP_NODES))
-        gate = table["gate_re"] + 1j * table["gate_im"]
-        driver = table["driver_re"] + 1j * table["driver_im"]
-        # Current from the drivers into GATE; ngspice gives the source's current from GATE to GATEAMP
-        from_driver = -(table["series_re"] + 1j * table["series_im"])
-        if name == "loop_voltage":
-            if np.any(gate == 0):
-                raise BenchError(f"{name}: GATE carries no signal")
-            ratios["voltage"] = -driver / gate
-        else:
-            into_load = current + from_driver
-            if np.any(into_load == 0):
-                raise BenchError(f"{name}: no current enters the load on GATE")
-            ratios["current"] = -from_driver / into_load
-        ratios["frequency"] = table["frequency"]
-    return {"code": code, **margins(ratios["frequency"], loop_gain(ratios["voltage"], ratios["current"]))}
+        tables.append(run.table(f"{name}.txt", ["frequency"] + list(LOOP_NODES)))
+    frequencies, voltage_ratio, current_ratio = injection_ratios(*tables)
+    return {"code": code, **margins(frequencies, loop_gain(voltage_ratio, current_ratio))}
 
 
 def bench_startup_offset(run: Run) -> dict:

@@ -29,6 +29,7 @@ ZERO_C_K = 273.15
 A_UNITS, B_UNITS = 4, 32
 TRIM_BITS = 5
 RATIO_WIDTH_UM = 1.0
+SHUNT_VBE_BOUND_V = 0.8
 
 # Mismatch of the kit's cards, per unit of area in um2 for the MOS threshold
 HBT_AREA_SIGMA = 0.1
@@ -214,11 +215,27 @@ def trim_ohm(sizes: dict, rppd: Rppd, code: int, temp_c: float = 27.0) -> float:
     return total
 
 
+def _group_current(hbt, total_a, units, temp_c, area, shunt_ohm):
+    """The current of a diode group whose branch carries total_a, with shunt_ohm across the group."""
+    if math.isinf(shunt_ohm):
+        return total_a
+    low, high = total_a * 1e-12, total_a
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if middle + vbe(hbt, middle, units, temp_c, area) / shunt_ohm > total_a:
+            high = middle
+        else:
+            low = middle
+    return math.sqrt(low * high)
+
+
 def core(sizes: dict, hbt: Hbt, rppd: Rppd, code: int = 16, temp_c: float = 27.0, offset_v: float = 0.0,
-         area_a: float = 1.0, area_b: float = 1.0) -> dict:
+         area_a: float = 1.0, area_b: float = 1.0, shunt_a_ohm: float = math.inf,
+         shunt_b_ohm: float = math.inf) -> dict:
     """Operating point with the amplifier holding V(NA) - V(NB) at offset_v.
 
     area_a and area_b scale the saturation current of the A and B groups, for mismatch.
+    shunt_a_ohm and shunt_b_ohm are resistors from the top of each diode group to VSS.
     """
     r1 = rppd.ohm(sizes["r1_l"], RATIO_WIDTH_UM, temp_c)
     r2 = rppd.ohm(sizes["r2_l"], RATIO_WIDTH_UM, temp_c)
@@ -226,15 +243,23 @@ def core(sizes: dict, hbt: Hbt, rppd: Rppd, code: int = 16, temp_c: float = 27.0
     bottom = rppd.ohm(sizes["rbot_l"], RATIO_WIDTH_UM, temp_c)
     common = trim_ohm(sizes, rppd, code, temp_c)
 
-    # Equal voltage across both R2 gives IA = IB - offset / R2
-    def excess(current_b):
-        current_a = current_b - offset_v / r2
-        return (vbe(hbt, current_a, A_UNITS, temp_c, area_a) - vbe(hbt, current_b, B_UNITS, temp_c, area_b)
-                - current_b * r1 - offset_v)
+    # The unknown is the current of R2B and R1. Equal voltage across both R2 gives R2A's
+    # current less offset / R2; each shunt then takes its group's VBE over its resistance.
+    def currents(branch_b):
+        branch_a = branch_b - offset_v / r2
+        return (branch_a, _group_current(hbt, branch_a, A_UNITS, temp_c, area_a, shunt_a_ohm),
+                _group_current(hbt, branch_b, B_UNITS, temp_c, area_b, shunt_b_ohm))
 
-    # A second, false root lies where IA is near zero; starting above twice that keeps it out
-    # The upper bound keeps VBE inside the card's depletion charge formula at 0 C.
-    low, high = 2 * max(offset_v / r2, 0.0) + 1e-9, 10e-6
+    def excess(branch_b):
+        _, current_a, current_b = currents(branch_b)
+        return (vbe(hbt, current_a, A_UNITS, temp_c, area_a) - vbe(hbt, current_b, B_UNITS, temp_c, area_b)
+                - branch_b * r1 - offset_v)
+
+    # A second, false root lies where IA is near zero; starting above twice that keeps it out.
+    # 0.8 V bounds the VBE that a shunt across the A group draws on. The upper bound keeps VBE
+    # inside the card's depletion charge formula at 0 C.
+    low = 2 * (max(offset_v / r2, 0.0) + SHUNT_VBE_BOUND_V / shunt_a_ohm) + 1e-9
+    high = 10e-6
     if excess(low) <= 0 or excess(high) >= 0:
         raise ValueError(f"the core has no operating point between {low:.3g} A and {high:.3g} A")
     for _ in range(200):
@@ -243,16 +268,17 @@ def core(sizes: dict, hbt: Hbt, rppd: Rppd, code: int = 16, temp_c: float = 27.0
             low = middle
         else:
             high = middle
-    current_b = math.sqrt(low * high)
-    current_a = current_b - offset_v / r2
+    branch_b = math.sqrt(low * high)
+    branch_a, current_a, current_b = currents(branch_b)
     vbe_a = vbe(hbt, current_a, A_UNITS, temp_c, area_a)
     vbe_b = vbe(hbt, current_b, B_UNITS, temp_c, area_b)
-    node_s = vbe_a + current_a * r2
-    node_c = node_s + (current_a + current_b) * common
-    vref = node_c + top * (node_c / bottom + current_a + current_b)
-    return {"current_a": current_a, "current_b": current_b, "vbe_a": vbe_a, "vbe_b": vbe_b,
-            "delta_vbe": vbe_a - vbe_b, "node_c": node_c, "vref": vref, "r1": r1, "r2": r2,
-            "common": common, "gain": 1 + top / bottom, "supply_a": current_a + current_b + node_c / bottom}
+    node_s = vbe_a + branch_a * r2
+    node_c = node_s + (branch_a + branch_b) * common
+    vref = node_c + top * (node_c / bottom + branch_a + branch_b)
+    return {"current_a": current_a, "current_b": current_b, "branch_a": branch_a, "branch_b": branch_b,
+            "vbe_a": vbe_a, "vbe_b": vbe_b, "delta_vbe": vbe_a - vbe_b, "node_c": node_c, "vref": vref,
+            "r1": r1, "r2": r2, "common": common, "gain": 1 + top / bottom,
+            "supply_a": branch_a + branch_b + node_c / bottom}
 
 
 def trim_step_v(sizes, hbt, rppd, code=16, temp_c=27.0) -> float:
@@ -316,13 +342,22 @@ def tilt_ppm_per_k(sizes, hbt, rppd, offset_v: float, code=16, temp_c=27.0) -> f
 
 # Simulation of the same figures
 
-def simulate(folder: Path, name: str, code=16, temp=27, models=("tt",), offset_mv=0.0, control=None):
-    """Figures that ngspice prints for the schematic at a code, temperature, corner and offset."""
+def simulate(folder: Path, name: str, code=16, temp=27, models=("tt",), offset_mv=0.0, control=None, shunts=None):
+    """Figures that ngspice prints for the schematic at a code, temperature, corner and offset.
+
+    shunts maps a node of the core to the length in um of an rppd resistor from it to VSS."""
     if not NETLIST.is_file():
         raise SimulationError(f"{NETLIST} is missing; make netlists builds it")
     netlist = NETLIST.read_text()
     if offset_mv:
         netlist = with_offset(netlist, offset_mv)
+    if shunts:
+        lines = [f"XRSHUNT{node} {node} VSS VSS rppd w={RATIO_WIDTH_UM:g}u l={length:g}u m=1 b=0"
+                 for node, length in shunts.items()]
+        end = re.search(r"^\.ends\b.*$", netlist, re.M)
+        if end is None:
+            raise SimulationError(f"{NETLIST} has no .ends")
+        netlist = netlist[:end.start()] + "\n".join(lines) + "\n" + netlist[end.start():]
     trims = "\n".join(f"Vtrim{bit} trim{bit} 0 {3.3 * (code >> bit & 1)}" for bit in range(5))
     control = control or "op\nprint v(vref) v(xdut.na) v(xdut.nb) v(xdut.nq) v(xdut.vc)"
     deck = "\n".join([f"Hand check {name}", *kit_models(*models), f".temp {temp}", netlist, "Vdd vdd 0 3.3",

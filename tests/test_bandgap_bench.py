@@ -426,6 +426,45 @@ def test_double_injection_gives_the_loop_gain_of_driver_and_load_in_parallel():
     assert bench.loop_gain(voltage_ratio, current_ratio) == pytest.approx(x * driver * load / (driver + load))
 
 
+def injection_tables(x, driver, load, frequencies):
+    """The two AC runs' tables for a transconductance x through the loop into the driver's Za,
+    with the load's Zl on GATE."""
+    gate = 1 / (1 + driver * x + driver / load)
+    node = 1 / (x + 1 / driver + 1 / load)
+    from_driver = -x * node - node / driver
+    voltage_run = {"frequency": frequencies, "gate_re": gate.real, "gate_im": gate.imag,
+                   "driver_re": (gate - 1).real, "driver_im": (gate - 1).imag}
+    current_run = {"frequency": frequencies, "series_re": -from_driver.real, "series_im": -from_driver.imag}
+    return voltage_run, current_run
+
+
+X = np.array([3.0 - 4.0j, 100.0, 0.2 + 1.0j])
+ZA = np.array([2.0 + 1.0j, 5e3 - 2e3j, 10.0])
+ZL = np.array([0.5 - 3.0j, 1e4 + 0j, 1.0 - 1.0j])
+
+
+def test_injection_tables_give_the_loop_gain_of_driver_and_load_in_parallel():
+    tables = injection_tables(X, ZA, ZL, np.array([1.0, 10.0, 100.0]))
+    frequencies, voltage_ratio, current_ratio = bench.injection_ratios(*tables)
+    assert list(frequencies) == [1.0, 10.0, 100.0]
+    assert bench.loop_gain(voltage_ratio, current_ratio) == pytest.approx(X * ZA * ZL / (ZA + ZL))
+
+
+def test_injection_runs_on_different_frequencies_fail():
+    voltage_run, _ = injection_tables(X, ZA, ZL, np.array([1.0, 10.0, 100.0]))
+    _, current_run = injection_tables(X, ZA, ZL, np.array([1.0, 10.0, 101.0]))
+    with pytest.raises(bench.BenchError, match="different frequencies"):
+        bench.injection_ratios(voltage_run, current_run)
+
+
+def test_injection_without_signal_on_gate_fails():
+    voltage_run, current_run = injection_tables(X, ZA, ZL, np.array([1.0, 10.0, 100.0]))
+    voltage_run["gate_re"] = np.zeros(3)
+    voltage_run["gate_im"] = np.zeros(3)
+    with pytest.raises(bench.BenchError, match="no signal"):
+        bench.injection_ratios(voltage_run, current_run)
+
+
 DRIVERS = """XMCS GATE D1B VSS VSS sg13_hv_nmos w=4u l=2u ng=1 m=1
 XMCL GATE VBP VDD VDD sg13_hv_pmos w=4u l=4u ng=1 m=1
 XRZ GATE GZ VSS rppd w=1u l=600u m=1 b=0

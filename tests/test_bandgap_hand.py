@@ -108,6 +108,17 @@ def test_offset_moves_vref_against_its_sign_in_both_orders():
     assert low < middle < high
 
 
+@pytest.mark.parametrize("group", ["a", "b"])
+def test_a_shunt_takes_its_groups_vbe_over_its_resistance(group):
+    hbt, rppd = hand.kit_cards()
+    point = hand.core(sizes(), hbt, rppd, **{f"shunt_{group}_ohm": 2e6})
+    assert point["current_" + group] + point["vbe_" + group] / 2e6 == pytest.approx(point["branch_" + group])
+    assert point["branch_a"] == pytest.approx(point["branch_b"])
+    assert point["delta_vbe"] == pytest.approx(point["branch_b"] * point["r1"])
+    plain = hand.core(sizes(), hbt, rppd)
+    assert point["current_" + group] < plain["current_" + group]
+
+
 def test_threshold_sigma_of_the_input_pair():
     assert hand.threshold_sigma_v(4.5e-3, 40.0, 8.0) == pytest.approx(4.5e-3 / math.sqrt(320))
     pair_only = hand.offset_sigma_v(sizes(), 4.5e-3, 7e-3, 0.0)
@@ -187,6 +198,16 @@ def test_core_over_temperature_against_the_simulation(typical, temp):
     assert calculated["delta_vbe"] == pytest.approx(point["v(xdut.na)"] - point["v(xdut.nq)"], rel=1e-3)
     # The switches' share grows with temperature, to about 1.5 mV at 105 C
     assert calculated["vref"] == pytest.approx(point["v(vref)"], abs=2e-3)
+
+
+@pytest.mark.parametrize("node, group", [("NA", "a"), ("NQ", "b")])
+def test_shunt_shift_against_the_simulation(typical, node, group):
+    folder, hbt, rppd, point, _ = typical
+    shunted = hand.simulate(folder, f"shunt_{node}", shunts={node: 20000.0})
+    shunt = rppd.ohm(20000.0, hand.RATIO_WIDTH_UM)
+    calculated = (hand.core(sizes(), hbt, rppd, **{f"shunt_{group}_ohm": shunt})["vref"]
+                  - hand.core(sizes(), hbt, rppd)["vref"])
+    assert calculated == pytest.approx(shunted["v(vref)"] - point["v(vref)"], rel=0.02)
 
 
 def test_tilt_after_trim_against_the_simulation(typical):

@@ -163,6 +163,6 @@ The trim brings every crossing from 31 to 35 ppm/K down to at most 6.4 ppm/K.
 ## Not built yet
 
 - The layout, and with it every row on extracted netlists.
-- Curvature correction. The trimmed box TC is 5.79 to 7.50 ppm/K without it. At tt the bow alone, with the best slope taken out of the `tc` sweep, is 0.62 mV, or 4.9 ppm/K, against the 0.2 mV that the plan aims at. The plan's VBE/R current does not help where it is simplest to draw. `python studies/bandgap_curvature_shunt.py` puts an rppd resistor from the top of either diode group to VSS and computes the bow by hand: 0.666 mV without it, which the simulated 0.62 mV matches within 8%, and 0.673 to 0.926 mV with it across the A group or 0.681 to 0.710 mV across the B group, for lengths of 40000 to 12000 um.
+- Curvature correction. The trimmed box TC is 5.79 to 7.50 ppm/K without it. At tt the bow alone, with the best slope taken out of the `tc` sweep, is 0.62 mV, or 4.9 ppm/K, against the 0.2 mV that the plan aims at. The plan's VBE/R current does not help where it is simplest to draw. `python studies/bandgap_curvature_shunt.py` puts an rppd resistor from the top of either diode group to VSS and computes the bow by hand: 0.666 mV without it, which the simulated 0.62 mV matches within 8%, and 0.673 to 0.926 mV with it across the A group or 0.681 to 0.710 mV across the B group, for lengths of 40000 to 12000 um. `tests/test_bandgap_hand.py` holds the hand model with such a shunt to ngspice: at 20000 um the shift of VREF is -17.4 mV across the A group and +13.2 mV across the B group in both, within 2%.
 - The RC filter on VREF. Above the loop's bandwidth the pass device's gate follows VDD only in part, and VREF follows the supply at 10 MHz with a gain of 3.6 to 4.0, so the stretch row `psrr_10meg` misses by 51 to 52 dB. A passive filter with a pole low enough for 40 dB, near 25 kHz, would add about 34 us to the start-up time.
 - The B units run at a VBE of 0.59 V at 27 C, below the range that the HBT card states as fitted.
