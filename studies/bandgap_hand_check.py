@@ -73,10 +73,10 @@ def main() -> int:
 
 
 def release_table(folder):
-    """Start-up threshold against the sensed copy of the pass current, at each corner."""
-    lines = ["| corner | pass current, uA | sensed copy, uA | threshold, uA | divider alone at VC = 0.7 V, uA |",
-             "|---|---|---|---|---|"]
-    devices = {"xmpass": "pmos", "xmsense": "pmos", "xmth": "nmos"}
+    """Start-up threshold against the sensed copy of the pass current, and the second stage's current, at each corner."""
+    lines = ["| corner | pass current, uA | sensed copy, uA | threshold, uA | divider alone at VC = 0.7 V, uA "
+             "| second stage, uA |", "|---|---|---|---|---|---|"]
+    devices = {"xmpass": "pmos", "xmsense": "pmos", "xmth": "nmos", "xmcl": "pmos"}
     control = "op\n" + "\n".join(f"let {name} = @n.xdut.{name}.nsg13_hv_{kind}[ids]\nprint {name}"
                                   for name, kind in devices.items())
     for corner, (models, temp) in CORNERS.items():
@@ -89,7 +89,7 @@ def release_table(folder):
         divider = DIVIDER_VC_V / rppd.ohm(sizes["rbot_l"], hand.RATIO_WIDTH_UM, temp)
         passing = abs(figures["xmpass"])
         lines.append(f"| {corner} | {passing * 1e6:.3g} | {passing * copy * 1e6:.3g} | {abs(figures['xmth']) * 1e6:.3g}"
-                     f" | {divider * copy * 1e6:.3g} |")
+                     f" | {divider * copy * 1e6:.3g} | {abs(figures['xmcl']) * 1e6:.3g} |")
     return "\n".join(lines)
 
 

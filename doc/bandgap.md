@@ -26,7 +26,7 @@ The start-up senses a copy of the pass current at one eighth, against a threshol
 | VSS | supply | ground |
 | VREF | output | reference, about 1.20 V after the trim, no load |
 | TRIM0 to TRIM4 | input | trim code with TRIM4 the most significant bit, centre at code 16 |
-| IBIAS1, IBIAS2 | output | bias currents, 1.03 uA each into 1.0 V at tt, 27 C and code 16 |
+| IBIAS1, IBIAS2 | output | bias currents, 1.03 uA each into 1.0 V at tt, 27 C and code 16 (`dc` bench) |
 
 ## Sizes
 
@@ -98,7 +98,7 @@ The corners leave a half step of the trim at most, and the residual PTAT slope a
 
 ### Loop stability
 
-The first schematic had the Miller capacitor alone, on a second stage that ran at about 0.8 uA. Its loop, opened where the second stage drives the pass device's gate, had a phase margin of 18.6 degrees and a gain margin of 3.8 dB at tt, and its supply rejection peaked at +23 dB near 1 MHz. Its start-up took up to 15.1 us at slow_cold. RZ in series with the Miller capacitor moves the zero of the second stage's feedforward into the left half-plane, which alone raised the phase margin to 61 to 68 degrees. The second stage's 0.8 uA then slewed the gate so slowly that after a 1 us ramp at tt VREF sat at the supply rail for 5 us and rang on its way down, and ngspice stopped in that ringing. Four times the second stage's current, 3.1 uA at tt, with its nmos widened to the same current density as the first stage's load, mends that and brought the start-up time down to at most 4.4 us. The supply current rose by 1.9 to 2.5 uA.
+The first schematic had the Miller capacitor alone, on a second stage whose load was one tail unit, a quarter of its present size. Its loop, opened where the second stage drives the pass device's gate, had a phase margin of 18.6 degrees and a gain margin of 3.8 dB at tt, and its supply rejection peaked at +23 dB near 1 MHz. Its start-up took up to 15.1 us at slow_cold. RZ in series with the Miller capacitor moves the zero of the second stage's feedforward into the left half-plane, which alone raised the phase margin to 61 to 68 degrees. The second stage's small current then slewed the gate so slowly that after a 1 us ramp at tt VREF sat at the supply rail for 5 us and rang on its way down, and ngspice stopped in that ringing. Four times the second stage's current, now 2.7 to 3.1 uA over the corners in the release table of `python studies/bandgap_hand_check.py`, with its nmos widened to the same current density as the first stage's load, mends that and brought the start-up time down to at most 4.4 us. The supply current rose by 1.9 to 2.5 uA. The figures of the earlier designs in this paragraph and the next come from the same double injection and the same benches run on their edited netlists while the compensation was chosen; those edited netlists are not kept in the repository.
 
 The `loop` bench opens the loop at the gate with Middlebrook's double injection, a voltage in series and a current into the node, and reports the phase margin at the unity crossing and the gain margin where the phase passes -180 degrees. `tests/test_bandgap_bench.py` runs the same bench on a stand-in loop of two ideal stages and compares its figures with the loop gain summed from the stand-in's element values, within 0.2 degrees and 0.1 dB. On the present design the loop crosses unity at 0.49 to 0.57 MHz, with a phase margin of 69.0 to 75.5 degrees and a gain margin of 16.7 to 19.6 dB over the three corners.
 
