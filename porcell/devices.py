@@ -41,6 +41,8 @@ class MosRow:
     def __post_init__(self):
         if self.device not in MODELS:
             raise DeviceError(f"device {self.device!r} is not one of {sorted(MODELS)}")
+        tech.check_finite(self.finger_w, "finger width finger_w", DeviceError)
+        tech.check_finite(self.finger_l, "gate length finger_l", DeviceError)
         minimum_w = tech.snap(CONTACT + 2 * rule("Cnt.c"))
         if self.finger_w < minimum_w - 1e-9:
             raise DeviceError(f"finger width {self.finger_w} um is under {minimum_w} um (Cnt.a, Cnt.c)")
@@ -117,6 +119,8 @@ def tap(canvas, x1, y1, x2, y2, kind: str) -> int:
     Returns the number of contacts; the caller draws the NWell around an 'n' tie."""
     if kind not in ("p", "n"):
         raise DeviceError(f"tap kind {kind!r} must be 'p' or 'n'")
+    for value, what in ((x1, "x1"), (y1, "y1"), (x2, "x2"), (y2, "y2")):
+        tech.check_finite(value, f"tap corner {what}", DeviceError)
     least = tech.snap(CONTACT + 2 * TAP_ENCLOSURE)
     if x2 - x1 < least - 1e-9 or y2 - y1 < least - 1e-9:
         raise DeviceError(f"tap ({x1}, {y1}; {x2}, {y2}) is narrower than {least} um")
@@ -138,14 +142,22 @@ def draw_mos_row(canvas, row: MosRow, tracks: list, track_span: tuple) -> dict:
     """Draw the row in canvas coordinates (gate heads toward +y) with its track
     channel above; return the track centre of each net."""
     w, l = row.finger_w, row.finger_l
-    canvas.box("Activ", 0, 0, row.width, w)
-    if row.device == "pmos":
-        canvas.box("pSD", -rule("pSD.c"), -rule("pSD.i1"), row.width + rule("pSD.c"),
-                   max(w + rule("pSD.i1"), row.head_top()))
     track_of = {net: row.track_y(position) for position, net in enumerate(tracks)}
     missing = set(row.nets()) - set(track_of)
     if missing:
         raise DeviceError(f"no track for nets {sorted(missing)}")
+    spans = track_span if isinstance(track_span, dict) else {net: track_span for net in track_of}
+    for net in track_of:
+        span = spans.get(net)
+        if not isinstance(span, (tuple, list)) or len(span) != 2:
+            raise DeviceError(f"track_span of {net} is {span!r}, not a left and a right end")
+        for value in span:
+            tech.check_finite(value, f"track_span of {net}", DeviceError)
+
+    canvas.box("Activ", 0, 0, row.width, w)
+    if row.device == "pmos":
+        canvas.box("pSD", -rule("pSD.c"), -rule("pSD.i1"), row.width + rule("pSD.c"),
+                   max(w + rule("pSD.i1"), row.head_top()))
 
     # Source and drain strips
     centres = _contacts_along(w, rule("Cnt.c"))
@@ -175,7 +187,7 @@ def draw_mos_row(canvas, row: MosRow, tracks: list, track_span: tuple) -> dict:
 
     # Track channel
     for net, y in track_of.items():
-        left, right = track_span if not isinstance(track_span, dict) else track_span[net]
+        left, right = spans[net]
         canvas.box("Metal2", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
     return track_of
 

@@ -62,6 +62,8 @@ def kit_minimum(device: str, parameter: str) -> float:
 
 
 def check_size(device: str, w: float, l: float) -> None:
+    tech.check_finite(w, f"{device} width w", PassiveError)
+    tech.check_finite(l, f"{device} length l", PassiveError)
     for value, what, parameter in ((w, "width", "Wmin"), (l, "length", "Lmin")):
         least = kit_minimum(device, parameter)
         if value < least - 1e-9:
@@ -260,24 +262,29 @@ def _check_grid(rows: list) -> None:
                                    "touches no other dummy")
 
 
-def _margin(layout, cell, name: str) -> float:
-    """How far a layer of a cmim PCell reaches beyond its MIM, the same on every side."""
+def _margins(layout, cell, name: str) -> tuple:
+    """How far a layer of a cmim PCell reaches beyond its MIM, across and along (x, y).
+    The kit's PCell centres a grid of Vmim vias on the MIM and draws TopMetal1 0.42 um
+    (TV1.d) around that grid, so TopMetal1 reaches out by a different amount in x and in y
+    when w differs from l, and may end inside the MIM. Each axis is still centred."""
     mim = cell.dbbox_per_layer(layout.layer(*tech.layer("MIM")))
     box = cell.dbbox_per_layer(layout.layer(*tech.layer(name)))
     if mim.empty() or box.empty():
         raise kit.KitError(f"cmim PCell {cell.name} has no MIM or no {name}")
-    sides = {round(value, 6) for value in (mim.left - box.left, mim.bottom - box.bottom,
-                                           box.right - mim.right, box.top - mim.top)}
-    if len(sides) != 1:
-        raise kit.KitError(f"cmim PCell {cell.name} has no even {name} margin around its MIM")
-    return sides.pop()
+    left, right = round(mim.left - box.left, 6), round(box.right - mim.right, 6)
+    bottom, top = round(mim.bottom - box.bottom, 6), round(box.top - mim.top, 6)
+    if left != right or bottom != top:
+        raise kit.KitError(f"cmim PCell {cell.name} draws its {name} off the centre of its MIM")
+    return left, bottom
 
 
 def cmim_array(name="cmim_array", ratio=(1, 2, 4), pattern=None, w=10.0, l=10.0, common="TOP",
                ring_net="VSS"):
-    """A grid of cap_cmim units after a pattern whose first row is the top. The top plates of
-    all units form one TopMetal1 sheet on the common net; each group's bottom plates are in
-    parallel on its own net; the dummies' bottom plates lie on the ring net."""
+    """A grid of cap_cmim units of w x l um after a pattern whose first row is the top. The top
+    plates of all units form one TopMetal1 sheet on the common net; each group's bottom plates
+    are in parallel on its own net; the dummies' bottom plates lie on the ring net. A unit may
+    be rectangular. Every unit has the same orientation, and the sheet ends as far beyond the
+    outer MIMs as the kit's PCell draws TopMetal1 in each axis."""
     if pattern is None:
         pattern = ringed(CMIM_CORE)
     rows = patterns.parse(pattern)
@@ -294,7 +301,10 @@ def cmim_array(name="cmim_array", ratio=(1, 2, 4), pattern=None, w=10.0, l=10.0,
 
     canvas = Canvas(name)
     unit = kit.pcell(canvas.layout, "cmim", {"w": _length(w), "l": _length(l)})
-    grid = _CmimGrid(rows, w, l, _margin(canvas.layout, unit, "Metal5"))
+    plate_x, plate_y = _margins(canvas.layout, unit, "Metal5")
+    if plate_x != plate_y:
+        raise kit.KitError(f"cmim PCell {unit.name} has no even Metal5 margin around its MIM")
+    grid = _CmimGrid(rows, w, l, plate_x)
 
     # Units and their markers
     for column, row, letter in grid.units():
@@ -303,8 +313,7 @@ def cmim_array(name="cmim_array", ratio=(1, 2, 4), pattern=None, w=10.0, l=10.0,
         _mark(canvas, DUMMY_GROUP if letter == patterns.DUMMY else letter, (x, y, x + w, y + l))
 
     # Common top plate over every unit
-    top_margin = _margin(canvas.layout, unit, "TopMetal1")
-    x1, y1, x2, y2 = grid.extent(top_margin)
+    x1, y1, x2, y2 = grid.extent(*_margins(canvas.layout, unit, "TopMetal1"))
     canvas.box("TopMetal1", x1, y1, x2, y2)
     canvas.text("TopMetal1.text", common, (x1 + x2) / 2, (y1 + y2) / 2)
 
@@ -354,10 +363,10 @@ class _CmimGrid:
         inside = 0 <= row < len(self.rows) and 0 <= column < len(self.rows[0])
         return self.rows[row][column] if inside else ""
 
-    def extent(self, margin) -> tuple:
-        """The MIMs of the whole grid, grown by a margin."""
+    def extent(self, grow_x, grow_y) -> tuple:
+        """The MIMs of the whole grid, grown by a margin in x and one in y."""
         right, top = self.corner(len(self.rows[0]) - 1, 0)
-        return -margin, -margin, right + self.w + margin, top + self.l + margin
+        return -grow_x, -grow_y, right + self.w + grow_x, top + self.l + grow_y
 
 
 def _dummy_plates(canvas, grid) -> tuple:
@@ -367,7 +376,7 @@ def _dummy_plates(canvas, grid) -> tuple:
     there they would couple to the edges of the plates beside them, and the units next to
     dummies would gain capacitance that the centre unit lacks."""
     margin = grid.plate_margin
-    left, bottom, right, top = grid.extent(margin + FRAME_WIDTH)
+    left, bottom, right, top = grid.extent(margin + FRAME_WIDTH, margin + FRAME_WIDTH)
     last_column, last_row = grid.corner(len(grid.rows[0]) - 1, 0)
     canvas.box("Metal5", left, bottom, right, grid.l + margin)
     canvas.box("Metal5", left, last_row - margin, right, top)

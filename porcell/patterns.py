@@ -1,5 +1,7 @@
 """Placement patterns: rows of unit letters, 'D' for a dummy, '/' between rows."""
 
+import math
+import numbers
 from collections import Counter
 from fractions import Fraction
 
@@ -8,6 +10,25 @@ DUMMY = "D"
 
 class PatternError(ValueError):
     pass
+
+
+def _is_whole(value) -> bool:
+    return (not isinstance(value, bool) and isinstance(value, numbers.Real) and math.isfinite(value)
+            and int(value) == value)
+
+
+def _whole(value, what: str) -> int:
+    if not _is_whole(value):
+        raise PatternError(f"{what} is {value!r}, not a whole number")
+    return int(value)
+
+
+def _check_parts(ratio) -> tuple:
+    """The ratio's parts, each a positive whole number."""
+    parts = tuple(ratio) if isinstance(ratio, (tuple, list)) else ()
+    if not parts or not all(_is_whole(part) and part >= 1 for part in parts):
+        raise PatternError(f"ratio {ratio!r} must be positive whole numbers")
+    return tuple(int(part) for part in parts)
 
 
 def parse(pattern: str) -> list:
@@ -57,12 +78,11 @@ def centre(pattern: str) -> tuple:
 
 def check_ratio(pattern: str, ratio) -> None:
     """The pattern holds the groups A, B, ... in exactly the given unit ratio."""
+    ratio = _check_parts(ratio)
     found = counts(pattern)
     letters = [chr(ord("A") + index) for index in range(len(ratio))]
     if set(found) != set(letters):
         raise PatternError(f"pattern {pattern!r} holds groups {sorted(found)}, expected {letters}")
-    if any(int(part) != part or part < 1 for part in ratio):
-        raise PatternError(f"ratio {ratio} must be positive whole numbers")
     scale = Fraction(found["A"], ratio[0])
     for letter, part in zip(letters, ratio):
         if Fraction(found[letter], part) != scale:
@@ -78,14 +98,13 @@ def check_centroid(pattern: str) -> None:
 
 
 def with_dummies(pattern: str, count: int = 1) -> str:
+    count = _whole(count, "dummy count")
     if count < 0:
         raise PatternError("dummy count must not be negative")
     return "/".join(DUMMY * count + row + DUMMY * count for row in parse(pattern))
 
 
 def _letters(ratio) -> list:
-    if not ratio or any(int(part) != part or part < 1 for part in ratio):
-        raise PatternError(f"ratio {ratio} must be positive whole numbers")
     if len(ratio) > 25:
         raise PatternError("too many groups")
     return [chr(ord("A") + index) for index in range(len(ratio))]
@@ -105,6 +124,7 @@ def _spread(units: dict, length: int) -> str:
 
 def interdigitated(ratio) -> str:
     """One mirror-symmetric row; at most one group may have an odd unit count."""
+    ratio = _check_parts(ratio)
     letters = _letters(ratio)
     odd = [letter for letter, part in zip(letters, ratio) if part % 2]
     if len(odd) > 1:
@@ -119,8 +139,9 @@ def interdigitated(ratio) -> str:
 
 def common_centroid(ratio, rows: int = 2) -> str:
     """Two rows, the second the first turned by 180 degrees about the array centre."""
-    if rows != 2:
-        raise PatternError("common-centroid patterns are made in two rows")
+    if _whole(rows, "rows") != 2:
+        raise PatternError(f"common-centroid patterns are made in two rows, not {rows}")
+    ratio = _check_parts(ratio)
     letters = _letters(ratio)
     if any(part % 2 for part in ratio):
         raise PatternError(f"ratio {ratio} needs an even unit count in every group for two rows")
@@ -133,6 +154,8 @@ def common_centroid(ratio, rows: int = 2) -> str:
 
 def centred_block(rows: int, columns: int, inner_rows: int, inner_columns: int) -> str:
     """A core of B units with a block of A units on its centre."""
+    rows, columns = _whole(rows, "rows"), _whole(columns, "columns")
+    inner_rows, inner_columns = _whole(inner_rows, "inner_rows"), _whole(inner_columns, "inner_columns")
     if inner_rows > rows or inner_columns > columns or min(rows, columns, inner_rows, inner_columns) < 1:
         raise PatternError(f"an {inner_rows} x {inner_columns} block does not fit a {rows} x {columns} core")
     if (rows - inner_rows) % 2 or (columns - inner_columns) % 2:

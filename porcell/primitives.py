@@ -39,6 +39,10 @@ def _grid(value: float, step: float = 0.01) -> float:
 def guard_ring(canvas, inner, kind: str, net: str) -> tuple:
     """A closed tie ring around the inner box, made of four taps; returns its outer box.
     Kind 'p' is a substrate ring, 'n' a well ring (the caller draws the NWell)."""
+    if not isinstance(inner, (tuple, list)) or len(inner) != 4:
+        raise DeviceError(f"guard ring inner box {inner!r} is not four numbers")
+    for value, what in zip(inner, ("x1", "y1", "x2", "y2")):
+        tech.check_finite(value, f"guard ring inner {what}", DeviceError)
     x1, y1, x2, y2 = (_grid(v) for v in inner)
     width = RING_WIDTH
     ox1, oy1, ox2, oy2 = x1 - width, y1 - width, x2 + width, y2 + width

@@ -1,5 +1,7 @@
 """Layers of the IHP SG13G2 kit and the rule values that the generators use."""
 
+import math
+import numbers
 import os
 import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
@@ -133,6 +135,12 @@ RULES = {rule.name: rule for rule in [
 
 def rule(name: str) -> float:
     return RULES[name].value
+
+
+def check_finite(value, what: str, error) -> None:
+    """Refuse with the caller's error class a length or coordinate that is no finite number."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise error(f"{what} is {value!r}, not a finite number of um")
 
 
 def snap(value_um: float) -> float:
