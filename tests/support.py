@@ -1,6 +1,8 @@
 """Shared pieces of the tests."""
 
 import importlib.util
+import os
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -8,6 +10,10 @@ import klayout.db as db
 from porcell import tech
 
 ROOT = Path(__file__).resolve().parents[1]
+# signoff starts benches and post-scripts with the first python3 on the path, which must be the
+# one that runs the tests and imports porcell
+SIGNOFF_ENVIRONMENT = {**os.environ, "PATH": os.pathsep.join([str(Path(sys.executable).parent),
+                                                               os.environ.get("PATH", "")])}
 CELLS = ["nmos_mirror_id", "pmos_mirror_cc", "nmos_pair_cc", "hbt_array_1x8", "hbt_array_4x32",
          "rppd_array", "cmim_array"]
 

@@ -2,13 +2,14 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 
 import pytest
 
 from porcell.checks import centroid
 from porcell.passives import PassiveError, cmim_array, rppd_array
 from porcell.patterns import PatternError
-from support import ROOT, build
+from support import ROOT, SIGNOFF_ENVIRONMENT, build
 
 CELLS = ["rppd_array", "cmim_array"]
 SENSE = "tests/cases/passives_sense/passives_sense.toml"
@@ -46,7 +47,7 @@ def test_bench_reads_known_unit_count_faults():
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on the path")
     run = subprocess.run(["signoff", "sim", SENSE, "passives", "--schematic", "--corner", "tt"],
-                         cwd=ROOT, capture_output=True, text=True, timeout=600)
+                         cwd=ROOT, capture_output=True, text=True, timeout=600, env=SIGNOFF_ENVIRONMENT)
     line = next((text for text in run.stdout.splitlines() if text.startswith("passives tt:")), None)
     assert run.returncode == 0 and line, run.stdout + run.stderr
     figures = {name: float(value) for name, value in re.findall(r"(\w+)=(\S+?)(?:,|$)", line)}
@@ -55,13 +56,33 @@ def test_bench_reads_known_unit_count_faults():
     assert figures["cmim_ratio_error_pct"] == pytest.approx(50.0, abs=0.05)
 
 
+def run_post(folder):
+    return subprocess.run([sys.executable, "benches/passives_post.py"], cwd=ROOT, capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(folder)})
+
+
+@pytest.mark.parametrize("rppd, cmim", [((0.1, -0.15), (-0.2, 0.05)), ((-0.15, 0.1), (0.05, -0.2))])
+def test_post_prints_the_worst_group_of_each_array(tmp_path, rppd, cmim):
+    (tmp_path / "run.log").write_text(f"rppd_b_error_pct = {rppd[0]}\nrppd_c_error_pct = {rppd[1]}\n"
+                                      f"cmim_b_error_pct = {cmim[0]}\ncmim_c_error_pct = {cmim[1]}\n")
+    run = run_post(tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout == "rppd_ratio_error_pct = -0.15\ncmim_ratio_error_pct = -0.2\n"
+
+
 GARBLED = "rppd_b_error_pct = 0.1\nrppd_c_error_pct = 0.2\ncmim_b_error_pct = nan\n"
 
 
-@pytest.mark.parametrize("log", [None, GARBLED])
-def test_post_fails_on_a_missing_or_garbled_log(tmp_path, log):
+@pytest.mark.parametrize("log, message", [
+    (None, "No such file or directory"),
+    ("rppd_b_error_pct = 0.1\nrppd_c_error_pct = 0.2\ncmim_b_error_pct = 0.3\n",
+     "no value printed for cmim_c_error_pct"),
+    (GARBLED, "cmim_b_error_pct is nan"),
+])
+def test_post_fails_on_a_missing_or_garbled_log(tmp_path, log, message):
     if log is not None:
         (tmp_path / "run.log").write_text(log)
-    run = subprocess.run(["python3", "benches/passives_post.py"], cwd=ROOT, capture_output=True, text=True,
-                         env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    run = run_post(tmp_path)
     assert run.returncode == 1
+    assert run.stdout == ""
+    assert run.stderr.startswith("passives_post: ") and message in run.stderr, run.stderr

@@ -1,4 +1,4 @@
-# Known faults in place of the test cells, for the sense of the mirrors and pair benches.
+# Known faults in place of the test cells, for the sense of the mirrors, pair and HBT benches.
 kind = "analog"
 kit = "ihp-sg13g2"
 
@@ -20,10 +20,18 @@ process = "ff"
 vdd = 3.6
 temp = 105
 
+[vars]
+array_fault = "one_b_missing"
+
 [library]
-cells = ["nmos_mirror_id", "pmos_mirror_cc", "nmos_pair_cc", "hbt_array_1x8"]
+cells = ["nmos_mirror_id", "pmos_mirror_cc", "nmos_pair_cc", "hbt_array_1x8", "hbt_array_4x32"]
 layout = ""
 schematic = "tests/cases/bench_sense/{cell}.spice"
+
+# One of three faults, chosen with -D array_fault=NAME
+[[cell]]
+name = "hbt_array_4x32"
+schematic = "tests/cases/bench_sense/hbt_array_4x32_$array_fault.spice"
 
 [[bench]]
 name = "mirrors"
@@ -37,3 +45,7 @@ deck = "benches/pair.sp"
 [[bench]]
 name = "hbt"
 deck = "benches/hbt.sp"
+
+[[bench]]
+name = "hbt_4x32"
+deck = "benches/hbt_4x32.sp"
