@@ -1,4 +1,4 @@
-"""Bandgap benches run by signoff as commands: trim, dc, tc, psrr, startup, startup_offset and loop."""
+"""Bandgap benches run by signoff as commands: trim, dc, tc, psrr, supply_step, startup, startup_offset and loop."""
 
 import math
 import os
@@ -26,14 +26,23 @@ TEMPERATURE_SWEEP = f"dc temp {SWEEP_FIRST_C} {SWEEP_LAST_C} {SWEEP_STEP_C}"
 # Supply rejection
 AC_FIRST_HZ = 1
 AC_LAST_HZ = 100e6
-AC_POINTS_PER_DECADE = 10
+AC_POINTS_PER_DECADE = 20
 HIGH_FREQUENCY_HZ = 10e6
+
+# Supply step, kept inside the specified supply range
+STEP_V = 0.1
+STEP_EDGE_NS = 10
+SUPPLY_MAX_V = 3.6
+STEP_UP_US = 5
+STEP_HOLD_US = 30
+STEP_MAX_STEP_NS = 5
+SETTLED_V = 1e-3
 
 # Loop gain, opened where the second stage drives GATE
 LOOP_FIRST_HZ = 1
 LOOP_LAST_HZ = 1e9
 LOOP_POINTS_PER_DECADE = 40
-LOOP_DRIVERS = ("XMCS", "XMCL", "XRZ")
+LOOP_DRIVERS = ("XMCC",)
 LOOP_NODES = {"gate_re": "real(v(xdut.gate))", "gate_im": "imag(v(xdut.gate))",
               "driver_re": "real(v(xdut.gateamp))", "driver_im": "imag(v(xdut.gateamp))",
               "series_re": "real(i(v.xdut.vloop))", "series_im": "imag(i(v.xdut.vloop))"}
@@ -138,6 +147,48 @@ def rejection_db(frequencies, gains, at_hz: float) -> float:
     at = min(max(math.log10(at_hz), math.log10(frequencies[0])), math.log10(frequencies[-1]))
     gain = np.interp(at, np.log10(frequencies), np.log10(gains))
     return float(-20 * gain)
+
+
+def worst_rejection(frequencies, gains, last_hz: float = HIGH_FREQUENCY_HZ):
+    """Least supply rejection in dB from the sweep's first point up to last_hz, and its frequency."""
+    frequencies, gains = _checked(frequencies, gains, "supply rejection")
+    at_end = rejection_db(frequencies, gains, last_hz)
+    inside = frequencies < last_hz
+    candidates = [(float(-20 * math.log10(gain)), float(frequency))
+                  for frequency, gain in zip(frequencies[inside], gains[inside])]
+    return min(candidates + [(at_end, float(last_hz))])
+
+
+def step_levels(vdd: float):
+    """The two supplies of the step: up from the corner's VDD, or down from it where up would leave the range."""
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise BenchError(f"supply step: VDD is {vdd}")
+    if vdd + STEP_V <= SUPPLY_MAX_V + 1e-9:
+        return vdd, vdd + STEP_V
+    return vdd - STEP_V, vdd
+
+
+def step_excursions(times_s, vref, up_s: float, down_s: float, low_v: float, high_v: float,
+                    settled: float = SETTLED_V) -> dict:
+    """Largest distance of VREF from its DC value at the new supply after the up step and after the
+    down step, in mV. VREF must sit within the settled band before each step and at the end."""
+    times_s, vref = _checked(times_s, vref, "supply step")
+    if not times_s[0] < up_s < down_s < times_s[-1]:
+        raise BenchError(f"supply step: the steps at {up_s} and {down_s} s do not lie inside the transient")
+    for value in (low_v, high_v):
+        if not (math.isfinite(value) and value > 0):
+            raise BenchError(f"supply step: a settled VREF is {value} V")
+    before_up = times_s < up_s
+    after_up = (times_s >= up_s) & (times_s < down_s)
+    after_down = times_s >= down_s
+    checks = [("before the up step", vref[before_up], low_v),
+              ("before the down step", vref[after_up][-1:], high_v), ("at the end", vref[-1:], low_v)]
+    for where, values, target in checks:
+        if not len(values) or np.abs(values - target).max() > settled:
+            raise BenchError(f"supply step: VREF is not within {settled * 1e3:g} mV of its DC value "
+                             f"{target:.6g} V {where}")
+    return {"up_mv": float(np.abs(vref[after_up] - high_v).max() * 1e3),
+            "down_mv": float(np.abs(vref[after_down] - low_v).max() * 1e3)}
 
 
 def loop_gain(voltage_ratio, current_ratio):
@@ -432,8 +483,42 @@ wrdata psrr.txt gain
     _check_repeat(log, trimmed)
     table = run.table("psrr.txt", ["frequency", "gain"])
     frequencies, gains = table["frequency"], table["gain"]
+    worst_db, worst_hz = worst_rejection(frequencies, gains)
     return {"code": code, "dc_db": rejection_db(frequencies, gains, frequencies[0]),
-            "at_10meg_db": rejection_db(frequencies, gains, HIGH_FREQUENCY_HZ)}
+            "at_10meg_db": rejection_db(frequencies, gains, HIGH_FREQUENCY_HZ),
+            "worst_db": worst_db, "worst_hz": worst_hz}
+
+
+def bench_supply_step(run: Run) -> dict:
+    code, _, trimmed = search(run)
+    low, high = step_levels(_parameter("vdd"))
+    up_s, down_s = STEP_UP_US * 1e-6, (STEP_UP_US + STEP_HOLD_US) * 1e-6
+    edge_s = STEP_EDGE_NS * 1e-9
+    stop_s = down_s + STEP_HOLD_US * 1e-6
+    supply = (f"dc {{vdd}} pwl(0 {low:g} {up_s:g} {low:g} {up_s + edge_s:g} {high:g} "
+              f"{down_s:g} {high:g} {down_s + edge_s:g} {low:g})")
+    log = run.simulate("supply_step", code, f"""
+{_repeat_at_trim(code)}
+alter vdd dc = {low:g}
+op
+let vref_low_v = v(vref)
+print vref_low_v
+alter vdd dc = {high:g}
+op
+let vref_high_v = v(vref)
+print vref_high_v
+tran 1n {stop_s:g} 0 {STEP_MAX_STEP_NS}n
+wrdata supply_step.txt v(vref) v(vdd)
+""", supply=supply)
+    _check_repeat(log, trimmed)
+    settled = read(log, ["vref_low_v", "vref_high_v"])
+    table = run.table("supply_step.txt", ["time", "v(vref)", "v(vdd)"])
+    if table["time"][-1] < stop_s * (1 - 1e-6):
+        raise BenchError(f"the transient stopped at {table['time'][-1] * 1e6:g} us of {stop_s * 1e6:g} us")
+    excursions = step_excursions(table["time"], table["v(vref)"], up_s, down_s,
+                                 settled["vref_low_v"], settled["vref_high_v"])
+    return {"code": code, "low_v": low, "high_v": high, **excursions,
+            "excursion_mv": max(excursions.values())}
 
 
 def _parameter(name: str) -> float:
@@ -476,7 +561,7 @@ wrdata startup.txt v(vref) v(xdut.na) v(xdut.nq)
     if table["time"][-1] < stop_us * 1e-6 * (1 - 1e-6):
         raise BenchError(f"the transient stopped at {table['time'][-1] * 1e6:g} us of {stop_us:g} us")
     return {"code": code, "settle_us": settle_us(table["time"], table["v(vref)"], final, ramp_us * 1e-6),
-            "hbt_v_peak_v": hbt_peak_v(table)}
+            "vref_peak_v": float(table["v(vref)"].max()), "hbt_v_peak_v": hbt_peak_v(table)}
 
 
 def bench_loop(run: Run) -> dict:
@@ -508,7 +593,8 @@ def bench_startup_offset(run: Run) -> dict:
     return bench_startup(run)
 
 
-BENCHES = {"trim": bench_trim, "dc": bench_dc, "tc": bench_tc, "psrr": bench_psrr, "startup": bench_startup,
+BENCHES = {"trim": bench_trim, "dc": bench_dc, "tc": bench_tc, "psrr": bench_psrr, "supply_step": bench_supply_step,
+           "startup": bench_startup,
            "startup_offset": bench_startup_offset, "loop": bench_loop}
 
 

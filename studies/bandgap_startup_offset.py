@@ -66,8 +66,8 @@ def main() -> int:
         raise SystemExit(f"{NETLIST} is missing; run make netlists")
     netlist = NETLIST.read_text()
     failed = 0
-    print("| corner | offset, mV | start | DC VREF, V | end VREF, V | settle, us |")
-    print("|---|---|---|---|---|---|")
+    print("| corner | offset, mV | start | DC VREF, V | end VREF, V | peak VREF, V | settle, us |")
+    print("|---|---|---|---|---|---|---|")
     for corner in CORNERS:
         for offset in OFFSETS_MV:
             cases = [("ramp", ramp) for ramp in RAMPS_US] + [("held", RELEASE_US)]
@@ -77,19 +77,20 @@ def main() -> int:
                 result = run(name, deck(with_offset(netlist, offset), corner, ramp, start))
                 if result is None:
                     failed += 1
-                    print(f"| {corner} | {offset:+g} | {label} | ngspice failed, see {RUNS / name}/run.log | | |")
+                    print(f"| {corner} | {offset:+g} | {label} | ngspice failed, see {RUNS / name}/run.log | | | |")
                     continue
                 dc, wave = result
                 if start == "held" and abs(wave["v(vref)"][0] - HELD_V) > 1e-3:
                     failed += 1
                     print(f"| {corner} | {offset:+g} | {label} | the hold did not take, VREF starts at "
-                          f"{wave['v(vref)'][0]:.4f} V | | |")
+                          f"{wave['v(vref)'][0]:.4f} V | | | |")
                     continue
                 end = wave["v(vref)"][-1]
                 settled = abs(end - dc) <= 0.005 * dc and dc >= UPPER_POINT_V
                 settle = settle_us(wave["time"], wave["v(vref)"], dc, ramp * 1e-6) if settled else float("nan")
                 failed += not (settled and settle <= 20)
-                print(f"| {corner} | {offset:+g} | {label} | {dc:.4f} | {end:.4f} | {settle:.2f} |")
+                print(f"| {corner} | {offset:+g} | {label} | {dc:.4f} | {end:.4f} | {wave['v(vref)'].max():.4f} | "
+                      f"{settle:.2f} |")
     print(f"{failed} of {len(CORNERS) * len(OFFSETS_MV) * 3} cases failed to simulate, missed 20 us or ended off the upper DC point")
     return 1 if failed else 0
 

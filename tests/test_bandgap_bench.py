@@ -3,12 +3,14 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from porcell import bandgap_bench as bench
+from support import SIGNOFF_ENVIRONMENT
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "tests/cases/bandgap_stub/bandgap_stub.toml"
@@ -144,6 +146,109 @@ def test_rejection_rejects_broken_input(frequencies, gains, at):
         bench.rejection_db(frequencies, gains, at)
 
 
+@pytest.mark.parametrize("gains, worst_db, worst_hz", [
+    # The peak inside the band wins over the 10 MHz end
+    ([1e-3, 1e-1, 1e-2, 1e-2, 1e-2], 20.0, 100.0),
+    # The end of the band, interpolated at 10 MHz on log scales, wins over a lesser peak
+    ([1e-3, 1e-2, 1e-3, 1e-3, 1.0], 30.0, 10e6),
+    # Equal gains: the first point
+    ([1e-2, 1e-2, 1e-2, 1e-2, 1e-2], 40.0, 1.0),
+], ids=["peak inside", "peak at the end", "flat"])
+def test_worst_rejection_is_the_least_up_to_10_mhz(gains, worst_db, worst_hz):
+    frequencies = np.array([1.0, 100.0, 1e4, 1e6, 1e8])
+    found = bench.worst_rejection(frequencies, np.array(gains))
+    assert found == pytest.approx((worst_db, worst_hz))
+
+
+def test_worst_rejection_ignores_what_lies_past_10_mhz():
+    frequencies = np.array([1.0, 1e3, 10e6, 100e6])
+    assert bench.worst_rejection(frequencies, np.array([1e-3, 0.09, 1e-3, 10.0])) == pytest.approx(
+        (-20 * math.log10(0.09), 1e3))
+
+
+def test_worst_rejection_just_past_20_db():
+    frequencies = np.array([1.0, 1e5, 1e8])
+    found, _ = bench.worst_rejection(frequencies, np.array([1e-3, 0.1001, 1e-3]))
+    assert 19.99 < found < 20
+
+
+@pytest.mark.parametrize("frequencies, gains", [
+    ([1.0, 1e3], [1e-3, 1e-3]),
+    ([1.0, 1e3, 1e8], [1e-3, float("nan"), 1e-3]),
+    ([1.0, 1e3, 1e8], [1e-3, 0.0, 1e-3]),
+    ([1.0, 1e8, 1e3], [1e-3, 1e-3, 1e-3]),
+], ids=["stops short of 10 MHz", "nan", "zero gain", "unsorted"])
+def test_worst_rejection_rejects_broken_input(frequencies, gains):
+    with pytest.raises(bench.BenchError):
+        bench.worst_rejection(np.array(frequencies), np.array(gains))
+
+
+@pytest.mark.parametrize("vdd, levels", [(3.3, (3.3, 3.4)), (3.0, (3.0, 3.1)), (3.5, (3.5, 3.6)), (3.6, (3.5, 3.6))])
+def test_the_supply_step_stays_inside_the_specified_range(vdd, levels):
+    assert bench.step_levels(vdd) == pytest.approx(levels)
+
+
+@pytest.mark.parametrize("vdd", [float("nan"), 0.0, -3.3])
+def test_the_supply_step_needs_a_supply(vdd):
+    with pytest.raises(bench.BenchError):
+        bench.step_levels(vdd)
+
+
+def stepped(up_mv, down_mv, low=1.2, high=1.2001):
+    """VREF at low, a spike of up_mv after the up step at 10 us, at high, a dip of down_mv after
+    the down step at 40 us, then low again."""
+    times = np.linspace(0, 70e-6, 7001)
+    vref = np.where((times >= 10e-6) & (times < 40e-6), high, low)
+    vref = vref + np.where((times >= 11e-6) & (times < 12e-6), up_mv * 1e-3, 0)
+    vref = vref - np.where((times >= 41e-6) & (times < 42e-6), down_mv * 1e-3, 0)
+    return times, vref
+
+
+@pytest.mark.parametrize("up_mv, down_mv", [(10.01, 3.0), (3.0, 10.01)], ids=["up larger", "down larger"])
+def test_step_excursions_are_read_after_each_step(up_mv, down_mv):
+    times, vref = stepped(up_mv, down_mv)
+    found = bench.step_excursions(times, vref, 10e-6, 40e-6, 1.2, 1.2001)
+    assert found["up_mv"] == pytest.approx(up_mv, abs=1e-9)
+    assert found["down_mv"] == pytest.approx(down_mv, abs=1e-9)
+
+
+def test_step_excursion_counts_the_distance_to_the_new_settled_value():
+    # No spike: right after the up step VREF still sits at the old value, 0.1 mV from the new one
+    times, vref = stepped(0, 0)
+    vref = np.where((times >= 10e-6) & (times < 10.5e-6), 1.2, vref)
+    found = bench.step_excursions(times, vref, 10e-6, 40e-6, 1.2, 1.2001)
+    assert found["up_mv"] == pytest.approx(0.1, abs=1e-9)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda t, v: np.where(t < 10e-6, v + 1.1e-3, v), "before the up step"),
+    (lambda t, v: np.where((t > 39e-6) & (t < 40e-6), v + 1.1e-3, v), "before the down step"),
+    (lambda t, v: np.where(t > 69.9e-6, v - 1.1e-3, v), "at the end"),
+], ids=["not settled at the start", "not settled before the down step", "not settled at the end"])
+def test_step_excursion_needs_vref_settled_about_each_step(change, message):
+    times, vref = stepped(2, 2)
+    with pytest.raises(bench.BenchError, match=message):
+        bench.step_excursions(times, change(times, vref), 10e-6, 40e-6, 1.2, 1.2001)
+
+
+@pytest.mark.parametrize("times, vref, up, down, low, high", [
+    (np.linspace(0, 70e-6, 11), np.full(11, 1.2), 40e-6, 10e-6, 1.2, 1.2),
+    (np.linspace(0, 70e-6, 11), np.full(11, 1.2), 10e-6, 80e-6, 1.2, 1.2),
+    (np.linspace(0, 70e-6, 11), np.append(np.full(10, 1.2), np.nan), 10e-6, 40e-6, 1.2, 1.2),
+    (np.linspace(0, 70e-6, 11), np.full(11, 1.2), 10e-6, 40e-6, float("nan"), 1.2),
+    (np.linspace(0, 70e-6, 11), np.full(10, 1.2), 10e-6, 40e-6, 1.2, 1.2),
+], ids=["steps swapped", "step past the end", "nan", "no settled value", "lengths"])
+def test_step_excursion_rejects_broken_input(times, vref, up, down, low, high):
+    with pytest.raises(bench.BenchError):
+        bench.step_excursions(times, vref, up, down, low, high)
+
+
+@pytest.mark.parametrize("na, nq, peak", [([0.70, 0.72], [0.60, 0.65], 0.72), ([0.60, 0.65], [0.70, 0.73], 0.73)],
+                         ids=["NA larger", "NQ larger"])
+def test_hbt_peak_reads_both_diode_groups(na, nq, peak):
+    assert bench.hbt_peak_v({"v(xdut.na)": np.array(na), "v(xdut.nq)": np.array(nq)}) == pytest.approx(peak)
+
+
 TABLE = " temp-sweep          v(vref)             v(xdut.na)         \n" \
         " 0.000000000000e+00  1.199279000000e+00  7.340000000000e-01 \n" \
         " 1.000000000000e+00  1.199300000000e+00  7.320000000000e-01 \n"
@@ -180,7 +285,7 @@ def simulate(name, *options):
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on the path")
     run = subprocess.run(["signoff", "sim", CONFIG, name, "--schematic", *options],
-                         cwd=ROOT, capture_output=True, text=True, timeout=600)
+                         cwd=ROOT, capture_output=True, text=True, timeout=600, env=SIGNOFF_ENVIRONMENT)
     found = {}
     for line in run.stdout.splitlines():
         match = re.match(rf"{name} (\S+(?: ramp_us=\S+)?): (.*)$", line)
@@ -223,6 +328,8 @@ def test_startup_figures_at_tt():
     fast = found["tt ramp_us=1"]
     assert fast["settle_us"] == pytest.approx(2.0 / 3.3 + 2 * math.log(200) - 1, abs=0.02)
     assert fast["hbt_v_peak_v"] == pytest.approx(0.68, abs=1e-4)
+    # The filter approaches from below, so the peak is the settled value
+    assert fast["vref_peak_v"] == pytest.approx(stub_vref(18, 27, 3.3), abs=1e-4)
     slow = found["tt ramp_us=100"]
     assert slow["settle_us"] == 0
     assert slow["hbt_v_peak_v"] == pytest.approx(0.68, abs=1e-4)
@@ -241,20 +348,36 @@ def test_psrr_figures_at_tt():
     gain = abs((1e-3 + 1j * omega * 200e3 * 1e-15) / (1 + 1j * omega * 200e3 * (10e-12 + 1e-15)))
     assert figures["dc_db"] == pytest.approx(60, abs=0.01)
     assert figures["at_10meg_db"] == pytest.approx(-20 * math.log10(gain), abs=0.01)
+    # The stand-in's gain falls with frequency, so its least rejection is at DC
+    assert figures["worst_db"] == pytest.approx(60, abs=0.01)
+    assert figures["worst_hz"] == pytest.approx(1.0)
+
+
+def test_supply_step_figures_at_each_corner():
+    found = simulate("supply_step")
+    for corner, (temp, vdd) in CORNERS.items():
+        figures = found[corner]
+        low, high = (vdd - 0.1, vdd) if corner == "fast_hot" else (vdd, vdd + 0.1)
+        assert (figures["low_v"], figures["high_v"]) == pytest.approx((low, high))
+        # The core moves 1 mV/V behind the 2 us filter, so VREF starts each step 0.1 mV from where
+        # it settles; the 1 fF coupling moves it 10 uV the other way first
+        assert figures["up_mv"] == pytest.approx(0.1, abs=2e-3)
+        assert figures["down_mv"] == pytest.approx(0.1, abs=2e-3)
+        assert figures["excursion_mv"] == pytest.approx(max(figures["up_mv"], figures["down_mv"]))
 
 
 # The command alone, on broken circuits
 
-def command(tmp_path, name, netlist, ramp_us="1", offset_mv=None):
+def command(tmp_path, name, netlist, ramp_us="1", offset_mv=None, vdd="3.3"):
     header = tmp_path / "header.spice"
     header.write_text(".temp 27\n.param vdd=3.3\n")
     environment = {**os.environ, "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
-                   "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_RAMP_US": ramp_us}
+                   "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_RAMP_US": ramp_us, "SIGNOFF_VDD": vdd}
     if offset_mv is not None:
         environment["SIGNOFF_OFFSET_MV"] = offset_mv
     if netlist is None:
         del environment["SIGNOFF_NETLIST"]
-    return subprocess.run(["python3", "benches/bandgap.py", name], cwd=ROOT, capture_output=True, text=True,
+    return subprocess.run([sys.executable, "benches/bandgap.py", name], cwd=ROOT, capture_output=True, text=True,
                           env=environment)
 
 
@@ -293,6 +416,22 @@ def test_startup_fails_without_its_ramp(tmp_path):
     run = command(tmp_path, "startup", STUB, ramp_us="")
     assert run.returncode == 1
     assert "SIGNOFF_RAMP_US" in run.stderr
+
+
+@pytest.mark.parametrize("vdd", ["", "3.3x"], ids=["missing", "garbled"])
+def test_supply_step_fails_without_the_corner_supply(tmp_path, vdd):
+    run = command(tmp_path, "supply_step", STUB, vdd=vdd)
+    assert run.returncode == 1
+    assert "SIGNOFF_VDD" in run.stderr
+
+
+def test_supply_step_fails_when_vref_has_not_settled_before_the_down_step(tmp_path):
+    # 5 mV a step behind a 20 us filter is still 1.1 mV away after the 30 us hold
+    netlist = variant(tmp_path, "1m * (v(VDD, VSS) - 3.3)", "50m * (v(VDD, VSS) - 3.3)")
+    netlist.write_text(netlist.read_text().replace("Cfilter VREF VSS 10p", "Cfilter VREF VSS 100p"))
+    run = command(tmp_path, "supply_step", netlist)
+    assert run.returncode == 1
+    assert "before the down step" in run.stderr
 
 
 INPUT_PAIR = """XMIA D1A NA TAIL TAIL sg13_hv_pmos w=20u l=2u ng=4
@@ -465,30 +604,30 @@ def test_injection_without_signal_on_gate_fails():
         bench.injection_ratios(voltage_run, current_run)
 
 
-DRIVERS = """XMCS GATE D1B VSS VSS sg13_hv_nmos w=4u l=2u ng=1 m=1
-XMCL GATE VBP VDD VDD sg13_hv_pmos w=4u l=4u ng=1 m=1
-XRZ GATE GZ VSS rppd w=1u l=600u m=1 b=0
-XMPASS VREF GATE VDD VDD sg13_hv_pmos w=10u l=1u ng=1 m=1
+DRIVERS = """XMCS CSD D1B VSS VSS sg13_hv_nmos w=16u l=2u ng=1 m=1
+XMCC GATE VREF CSD VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
+XMCL GATE GATE VDD VDD sg13_hv_pmos w=20u l=4u ng=1 m=1
+XMPASS VREF GATE VDD VDD sg13_hv_pmos w=40u l=4u ng=1 m=1
 """
 
 
-def test_the_loop_opens_between_the_drivers_and_the_pass_device():
+def test_the_loop_opens_between_the_cascode_and_the_pass_device():
     opened = bench.opened_loop(DRIVERS, 1, 0)
     assert opened.splitlines() == [
-        "XMCS GATEAMP D1B VSS VSS sg13_hv_nmos w=4u l=2u ng=1 m=1",
-        "XMCL GATEAMP VBP VDD VDD sg13_hv_pmos w=4u l=4u ng=1 m=1",
-        "XRZ GATEAMP GZ VSS rppd w=1u l=600u m=1 b=0",
+        "XMCS CSD D1B VSS VSS sg13_hv_nmos w=16u l=2u ng=1 m=1",
+        "XMCC GATEAMP VREF CSD VSS sg13_hv_nmos w=2u l=1u ng=1 m=1",
         "VLOOP GATE GATEAMP dc 0 ac 1",
         "ILOOP 0 GATE dc 0 ac 0",
-        "XMPASS VREF GATE VDD VDD sg13_hv_pmos w=10u l=1u ng=1 m=1"]
+        "XMCL GATE GATE VDD VDD sg13_hv_pmos w=20u l=4u ng=1 m=1",
+        "XMPASS VREF GATE VDD VDD sg13_hv_pmos w=40u l=4u ng=1 m=1"]
 
 
 @pytest.mark.parametrize("netlist, message", [
-    (DRIVERS.replace("XRZ GATE GZ", "XRZ GZ GATE"), "XRZ does not drive GATE"),
-    (DRIVERS.replace("XMCL GATE VBP VDD VDD sg13_hv_pmos w=4u l=4u ng=1 m=1\n", ""), "no XMCL"),
-    (DRIVERS + "XMCS GATE D1B VSS VSS sg13_hv_nmos w=4u l=2u ng=1 m=1\n", "two devices XMCS"),
+    (DRIVERS.replace("XMCC GATE VREF", "XMCC VREF GATE"), "XMCC does not drive GATE"),
+    (DRIVERS.replace("XMCC GATE VREF CSD VSS sg13_hv_nmos w=2u l=1u ng=1 m=1\n", ""), "no XMCC"),
+    (DRIVERS + "XMCC GATE VREF CSD VSS sg13_hv_nmos w=2u l=1u ng=1 m=1\n", "two devices XMCC"),
 ], ids=["wrong pin", "missing", "twice"])
-def test_the_loop_needs_each_driver_once_on_gate(netlist, message):
+def test_the_loop_needs_its_driver_once_on_gate(netlist, message):
     with pytest.raises(bench.BenchError, match=message):
         bench.opened_loop(netlist, 1, 0)
 

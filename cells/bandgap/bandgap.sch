@@ -201,208 +201,239 @@ C {devices/lab_pin.sym} 1400 830 0 0 {name=l152 lab=VC}
 C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=RBOT w=1u l=1007.69u m=1 b=0 body=VSS}
 C {devices/lab_pin.sym} 0 970 0 0 {name=l153 lab=VC}
 C {devices/lab_pin.sym} 0 1030 0 0 {name=l154 lab=VSS}
-C {sg13g2_pr/rppd.sym} 200 1000 0 0 {name=RC0 w=4u l=8u m=1 b=0 body=VSS}
-C {devices/lab_pin.sym} 200 970 0 0 {name=l155 lab=VC}
-C {devices/lab_pin.sym} 200 1030 0 0 {name=l156 lab=T5}
-C {sg13g2_pr/rppd.sym} 400 1000 0 0 {name=RT4 w=4u l=200u m=1 b=0 body=VSS}
-C {devices/lab_pin.sym} 400 970 0 0 {name=l157 lab=T5}
-C {devices/lab_pin.sym} 400 1030 0 0 {name=l158 lab=T4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1000 0 0 {name=MSW4 w=40u l=0.45u ng=1 m=1}
-C {devices/lab_pin.sym} 620 970 0 1 {name=l159 lab=T5}
-C {devices/lab_pin.sym} 580 1000 0 0 {name=l160 lab=TRIMB4}
-C {devices/lab_pin.sym} 620 1030 0 1 {name=l161 lab=T4}
-C {devices/lab_pin.sym} 620 1000 0 1 {name=l162 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1000 0 0 {name=MTP4 w=1u l=0.45u ng=1 m=1}
-C {devices/lab_pin.sym} 820 1030 0 1 {name=l163 lab=TRIMB4}
-C {devices/lab_pin.sym} 780 1000 0 0 {name=l164 lab=TRIM4}
-C {devices/lab_pin.sym} 820 970 0 1 {name=l165 lab=VDD}
-C {devices/lab_pin.sym} 820 1000 0 1 {name=l166 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1000 0 0 {name=MTN4 w=0.5u l=0.45u ng=1 m=1}
-C {devices/lab_pin.sym} 1020 970 0 1 {name=l167 lab=TRIMB4}
-C {devices/lab_pin.sym} 980 1000 0 0 {name=l168 lab=TRIM4}
-C {devices/lab_pin.sym} 1020 1030 0 1 {name=l169 lab=VSS}
-C {devices/lab_pin.sym} 1020 1000 0 1 {name=l170 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1200 1000 0 0 {name=RT3 w=4u l=100u m=1 b=0 body=VSS}
-C {devices/lab_pin.sym} 1200 970 0 0 {name=l171 lab=T4}
-C {devices/lab_pin.sym} 1200 1030 0 0 {name=l172 lab=T3}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1000 0 0 {name=MSW3 w=40u l=0.45u ng=1 m=1}
-C {devices/lab_pin.sym} 1420 970 0 1 {name=l173 lab=T4}
-C {devices/lab_pin.sym} 1380 1000 0 0 {name=l174 lab=TRIMB3}
-C {devices/lab_pin.sym} 1420 1030 0 1 {name=l175 lab=T3}
-C {devices/lab_pin.sym} 1420 1000 0 1 {name=l176 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MTP3 w=1u l=0.45u ng=1 m=1}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l177 lab=TRIMB3}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l178 lab=TRIM3}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l179 lab=VDD}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l180 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1200 0 0 {name=MTN3 w=0.5u l=0.45u ng=1 m=1}
-C {devices/lab_pin.sym} 220 1170 0 1 {name=l181 lab=TRIMB3}
-C {devices/lab_pin.sym} 180 1200 0 0 {name=l182 lab=TRIM3}
-C {devices/lab_pin.sym} 220 1230 0 1 {name=l183 lab=VSS}
-C {devices/lab_pin.sym} 220 1200 0 1 {name=l184 lab=VSS}
-C {sg13g2_pr/rppd.sym} 400 1200 0 0 {name=RT2 w=4u l=50u m=1 b=0 body=VSS}
-C {devices/lab_pin.sym} 400 1170 0 0 {name=l185 lab=T3}
-C {devices/lab_pin.sym} 400 1230 0 0 {name=l186 lab=T2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1200 0 0 {name=MSW2 w=40u l=0.45u ng=1 m=1}
-C {devices/lab_pin.sym} 620 1170 0 1 {name=l187 lab=T3}
-C {devices/lab_pin.sym} 580 1200 0 0 {name=l188 lab=TRIMB2}
-C {devices/lab_pin.sym} 620 1230 0 1 {name=l189 lab=T2}
-C {devices/lab_pin.sym} 620 1200 0 1 {name=l190 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1200 0 0 {name=MTP2 w=1u l=0.45u ng=1 m=1}
-C {devices/lab_pin.sym} 820 1230 0 1 {name=l191 lab=TRIMB2}
-C {devices/lab_pin.sym} 780 1200 0 0 {name=l192 lab=TRIM2}
-C {devices/lab_pin.sym} 820 1170 0 1 {name=l193 lab=VDD}
-C {devices/lab_pin.sym} 820 1200 0 1 {name=l194 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1200 0 0 {name=MTN2 w=0.5u l=0.45u ng=1 m=1}
-C {devices/lab_pin.sym} 1020 1170 0 1 {name=l195 lab=TRIMB2}
-C {devices/lab_pin.sym} 980 1200 0 0 {name=l196 lab=TRIM2}
-C {devices/lab_pin.sym} 1020 1230 0 1 {name=l197 lab=VSS}
-C {devices/lab_pin.sym} 1020 1200 0 1 {name=l198 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1200 1200 0 0 {name=RT1 w=4u l=25u m=1 b=0 body=VSS}
-C {devices/lab_pin.sym} 1200 1170 0 0 {name=l199 lab=T2}
-C {devices/lab_pin.sym} 1200 1230 0 0 {name=l200 lab=T1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1200 0 0 {name=MSW1 w=40u l=0.45u ng=1 m=1}
-C {devices/lab_pin.sym} 1420 1170 0 1 {name=l201 lab=T2}
-C {devices/lab_pin.sym} 1380 1200 0 0 {name=l202 lab=TRIMB1}
-C {devices/lab_pin.sym} 1420 1230 0 1 {name=l203 lab=T1}
-C {devices/lab_pin.sym} 1420 1200 0 1 {name=l204 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=MTP1 w=1u l=0.45u ng=1 m=1}
-C {devices/lab_pin.sym} 20 1430 0 1 {name=l205 lab=TRIMB1}
-C {devices/lab_pin.sym} -20 1400 0 0 {name=l206 lab=TRIM1}
-C {devices/lab_pin.sym} 20 1370 0 1 {name=l207 lab=VDD}
-C {devices/lab_pin.sym} 20 1400 0 1 {name=l208 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1400 0 0 {name=MTN1 w=0.5u l=0.45u ng=1 m=1}
-C {devices/lab_pin.sym} 220 1370 0 1 {name=l209 lab=TRIMB1}
-C {devices/lab_pin.sym} 180 1400 0 0 {name=l210 lab=TRIM1}
-C {devices/lab_pin.sym} 220 1430 0 1 {name=l211 lab=VSS}
-C {devices/lab_pin.sym} 220 1400 0 1 {name=l212 lab=VSS}
-C {sg13g2_pr/rppd.sym} 400 1400 0 0 {name=RT0 w=4u l=12.5u m=1 b=0 body=VSS}
-C {devices/lab_pin.sym} 400 1370 0 0 {name=l213 lab=T1}
-C {devices/lab_pin.sym} 400 1430 0 0 {name=l214 lab=VS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1400 0 0 {name=MSW0 w=40u l=0.45u ng=1 m=1}
-C {devices/lab_pin.sym} 620 1370 0 1 {name=l215 lab=T1}
-C {devices/lab_pin.sym} 580 1400 0 0 {name=l216 lab=TRIMB0}
-C {devices/lab_pin.sym} 620 1430 0 1 {name=l217 lab=VS}
-C {devices/lab_pin.sym} 620 1400 0 1 {name=l218 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1400 0 0 {name=MTP0 w=1u l=0.45u ng=1 m=1}
-C {devices/lab_pin.sym} 820 1430 0 1 {name=l219 lab=TRIMB0}
-C {devices/lab_pin.sym} 780 1400 0 0 {name=l220 lab=TRIM0}
-C {devices/lab_pin.sym} 820 1370 0 1 {name=l221 lab=VDD}
-C {devices/lab_pin.sym} 820 1400 0 1 {name=l222 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1400 0 0 {name=MTN0 w=0.5u l=0.45u ng=1 m=1}
-C {devices/lab_pin.sym} 1020 1370 0 1 {name=l223 lab=TRIMB0}
-C {devices/lab_pin.sym} 980 1400 0 0 {name=l224 lab=TRIM0}
-C {devices/lab_pin.sym} 1020 1430 0 1 {name=l225 lab=VSS}
-C {devices/lab_pin.sym} 1020 1400 0 1 {name=l226 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1400 0 0 {name=MB0 w=0.5u l=60u ng=1 m=1}
-C {devices/lab_pin.sym} 1220 1430 0 1 {name=l227 lab=VBN}
-C {devices/lab_pin.sym} 1180 1400 0 0 {name=l228 lab=VSS}
-C {devices/lab_pin.sym} 1220 1370 0 1 {name=l229 lab=VDD}
-C {devices/lab_pin.sym} 1220 1400 0 1 {name=l230 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1400 0 0 {name=MB1 w=2u l=4u ng=1 m=1}
-C {devices/lab_pin.sym} 1420 1370 0 1 {name=l231 lab=VBN}
-C {devices/lab_pin.sym} 1380 1400 0 0 {name=l232 lab=VBN}
-C {devices/lab_pin.sym} 1420 1430 0 1 {name=l233 lab=VSS}
-C {devices/lab_pin.sym} 1420 1400 0 1 {name=l234 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=MB2 w=2u l=4u ng=1 m=1}
-C {devices/lab_pin.sym} 20 1570 0 1 {name=l235 lab=VBP}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l236 lab=VBN}
-C {devices/lab_pin.sym} 20 1630 0 1 {name=l237 lab=VSS}
-C {devices/lab_pin.sym} 20 1600 0 1 {name=l238 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 1600 0 0 {name=MB3 w=4u l=4u ng=1 m=1}
-C {devices/lab_pin.sym} 220 1630 0 1 {name=l239 lab=VBP}
-C {devices/lab_pin.sym} 180 1600 0 0 {name=l240 lab=VBP}
-C {devices/lab_pin.sym} 220 1570 0 1 {name=l241 lab=VDD}
-C {devices/lab_pin.sym} 220 1600 0 1 {name=l242 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1600 0 0 {name=MT1 w=4u l=4u ng=1 m=1}
-C {devices/lab_pin.sym} 420 1630 0 1 {name=l243 lab=TAIL}
-C {devices/lab_pin.sym} 380 1600 0 0 {name=l244 lab=VBP}
-C {devices/lab_pin.sym} 420 1570 0 1 {name=l245 lab=VDD}
-C {devices/lab_pin.sym} 420 1600 0 1 {name=l246 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 1600 0 0 {name=MT2 w=4u l=4u ng=1 m=1}
-C {devices/lab_pin.sym} 620 1630 0 1 {name=l247 lab=TAIL}
-C {devices/lab_pin.sym} 580 1600 0 0 {name=l248 lab=VBP}
-C {devices/lab_pin.sym} 620 1570 0 1 {name=l249 lab=VDD}
-C {devices/lab_pin.sym} 620 1600 0 1 {name=l250 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1600 0 0 {name=MIA w=40u l=8u ng=1 m=1}
-C {devices/lab_pin.sym} 820 1630 0 1 {name=l251 lab=D1A}
-C {devices/lab_pin.sym} 780 1600 0 0 {name=l252 lab=NA}
-C {devices/lab_pin.sym} 820 1570 0 1 {name=l253 lab=TAIL}
-C {devices/lab_pin.sym} 820 1600 0 1 {name=l254 lab=TAIL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1600 0 0 {name=MIB w=40u l=8u ng=1 m=1}
-C {devices/lab_pin.sym} 1020 1630 0 1 {name=l255 lab=D1B}
-C {devices/lab_pin.sym} 980 1600 0 0 {name=l256 lab=NB}
-C {devices/lab_pin.sym} 1020 1570 0 1 {name=l257 lab=TAIL}
-C {devices/lab_pin.sym} 1020 1600 0 1 {name=l258 lab=TAIL}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1600 0 0 {name=MLA w=20u l=20u ng=1 m=1}
-C {devices/lab_pin.sym} 1220 1570 0 1 {name=l259 lab=D1A}
-C {devices/lab_pin.sym} 1180 1600 0 0 {name=l260 lab=D1A}
-C {devices/lab_pin.sym} 1220 1630 0 1 {name=l261 lab=VSS}
-C {devices/lab_pin.sym} 1220 1600 0 1 {name=l262 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1600 0 0 {name=MLB w=20u l=20u ng=1 m=1}
-C {devices/lab_pin.sym} 1420 1570 0 1 {name=l263 lab=D1B}
-C {devices/lab_pin.sym} 1380 1600 0 0 {name=l264 lab=D1A}
-C {devices/lab_pin.sym} 1420 1630 0 1 {name=l265 lab=VSS}
-C {devices/lab_pin.sym} 1420 1600 0 1 {name=l266 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1800 0 0 {name=MCS w=8u l=2u ng=1 m=1}
-C {devices/lab_pin.sym} 20 1770 0 1 {name=l267 lab=GATE}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=l268 lab=D1B}
-C {devices/lab_pin.sym} 20 1830 0 1 {name=l269 lab=VSS}
-C {devices/lab_pin.sym} 20 1800 0 1 {name=l270 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 1800 0 0 {name=MCL w=16u l=4u ng=1 m=1}
-C {devices/lab_pin.sym} 220 1830 0 1 {name=l271 lab=GATE}
-C {devices/lab_pin.sym} 180 1800 0 0 {name=l272 lab=VBP}
-C {devices/lab_pin.sym} 220 1770 0 1 {name=l273 lab=VDD}
-C {devices/lab_pin.sym} 220 1800 0 1 {name=l274 lab=VDD}
-C {sg13g2_pr/rppd.sym} 400 1800 0 0 {name=RZ w=1u l=400u m=1 b=0 body=VSS}
-C {devices/lab_pin.sym} 400 1770 0 0 {name=l275 lab=GATE}
-C {devices/lab_pin.sym} 400 1830 0 0 {name=l276 lab=GZ}
-C {sg13g2_pr/cap_cmim.sym} 600 1800 0 0 {name=CC w=30u l=30u m=1}
-C {devices/lab_pin.sym} 600 1770 0 0 {name=l277 lab=D1B}
-C {devices/lab_pin.sym} 600 1830 0 0 {name=l278 lab=GZ}
-C {sg13g2_pr/cap_cmim.sym} 800 1800 0 0 {name=CG w=12u l=12u m=1}
-C {devices/lab_pin.sym} 800 1770 0 0 {name=l279 lab=VDD}
-C {devices/lab_pin.sym} 800 1830 0 0 {name=l280 lab=GATE}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1800 0 0 {name=MPASS w=10u l=1u ng=1 m=1}
-C {devices/lab_pin.sym} 1020 1830 0 1 {name=l281 lab=VREF}
-C {devices/lab_pin.sym} 980 1800 0 0 {name=l282 lab=GATE}
-C {devices/lab_pin.sym} 1020 1770 0 1 {name=l283 lab=VDD}
-C {devices/lab_pin.sym} 1020 1800 0 1 {name=l284 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1800 0 0 {name=MLEG1 w=1.25u l=1u ng=1 m=1}
-C {devices/lab_pin.sym} 1220 1830 0 1 {name=l285 lab=IBIAS1}
-C {devices/lab_pin.sym} 1180 1800 0 0 {name=l286 lab=GATE}
-C {devices/lab_pin.sym} 1220 1770 0 1 {name=l287 lab=VDD}
-C {devices/lab_pin.sym} 1220 1800 0 1 {name=l288 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1800 0 0 {name=MLEG2 w=1.25u l=1u ng=1 m=1}
-C {devices/lab_pin.sym} 1420 1830 0 1 {name=l289 lab=IBIAS2}
-C {devices/lab_pin.sym} 1380 1800 0 0 {name=l290 lab=GATE}
-C {devices/lab_pin.sym} 1420 1770 0 1 {name=l291 lab=VDD}
-C {devices/lab_pin.sym} 1420 1800 0 1 {name=l292 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2000 0 0 {name=MSENSE w=1.25u l=1u ng=1 m=1}
-C {devices/lab_pin.sym} 20 2030 0 1 {name=l293 lab=X}
+C {sg13g2_pr/rppd.sym} 200 1000 0 0 {name=RF w=1u l=2000u m=1 b=0 body=VSS}
+C {devices/lab_pin.sym} 200 970 0 0 {name=l155 lab=VDD}
+C {devices/lab_pin.sym} 200 1030 0 0 {name=l156 lab=VDDT}
+C {sg13g2_pr/cap_cmim.sym} 400 1000 0 0 {name=CF w=40u l=40u m=1}
+C {devices/lab_pin.sym} 400 970 0 0 {name=l157 lab=VDDT}
+C {devices/lab_pin.sym} 400 1030 0 0 {name=l158 lab=VSS}
+C {sg13g2_pr/rppd.sym} 600 1000 0 0 {name=RC0 w=4u l=8u m=1 b=0 body=VSS}
+C {devices/lab_pin.sym} 600 970 0 0 {name=l159 lab=VC}
+C {devices/lab_pin.sym} 600 1030 0 0 {name=l160 lab=T5}
+C {sg13g2_pr/rppd.sym} 800 1000 0 0 {name=RT4 w=4u l=200u m=1 b=0 body=VSS}
+C {devices/lab_pin.sym} 800 970 0 0 {name=l161 lab=T5}
+C {devices/lab_pin.sym} 800 1030 0 0 {name=l162 lab=T4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1000 0 0 {name=MSW4 w=40u l=0.45u ng=1 m=1}
+C {devices/lab_pin.sym} 1020 970 0 1 {name=l163 lab=T5}
+C {devices/lab_pin.sym} 980 1000 0 0 {name=l164 lab=TRIMB4}
+C {devices/lab_pin.sym} 1020 1030 0 1 {name=l165 lab=T4}
+C {devices/lab_pin.sym} 1020 1000 0 1 {name=l166 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1000 0 0 {name=MTP4 w=1u l=0.45u ng=1 m=1}
+C {devices/lab_pin.sym} 1220 1030 0 1 {name=l167 lab=TRIMB4}
+C {devices/lab_pin.sym} 1180 1000 0 0 {name=l168 lab=TRIM4}
+C {devices/lab_pin.sym} 1220 970 0 1 {name=l169 lab=VDDT}
+C {devices/lab_pin.sym} 1220 1000 0 1 {name=l170 lab=VDDT}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1000 0 0 {name=MTN4 w=0.5u l=0.45u ng=1 m=1}
+C {devices/lab_pin.sym} 1420 970 0 1 {name=l171 lab=TRIMB4}
+C {devices/lab_pin.sym} 1380 1000 0 0 {name=l172 lab=TRIM4}
+C {devices/lab_pin.sym} 1420 1030 0 1 {name=l173 lab=VSS}
+C {devices/lab_pin.sym} 1420 1000 0 1 {name=l174 lab=VSS}
+C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=RT3 w=4u l=100u m=1 b=0 body=VSS}
+C {devices/lab_pin.sym} 0 1170 0 0 {name=l175 lab=T4}
+C {devices/lab_pin.sym} 0 1230 0 0 {name=l176 lab=T3}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1200 0 0 {name=MSW3 w=40u l=0.45u ng=1 m=1}
+C {devices/lab_pin.sym} 220 1170 0 1 {name=l177 lab=T4}
+C {devices/lab_pin.sym} 180 1200 0 0 {name=l178 lab=TRIMB3}
+C {devices/lab_pin.sym} 220 1230 0 1 {name=l179 lab=T3}
+C {devices/lab_pin.sym} 220 1200 0 1 {name=l180 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1200 0 0 {name=MTP3 w=1u l=0.45u ng=1 m=1}
+C {devices/lab_pin.sym} 420 1230 0 1 {name=l181 lab=TRIMB3}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l182 lab=TRIM3}
+C {devices/lab_pin.sym} 420 1170 0 1 {name=l183 lab=VDDT}
+C {devices/lab_pin.sym} 420 1200 0 1 {name=l184 lab=VDDT}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1200 0 0 {name=MTN3 w=0.5u l=0.45u ng=1 m=1}
+C {devices/lab_pin.sym} 620 1170 0 1 {name=l185 lab=TRIMB3}
+C {devices/lab_pin.sym} 580 1200 0 0 {name=l186 lab=TRIM3}
+C {devices/lab_pin.sym} 620 1230 0 1 {name=l187 lab=VSS}
+C {devices/lab_pin.sym} 620 1200 0 1 {name=l188 lab=VSS}
+C {sg13g2_pr/rppd.sym} 800 1200 0 0 {name=RT2 w=4u l=50u m=1 b=0 body=VSS}
+C {devices/lab_pin.sym} 800 1170 0 0 {name=l189 lab=T3}
+C {devices/lab_pin.sym} 800 1230 0 0 {name=l190 lab=T2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1200 0 0 {name=MSW2 w=40u l=0.45u ng=1 m=1}
+C {devices/lab_pin.sym} 1020 1170 0 1 {name=l191 lab=T3}
+C {devices/lab_pin.sym} 980 1200 0 0 {name=l192 lab=TRIMB2}
+C {devices/lab_pin.sym} 1020 1230 0 1 {name=l193 lab=T2}
+C {devices/lab_pin.sym} 1020 1200 0 1 {name=l194 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1200 0 0 {name=MTP2 w=1u l=0.45u ng=1 m=1}
+C {devices/lab_pin.sym} 1220 1230 0 1 {name=l195 lab=TRIMB2}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l196 lab=TRIM2}
+C {devices/lab_pin.sym} 1220 1170 0 1 {name=l197 lab=VDDT}
+C {devices/lab_pin.sym} 1220 1200 0 1 {name=l198 lab=VDDT}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1200 0 0 {name=MTN2 w=0.5u l=0.45u ng=1 m=1}
+C {devices/lab_pin.sym} 1420 1170 0 1 {name=l199 lab=TRIMB2}
+C {devices/lab_pin.sym} 1380 1200 0 0 {name=l200 lab=TRIM2}
+C {devices/lab_pin.sym} 1420 1230 0 1 {name=l201 lab=VSS}
+C {devices/lab_pin.sym} 1420 1200 0 1 {name=l202 lab=VSS}
+C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=RT1 w=4u l=25u m=1 b=0 body=VSS}
+C {devices/lab_pin.sym} 0 1370 0 0 {name=l203 lab=T2}
+C {devices/lab_pin.sym} 0 1430 0 0 {name=l204 lab=T1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1400 0 0 {name=MSW1 w=40u l=0.45u ng=1 m=1}
+C {devices/lab_pin.sym} 220 1370 0 1 {name=l205 lab=T2}
+C {devices/lab_pin.sym} 180 1400 0 0 {name=l206 lab=TRIMB1}
+C {devices/lab_pin.sym} 220 1430 0 1 {name=l207 lab=T1}
+C {devices/lab_pin.sym} 220 1400 0 1 {name=l208 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1400 0 0 {name=MTP1 w=1u l=0.45u ng=1 m=1}
+C {devices/lab_pin.sym} 420 1430 0 1 {name=l209 lab=TRIMB1}
+C {devices/lab_pin.sym} 380 1400 0 0 {name=l210 lab=TRIM1}
+C {devices/lab_pin.sym} 420 1370 0 1 {name=l211 lab=VDDT}
+C {devices/lab_pin.sym} 420 1400 0 1 {name=l212 lab=VDDT}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1400 0 0 {name=MTN1 w=0.5u l=0.45u ng=1 m=1}
+C {devices/lab_pin.sym} 620 1370 0 1 {name=l213 lab=TRIMB1}
+C {devices/lab_pin.sym} 580 1400 0 0 {name=l214 lab=TRIM1}
+C {devices/lab_pin.sym} 620 1430 0 1 {name=l215 lab=VSS}
+C {devices/lab_pin.sym} 620 1400 0 1 {name=l216 lab=VSS}
+C {sg13g2_pr/rppd.sym} 800 1400 0 0 {name=RT0 w=4u l=12.5u m=1 b=0 body=VSS}
+C {devices/lab_pin.sym} 800 1370 0 0 {name=l217 lab=T1}
+C {devices/lab_pin.sym} 800 1430 0 0 {name=l218 lab=VS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1400 0 0 {name=MSW0 w=40u l=0.45u ng=1 m=1}
+C {devices/lab_pin.sym} 1020 1370 0 1 {name=l219 lab=T1}
+C {devices/lab_pin.sym} 980 1400 0 0 {name=l220 lab=TRIMB0}
+C {devices/lab_pin.sym} 1020 1430 0 1 {name=l221 lab=VS}
+C {devices/lab_pin.sym} 1020 1400 0 1 {name=l222 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1400 0 0 {name=MTP0 w=1u l=0.45u ng=1 m=1}
+C {devices/lab_pin.sym} 1220 1430 0 1 {name=l223 lab=TRIMB0}
+C {devices/lab_pin.sym} 1180 1400 0 0 {name=l224 lab=TRIM0}
+C {devices/lab_pin.sym} 1220 1370 0 1 {name=l225 lab=VDDT}
+C {devices/lab_pin.sym} 1220 1400 0 1 {name=l226 lab=VDDT}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1400 0 0 {name=MTN0 w=0.5u l=0.45u ng=1 m=1}
+C {devices/lab_pin.sym} 1420 1370 0 1 {name=l227 lab=TRIMB0}
+C {devices/lab_pin.sym} 1380 1400 0 0 {name=l228 lab=TRIM0}
+C {devices/lab_pin.sym} 1420 1430 0 1 {name=l229 lab=VSS}
+C {devices/lab_pin.sym} 1420 1400 0 1 {name=l230 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1600 0 0 {name=MB3 w=4u l=4u ng=1 m=1}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=l231 lab=VBP}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l232 lab=VBP}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=l233 lab=VDD}
+C {devices/lab_pin.sym} 20 1600 0 1 {name=l234 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1600 0 0 {name=MB4 w=4u l=4u ng=1 m=1}
+C {devices/lab_pin.sym} 220 1630 0 1 {name=l235 lab=VBN}
+C {devices/lab_pin.sym} 180 1600 0 0 {name=l236 lab=VBP}
+C {devices/lab_pin.sym} 220 1570 0 1 {name=l237 lab=VDD}
+C {devices/lab_pin.sym} 220 1600 0 1 {name=l238 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1600 0 0 {name=MB1 w=2u l=4u ng=1 m=1}
+C {devices/lab_pin.sym} 420 1570 0 1 {name=l239 lab=VBN}
+C {devices/lab_pin.sym} 380 1600 0 0 {name=l240 lab=VBN}
+C {devices/lab_pin.sym} 420 1630 0 1 {name=l241 lab=VSS}
+C {devices/lab_pin.sym} 420 1600 0 1 {name=l242 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1600 0 0 {name=MB2 w=8u l=4u ng=1 m=1}
+C {devices/lab_pin.sym} 620 1570 0 1 {name=l243 lab=VBP}
+C {devices/lab_pin.sym} 580 1600 0 0 {name=l244 lab=VBN}
+C {devices/lab_pin.sym} 620 1630 0 1 {name=l245 lab=NRB}
+C {devices/lab_pin.sym} 620 1600 0 1 {name=l246 lab=VSS}
+C {sg13g2_pr/rppd.sym} 800 1600 0 0 {name=RB w=1u l=500u m=1 b=0 body=VSS}
+C {devices/lab_pin.sym} 800 1570 0 0 {name=l247 lab=NRB}
+C {devices/lab_pin.sym} 800 1630 0 0 {name=l248 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1600 0 0 {name=MB0 w=0.5u l=60u ng=1 m=1}
+C {devices/lab_pin.sym} 1020 1630 0 1 {name=l249 lab=BS}
+C {devices/lab_pin.sym} 980 1600 0 0 {name=l250 lab=VSS}
+C {devices/lab_pin.sym} 1020 1570 0 1 {name=l251 lab=VDD}
+C {devices/lab_pin.sym} 1020 1600 0 1 {name=l252 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1600 0 0 {name=MS1 w=2u l=1u ng=1 m=1}
+C {devices/lab_pin.sym} 1220 1570 0 1 {name=l253 lab=BS}
+C {devices/lab_pin.sym} 1180 1600 0 0 {name=l254 lab=VBN}
+C {devices/lab_pin.sym} 1220 1630 0 1 {name=l255 lab=VSS}
+C {devices/lab_pin.sym} 1220 1600 0 1 {name=l256 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1600 0 0 {name=MS2 w=0.5u l=4u ng=1 m=1}
+C {devices/lab_pin.sym} 1420 1570 0 1 {name=l257 lab=VBP}
+C {devices/lab_pin.sym} 1380 1600 0 0 {name=l258 lab=BS}
+C {devices/lab_pin.sym} 1420 1630 0 1 {name=l259 lab=VSS}
+C {devices/lab_pin.sym} 1420 1600 0 1 {name=l260 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MT1 w=4u l=4u ng=1 m=1}
+C {devices/lab_pin.sym} 20 1830 0 1 {name=l261 lab=TAIL}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l262 lab=VBP}
+C {devices/lab_pin.sym} 20 1770 0 1 {name=l263 lab=VDD}
+C {devices/lab_pin.sym} 20 1800 0 1 {name=l264 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1800 0 0 {name=MT2 w=4u l=4u ng=1 m=1}
+C {devices/lab_pin.sym} 220 1830 0 1 {name=l265 lab=TAIL}
+C {devices/lab_pin.sym} 180 1800 0 0 {name=l266 lab=VBP}
+C {devices/lab_pin.sym} 220 1770 0 1 {name=l267 lab=VDD}
+C {devices/lab_pin.sym} 220 1800 0 1 {name=l268 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1800 0 0 {name=MIA w=40u l=8u ng=1 m=1}
+C {devices/lab_pin.sym} 420 1830 0 1 {name=l269 lab=D1A}
+C {devices/lab_pin.sym} 380 1800 0 0 {name=l270 lab=NA}
+C {devices/lab_pin.sym} 420 1770 0 1 {name=l271 lab=TAIL}
+C {devices/lab_pin.sym} 420 1800 0 1 {name=l272 lab=TAIL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1800 0 0 {name=MIB w=40u l=8u ng=1 m=1}
+C {devices/lab_pin.sym} 620 1830 0 1 {name=l273 lab=D1B}
+C {devices/lab_pin.sym} 580 1800 0 0 {name=l274 lab=NB}
+C {devices/lab_pin.sym} 620 1770 0 1 {name=l275 lab=TAIL}
+C {devices/lab_pin.sym} 620 1800 0 1 {name=l276 lab=TAIL}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1800 0 0 {name=MLA w=20u l=20u ng=1 m=1}
+C {devices/lab_pin.sym} 820 1770 0 1 {name=l277 lab=D1A}
+C {devices/lab_pin.sym} 780 1800 0 0 {name=l278 lab=D1A}
+C {devices/lab_pin.sym} 820 1830 0 1 {name=l279 lab=VSS}
+C {devices/lab_pin.sym} 820 1800 0 1 {name=l280 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1800 0 0 {name=MLB w=20u l=20u ng=1 m=1}
+C {devices/lab_pin.sym} 1020 1770 0 1 {name=l281 lab=D1B}
+C {devices/lab_pin.sym} 980 1800 0 0 {name=l282 lab=D1A}
+C {devices/lab_pin.sym} 1020 1830 0 1 {name=l283 lab=VSS}
+C {devices/lab_pin.sym} 1020 1800 0 1 {name=l284 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1800 0 0 {name=MCS w=16u l=2u ng=1 m=1}
+C {devices/lab_pin.sym} 1220 1770 0 1 {name=l285 lab=CSD}
+C {devices/lab_pin.sym} 1180 1800 0 0 {name=l286 lab=D1B}
+C {devices/lab_pin.sym} 1220 1830 0 1 {name=l287 lab=VSS}
+C {devices/lab_pin.sym} 1220 1800 0 1 {name=l288 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1800 0 0 {name=MCC w=2u l=1u ng=1 m=1}
+C {devices/lab_pin.sym} 1420 1770 0 1 {name=l289 lab=GATE}
+C {devices/lab_pin.sym} 1380 1800 0 0 {name=l290 lab=VREF}
+C {devices/lab_pin.sym} 1420 1830 0 1 {name=l291 lab=CSD}
+C {devices/lab_pin.sym} 1420 1800 0 1 {name=l292 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2000 0 0 {name=MCL w=20u l=4u ng=1 m=1}
+C {devices/lab_pin.sym} 20 2030 0 1 {name=l293 lab=GATE}
 C {devices/lab_pin.sym} -20 2000 0 0 {name=l294 lab=GATE}
 C {devices/lab_pin.sym} 20 1970 0 1 {name=l295 lab=VDD}
 C {devices/lab_pin.sym} 20 2000 0 1 {name=l296 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 2000 0 0 {name=MTH w=1.5u l=4u ng=1 m=1}
-C {devices/lab_pin.sym} 220 1970 0 1 {name=l297 lab=X}
-C {devices/lab_pin.sym} 180 2000 0 0 {name=l298 lab=VBN}
-C {devices/lab_pin.sym} 220 2030 0 1 {name=l299 lab=VSS}
-C {devices/lab_pin.sym} 220 2000 0 1 {name=l300 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 2000 0 0 {name=MYP w=1u l=0.45u ng=1 m=1}
-C {devices/lab_pin.sym} 420 2030 0 1 {name=l301 lab=Y}
-C {devices/lab_pin.sym} 380 2000 0 0 {name=l302 lab=X}
-C {devices/lab_pin.sym} 420 1970 0 1 {name=l303 lab=VDD}
-C {devices/lab_pin.sym} 420 2000 0 1 {name=l304 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 2000 0 0 {name=MYN w=0.5u l=0.45u ng=1 m=1}
-C {devices/lab_pin.sym} 620 1970 0 1 {name=l305 lab=Y}
-C {devices/lab_pin.sym} 580 2000 0 0 {name=l306 lab=X}
-C {devices/lab_pin.sym} 620 2030 0 1 {name=l307 lab=VSS}
-C {devices/lab_pin.sym} 620 2000 0 1 {name=l308 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 2000 0 0 {name=MSU w=0.5u l=8u ng=1 m=1}
-C {devices/lab_pin.sym} 820 1970 0 1 {name=l309 lab=GATE}
-C {devices/lab_pin.sym} 780 2000 0 0 {name=l310 lab=Y}
-C {devices/lab_pin.sym} 820 2030 0 1 {name=l311 lab=VSS}
-C {devices/lab_pin.sym} 820 2000 0 1 {name=l312 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 200 2000 0 0 {name=CC w=80u l=80u m=1}
+C {devices/lab_pin.sym} 200 1970 0 0 {name=l297 lab=D1B}
+C {devices/lab_pin.sym} 200 2030 0 0 {name=l298 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 400 2000 0 0 {name=COUT w=30u l=30u m=1}
+C {devices/lab_pin.sym} 400 1970 0 0 {name=l299 lab=VREF}
+C {devices/lab_pin.sym} 400 2030 0 0 {name=l300 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 2000 0 0 {name=MPASS w=40u l=4u ng=1 m=1}
+C {devices/lab_pin.sym} 620 2030 0 1 {name=l301 lab=VREF}
+C {devices/lab_pin.sym} 580 2000 0 0 {name=l302 lab=GATE}
+C {devices/lab_pin.sym} 620 1970 0 1 {name=l303 lab=VDD}
+C {devices/lab_pin.sym} 620 2000 0 1 {name=l304 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 2000 0 0 {name=MLEG1 w=5u l=4u ng=1 m=1}
+C {devices/lab_pin.sym} 820 2030 0 1 {name=l305 lab=IBIAS1}
+C {devices/lab_pin.sym} 780 2000 0 0 {name=l306 lab=GATE}
+C {devices/lab_pin.sym} 820 1970 0 1 {name=l307 lab=VDD}
+C {devices/lab_pin.sym} 820 2000 0 1 {name=l308 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 2000 0 0 {name=MLEG2 w=5u l=4u ng=1 m=1}
+C {devices/lab_pin.sym} 1020 2030 0 1 {name=l309 lab=IBIAS2}
+C {devices/lab_pin.sym} 980 2000 0 0 {name=l310 lab=GATE}
+C {devices/lab_pin.sym} 1020 1970 0 1 {name=l311 lab=VDD}
+C {devices/lab_pin.sym} 1020 2000 0 1 {name=l312 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2000 0 0 {name=MSENSE w=5u l=4u ng=1 m=1}
+C {devices/lab_pin.sym} 1220 2030 0 1 {name=l313 lab=X}
+C {devices/lab_pin.sym} 1180 2000 0 0 {name=l314 lab=GATE}
+C {devices/lab_pin.sym} 1220 1970 0 1 {name=l315 lab=VDD}
+C {devices/lab_pin.sym} 1220 2000 0 1 {name=l316 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 2000 0 0 {name=MTH w=1.5u l=4u ng=1 m=1}
+C {devices/lab_pin.sym} 1420 1970 0 1 {name=l317 lab=X}
+C {devices/lab_pin.sym} 1380 2000 0 0 {name=l318 lab=VBN}
+C {devices/lab_pin.sym} 1420 2030 0 1 {name=l319 lab=VSS}
+C {devices/lab_pin.sym} 1420 2000 0 1 {name=l320 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2200 0 0 {name=MYP w=1u l=0.45u ng=1 m=1}
+C {devices/lab_pin.sym} 20 2230 0 1 {name=l321 lab=Y}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=l322 lab=X}
+C {devices/lab_pin.sym} 20 2170 0 1 {name=l323 lab=VDD}
+C {devices/lab_pin.sym} 20 2200 0 1 {name=l324 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 2200 0 0 {name=MYN w=0.5u l=0.45u ng=1 m=1}
+C {devices/lab_pin.sym} 220 2170 0 1 {name=l325 lab=Y}
+C {devices/lab_pin.sym} 180 2200 0 0 {name=l326 lab=X}
+C {devices/lab_pin.sym} 220 2230 0 1 {name=l327 lab=VSS}
+C {devices/lab_pin.sym} 220 2200 0 1 {name=l328 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2200 0 0 {name=MSU w=0.5u l=8u ng=1 m=1}
+C {devices/lab_pin.sym} 420 2170 0 1 {name=l329 lab=GATE}
+C {devices/lab_pin.sym} 380 2200 0 0 {name=l330 lab=Y}
+C {devices/lab_pin.sym} 420 2230 0 1 {name=l331 lab=VSS}
+C {devices/lab_pin.sym} 420 2200 0 1 {name=l332 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 2200 0 0 {name=MSD w=0.5u l=12u ng=1 m=1}
+C {devices/lab_pin.sym} 620 2230 0 1 {name=l333 lab=D1B}
+C {devices/lab_pin.sym} 580 2200 0 0 {name=l334 lab=X}
+C {devices/lab_pin.sym} 620 2170 0 1 {name=l335 lab=VDD}
+C {devices/lab_pin.sym} 620 2200 0 1 {name=l336 lab=VDD}
 C {devices/iopin.sym} -200 40 0 0 {name=p1 lab=VDD sim_pinnumber=1}
 C {devices/iopin.sym} -200 80 0 0 {name=p2 lab=VSS sim_pinnumber=2}
 C {devices/opin.sym} -200 120 0 0 {name=p3 lab=VREF sim_pinnumber=3}

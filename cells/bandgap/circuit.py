@@ -52,19 +52,28 @@ def devices(sizes):
 
     # PTAT trim: binary segments of the common resistor, each shorted while its bit is low.
     # The segments are wide, so that no short segment sees a high field when the core starts.
+    # The switches' gates couple into the core, so their inverters run from a filtered VDDT,
+    # which carries no current but leakage.
+    rppd("XRF", "VDD", "VDDT", sizes["rf_l"])
+    cap("XCF", "VDDT", "VSS", sizes["cf_side"])
     rppd("XRC0", "VC", f"T{TRIM_BITS}", sizes["rc0_l"], sizes["trim_w"])
     for bit in reversed(range(TRIM_BITS)):
         upper, lower = f"T{bit + 1}", (f"T{bit}" if bit else "VS")
         rppd(f"XRT{bit}", upper, lower, _times(sizes["rlsb_l"], 2 ** bit), sizes["trim_w"])
         mos("nmos", f"XMSW{bit}", upper, f"TRIMB{bit}", lower, "VSS", sizes["w_switch"], 0.45)
-        mos("pmos", f"XMTP{bit}", f"TRIMB{bit}", f"TRIM{bit}", "VDD", "VDD", 1.0, 0.45)
+        mos("pmos", f"XMTP{bit}", f"TRIMB{bit}", f"TRIM{bit}", "VDDT", "VDDT", 1.0, 0.45)
         mos("nmos", f"XMTN{bit}", f"TRIMB{bit}", f"TRIM{bit}", "VSS", "VSS", 0.5, 0.45)
 
-    # Amplifier bias, free of the core: a long grounded-gate pmos into an nmos diode
-    mos("pmos", "XMB0", "VBN", "VSS", "VDD", "VDD", sizes["w_bias"], sizes["l_bias"])
-    mos("nmos", "XMB1", "VBN", "VBN", "VSS", "VSS", sizes["w_bn"], sizes["l_bn"])
-    mos("nmos", "XMB2", "VBP", "VBN", "VSS", "VSS", sizes["w_bn"], sizes["l_bn"])
+    # Amplifier bias, free of the core and of VDD: a PTAT current from XRB in a PMOS-NMOS loop.
+    # The grounded-gate XMB0 only starts the loop; once VBN is up, XMS1 holds XMS2 off.
     mos("pmos", "XMB3", "VBP", "VBP", "VDD", "VDD", sizes["w_tail"], sizes["l_tail"])
+    mos("pmos", "XMB4", "VBN", "VBP", "VDD", "VDD", sizes["w_tail"], sizes["l_tail"])
+    mos("nmos", "XMB1", "VBN", "VBN", "VSS", "VSS", sizes["w_bn"], sizes["l_bn"])
+    mos("nmos", "XMB2", "VBP", "VBN", "NRB", "VSS", sizes["w_bnk"], sizes["l_bn"])
+    rppd("XRB", "NRB", "VSS", sizes["rb_l"])
+    mos("pmos", "XMB0", "BS", "VSS", "VDD", "VDD", sizes["w_bias"], sizes["l_bias"])
+    mos("nmos", "XMS1", "BS", "VBN", "VSS", "VSS", 2.0, 1.0)
+    mos("nmos", "XMS2", "VBP", "BS", "VSS", "VSS", 0.5, 4.0)
 
     # First stage: pmos pair on the two branch tops, nmos mirror load
     mos("pmos", "XMT1", "TAIL", "VBP", "VDD", "VDD", sizes["w_tail"], sizes["l_tail"])
@@ -74,28 +83,31 @@ def devices(sizes):
     mos("nmos", "XMLA", "D1A", "D1A", "VSS", "VSS", sizes["w_load"], sizes["l_load"])
     mos("nmos", "XMLB", "D1B", "D1A", "VSS", "VSS", sizes["w_load"], sizes["l_load"])
 
-    # Second stage with Miller compensation, and the gate held to the supply in fast ramps.
-    # XMCL's current also slews the pass device's gate when the start-up lets go. The second
-    # stage's gm is still small beside the Miller capacitor, so RZ moves the Miller zero from
-    # near the crossover into the left half-plane.
-    mos("nmos", "XMCS", "GATE", "D1B", "VSS", "VSS", sizes["w_cs"], sizes["l_cs"])
-    mos("pmos", "XMCL", "GATE", "VBP", "VDD", "VDD", sizes["w_cl"], sizes["l_tail"])
-    rppd("XRZ", "GATE", "GZ", sizes["rz_l"])
-    cap("XCC", "D1B", "GZ", sizes["cc_side"])
-    cap("XCG", "VDD", "GATE", sizes["cgate_side"])
+    # Second stage: a cascoded nmos into the diode XMCL, which the pass device and the legs
+    # mirror. The diode holds the pass device's gate to VDD at every frequency, so the supply
+    # does not reach VREF through the pass device. The cascode's gate sits on VREF.
+    mos("nmos", "XMCS", "CSD", "D1B", "VSS", "VSS", sizes["w_cs"], sizes["l_cs"])
+    mos("nmos", "XMCC", "GATE", "VREF", "CSD", "VSS", sizes["w_cc"], sizes["l_cc"])
+    mos("pmos", "XMCL", "GATE", "GATE", "VDD", "VDD", sizes["w_cl"], sizes["l_pass"])
+
+    # Dominant pole on the first stage's output, and a capacitor on VREF
+    cap("XCC", "D1B", "VSS", sizes["cc_side"])
+    cap("XCOUT", "VREF", "VSS", sizes["cout_side"])
 
     # Pass device and the bias legs, which copy its current
     mos("pmos", "XMPASS", "VREF", "GATE", "VDD", "VDD", sizes["w_pass"], sizes["l_pass"])
     mos("pmos", "XMLEG1", "IBIAS1", "GATE", "VDD", "VDD", sizes["w_leg"], sizes["l_pass"])
     mos("pmos", "XMLEG2", "IBIAS2", "GATE", "VDD", "VDD", sizes["w_leg"], sizes["l_pass"])
 
-    # Start-up: a copy of the pass current against a threshold from the bias; below it
-    # the inverter pulls the gate down
+    # Start-up: a copy of the pass current against a threshold from the bias. Below it the
+    # inverter pulls the gate down, and XMSD charges the first stage's output, which would
+    # otherwise wait for a small error current to charge XCC.
     mos("pmos", "XMSENSE", "X", "GATE", "VDD", "VDD", sizes["w_leg"], sizes["l_pass"])
     mos("nmos", "XMTH", "X", "VBN", "VSS", "VSS", sizes["w_th"], sizes["l_bn"])
     mos("pmos", "XMYP", "Y", "X", "VDD", "VDD", 1.0, 0.45)
     mos("nmos", "XMYN", "Y", "X", "VSS", "VSS", 0.5, 0.45)
     mos("nmos", "XMSU", "GATE", "Y", "VSS", "VSS", sizes["w_startup"], sizes["l_startup"])
+    mos("pmos", "XMSD", "D1B", "X", "VDD", "VDD", sizes["w_kick"], sizes["l_kick"])
     return found
 
 

@@ -25,12 +25,9 @@ Rload VDD VSS 330k
 Bibias1 VDD IBIAS1 i = v(enable, VSS) * 1u * (temper + 273.15) / tzero
 Bibias2 VDD IBIAS2 i = v(enable, VSS) * 1u * (temper + 273.15) / tzero
 
-* Loop of known gain for the loop bench, apart from the rest: the second stage's drivers on
+* Loop of known gain for the loop bench, apart from the rest: the second stage's driver on
 * GATE as in the bandgap, GATE's load, and two poles at 5 MHz and 50 MHz back to FB
-XMCS GATE FB VSS VSS loop_transconductor
-XMCL GATE VSS VSS VSS loop_output
-XRZ GATE GZ VSS loop_zero
-Cz GZ VSS 0.5p
+XMCC GATE FB VSS VSS loop_driver
 Cgate GATE VSS 0.5p
 Efirst first VSS GATE VSS 1
 Rfirst first second 1k
@@ -44,16 +41,11 @@ Bna na VSS v = v(enable, VSS) * (0.68 - 2m * (temper - 27))
 Bnq nq VSS v = v(enable, VSS) * (0.68 - 2m * (temper - 27) - 54.75m * (temper + 273.15) / tzero)
 .ends bandgap
 
-* Parts of the loop
-.subckt loop_transconductor d g s b
+* The loop's driver: a transconductance into its own output impedance and a series RC
+.subckt loop_driver d g s b
 Gdrive d s g s 100u
-.ends loop_transconductor
-
-.subckt loop_output d g s b
 Rout d s 1Meg
 Cout d s 1p
-.ends loop_output
-
-.subckt loop_zero p m b
-Rzero p m 20k
-.ends loop_zero
+Rzero d z 20k
+Cz z s 0.5p
+.ends loop_driver

@@ -52,6 +52,11 @@ cell = "bandgap"
 command = "python3 benches/bandgap.py psrr"
 
 [[bench]]
+name = "supply_step"
+cell = "bandgap"
+command = "python3 benches/bandgap.py supply_step"
+
+[[bench]]
 name = "startup"
 cell = "bandgap"
 command = "python3 benches/bandgap.py startup"
