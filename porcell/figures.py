@@ -4,6 +4,7 @@ import math
 import re
 
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$")
+NAMED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=")
 
 
 class FigureError(ValueError):
@@ -14,7 +15,10 @@ def read(text: str, names) -> dict:
     """The last value printed under each name; a missing or unreadable one raises."""
     found = {}
     for line in text.splitlines():
+        named = NAMED.match(line)
         match = LINE.match(line)
+        if named and named.group(1) in names and not match:
+            raise FigureError(f"{named.group(1)} is printed without a single value: {line.strip()!r}")
         if match and match.group(1) in names:
             try:
                 value = float(match.group(2))

@@ -29,3 +29,14 @@ def test_missing_figure_fails():
 def test_garbled_figure_fails(value):
     with pytest.raises(FigureError):
         read(f"a = {value}\n", ["a"])
+
+
+@pytest.mark.parametrize("text", ["a = 1\na = \n", "a = 1\na = 2 3\n", "a = \na = 1\n"],
+                         ids=["empty after a value", "two words after a value", "empty before a value"])
+def test_a_wanted_figure_printed_without_one_value_fails(text):
+    with pytest.raises(FigureError, match="without a single value"):
+        read(text, ["a"])
+
+
+def test_lines_of_other_names_without_a_value_are_ignored():
+    assert read("b = \na = 1\n", ["a"]) == {"a": 1.0}
