@@ -2,9 +2,10 @@ Design review findings
 ======================
 
 This page is the project's own table of the findings of the design review of
-the first plan ("Design review of the first plan", DR-1 to DR-9) and of the
-cases of the second review of the plan ("Cases from a second review of the
-plan"). For each finding it gives the failing case, the fix that the
+the first plan ("Design review of the first plan", DR-1 to DR-9, and its
+second round, DR-10 to DR-12), of the cases of the second review of the plan
+("Cases from a second review of the plan") and of a review of the bandgap's
+schematic and the primitives (RV-1 to RV-9). For each finding it gives the failing case, the fix that the
 plan adopted and the test or run that covers it. For each case it gives the
 rule that the design of its part must follow. The plan that these fixes shaped
 is "porcell architecture".
@@ -44,8 +45,8 @@ Findings of the first plan
        within 1.15 to 1.25 V and a box TC of at most 16 ppm/K in one design.
        The design note's calculated V_CORE agrees with simulation within 2%.
        The ``hbt_ratio_1to1`` fault follows.
-     - Partly. On the schematic, VREF lies within 1.1978 to 1.2006 V and
-       the box TC within 5.79 to 7.50 ppm/K at the three corners. The core
+     - Partly. On the schematic, VREF lies within 1.1983 to 1.2007 V and
+       the box TC within 4.93 to 6.58 ppm/K at the three corners. The core
        node sits at 0.907 V with a divider gain of 1.149, and the hand
        calculation of VC agrees with simulation within 0.1%. The rows wait
        for the layout, and the ``hbt_ratio_1to1`` fault for the layout.
@@ -62,8 +63,8 @@ Findings of the first plan
      - After the trim search, ``tc`` and the converter's drift hold 16 ppm/K
        and 2 LSB at slow_cold, fast_hot and the two crossings of passives
        against HBTs.
-     - Partly. After the trim the box TC is 5.79 to 6.67 ppm/K at the three
-       corners and 5.10 to 6.36 ppm/K at the six crossings of passives
+     - Partly. After the trim the box TC is 4.93 to 6.58 ppm/K at the three
+       corners and 4.82 to 5.55 ppm/K at the six crossings of passives
        against HBTs, all on the schematic (``studies/bandgap_crossings.py``).
        The trim LSB was widened after a 300-sample run left one sample at
        the end of the range. The converter's drift waits for the converter.
@@ -80,8 +81,10 @@ Findings of the first plan
        300-sample study outside CI agrees with the calculated sigma(VREF)
        within 20%.
      - Partly. The 4:32 array ``hbt_array_4x32`` passes drc and lvs in the
-       primitives sign-off. On the schematic, 30 samples give VREF of 1.1984
-       to 1.2018 V and a trim margin of at least 6 codes. A 300-sample trim
+       primitives sign-off, and its delta VBE against two single devices is
+       the row ``hbt_delta_vbe_4x32`` there (RV-4). On the schematic, 30
+       samples give VREF of 1.1982 to 1.2018 V and a trim margin of at least
+       9 codes. A 300-sample trim
        run gave sigma(VREF) at code 16 of 15.04 mV against 15.57 mV by hand,
        and a least margin of 4 codes. The rows wait for the layout.
    * - DR-4
@@ -98,12 +101,13 @@ Findings of the first plan
        20 us.
      - Partly. The start-up releases on one eighth of the pass current
        against a threshold from a bias that does not depend on the core.
-       The ``startup`` rows settle within 0.38 to 4.36 us on the
-       schematic. The project's own row ``startup_time_offset`` adds +6 and
-       -6 mV at the amplifier input after the trim and settles within 4.48
-       us at every corner. All 18 start-up cases of the corner study at
-       code 16, with ramps and with VREF held at 0.55 V until a release,
-       settle within 6.55 us. The rows wait for the layout.
+       The ``startup`` rows settle within 12.5 us on the schematic. The
+       project's own row ``startup_time_offset`` adds +6 and -6 mV at the
+       amplifier input after the trim and settles within 14.0 us at every
+       corner. All 18 start-up cases of the corner study at code 16, with
+       ramps and with VREF held at 0.55 V until a release, settle within
+       14.2 us, after the repair of DR-10 and DR-11. The rows wait for the
+       layout.
    * - DR-5
      - With the comparator latch and the synchronising flip-flop on the same
        clock edge, the reference acts one clock late and each threshold
@@ -149,9 +153,9 @@ Findings of the first plan
        is what the layout adds. The 1% limit stays.
      - ``hbt`` at the three corners. A test compares the single-device pair
        with NF (kT/q) ln 8 computed from the card, within 0.2%.
-     - Closed for the array. The ``hbt`` bench of the primitives sign-off
-       reads the extracted ``hbt_array_1x8`` against the single pair at the
-       three corners. The test of the bench's sense compares the single pair
+     - Closed for both arrays. The ``hbt`` and ``hbt_4x32`` benches of the
+       primitives sign-off read the extracted ``hbt_array_1x8`` and
+       ``hbt_array_4x32`` against the single pair at the three corners. The test of the bench's sense compares the single pair
        with NF (kT/q) ln 8 at 27 C, with the card's reverse Early term added,
        within 0.2%. Without that term the pair sits 0.54% above
        NF (kT/q) ln 8, which is the deviation this finding describes.
@@ -183,6 +187,155 @@ Findings of the first plan
        fails the model check test.
      - Open. Covered by the charge-balance model ``porcell.adc`` and its
        tests, listed as ``porcell:study:model_checks``.
+
+Findings of the second round
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 24 22 14
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - DR-10
+     - Rejection was 70.9 dB only below about 20 Hz, 0 dB at 100 kHz and a
+       gain of +15.6 dB at 1.1 MHz at tt. A 100 mV supply step in 10 ns
+       moved VREF by 638 mV. The Miller capacitor tied the pass device's
+       gate to the first stage, so the gate did not follow VDD.
+     - serious
+     - The second stage drives a diode-connected PMOS that the pass device
+       mirrors, through a cascode whose gate sits on VREF, with the dominant
+       pole on the first stage's output. The amplifier's bias no longer
+       depends on VDD, the trim inverters run from a filtered supply, and a
+       1.35 pF capacitor sits on VREF.
+     - Own rows ``psrr_worst`` (at least 20 dB from DC to 10 MHz) and
+       ``supply_step`` (at most 10 mV) at three corners. The fault
+       ``trim_supply_filter_removed`` fails ``psrr_worst``.
+       ``studies/bandgap_supply_check.py`` measures both figures a second
+       way.
+     - Met on the schematic, 26.9 to 30.5 dB and 1.82 to 2.44 mV. The fault
+       is caught at 17.7 dB. The rows wait for the layout.
+   * - DR-11
+     - During a 1 us supply ramp VREF peaked at 3.26 V at tt and 3.55 V at
+       fast_hot and stayed above 1.25 V for 3.4 to 3.9 us. The start-up
+       never acted, and ``startup_time`` counts from the end of the ramp.
+     - serious
+     - The same repair. The diode holds the pass device's gate near VDD
+       during the ramp, so the pass device stays off until the second stage
+       or the start-up turns it on. A weak PMOS driven by the start-up's
+       sense node charges the first stage's output while the start-up acts.
+     - Own row ``vref_peak_startup`` (at most 1.30 V over both ramps) at
+       three corners, and the offset start-up study run again with the
+       capacitor on VREF in place.
+     - Met on the schematic, 1.203 to 1.258 V. The offset study's 18 cases
+       settle within 14.2 us. After a release from VREF held at 0.55 V,
+       VREF rises to the supply for a few microseconds, which no row
+       covers; the design note lists it.
+   * - DR-12
+     - The trim switches' gates sit at VDD, so DC rejection moved with the
+       code, from 68.3 dB at code 0 to 85.7 dB at code 31 at tt. The
+       ``psrr`` bench ran only at the codes 15 to 17 that the corners pick.
+     - moderate
+     - Own row ``psrr_dc_mismatch`` over 30 samples, each at its own trimmed
+       code.
+     - The row, at tt with 30 samples.
+     - Met on the schematic, 70.2 to 83.0 dB over 30 samples whose trim
+       margins run from 9 to 15 codes. The row waits for the layout.
+
+Findings of the review of the bandgap schematic and the primitives
+--------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 24 22 14
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - RV-1
+     - The design note said that the start-up draws no current once
+       started. XMSENSE and XMTH carried 0.48 to 0.62 uA at every corner.
+     - minor
+     - The note now gives the start-up's standing current. The
+       ``supply_current`` row always included it.
+     - The design note's start-up section.
+     - Closed.
+   * - RV-2
+     - ``cmim_array`` refused every non-square unit, because the kit's
+       PCell draws TopMetal1 around the Vmim grid and so reaches past the
+       MIM by different margins on the two axes.
+     - moderate
+     - The array checks that each axis is centred instead of one margin for
+       all four sides. Rectangular units passed the kit's DRC in ten arrays.
+     - ``tests/test_generator_inputs.py``, with 10.01 x 10 um and other
+       units in both orientations, and the Vmim enclosure of TopMetal1.
+     - Closed.
+   * - RV-3
+     - A NaN or infinite size reached the generators and failed with a bare
+       ValueError, or not at all.
+     - minor
+     - Every generator refuses a size that is not a finite number with the
+       library's own error, naming the parameter.
+     - ``tests/test_generator_inputs.py``, NaN, +inf and -inf for each
+       numeric parameter of each generator.
+     - Closed. A very large finite size still ends in an OverflowError.
+   * - RV-4
+     - No bench measured ``hbt_array_4x32``, the bandgap's own array.
+     - moderate
+     - The bench ``hbt_4x32`` compares its delta VBE with two single
+       npn13G2 devices at the bandgap's unit currents, with an own row at
+       the 1% limit.
+     - Row ``hbt_delta_vbe_4x32`` of the primitives sign-off, and stand-ins
+       with a B unit missing, the groups swapped and an emitter resistance
+       just past the limit.
+     - Closed. The extracted netlist carries no wire resistance for the
+       array, so the figure is near zero and checks unit count and wiring.
+   * - RV-5
+     - The tests of the post-scripts started them with a bare ``python3``
+       and read only the exit code, so an import crash passed.
+     - minor
+     - They start with the test's own interpreter and read the message.
+     - ``tests/test_benches.py`` and ``tests/test_passives.py``.
+     - Closed.
+   * - RV-6
+     - ``hbt_peak_v`` took the larger of V(NA) and V(NQ), but its stand-in
+       always had NA above NQ, so reading NA alone went unseen.
+     - minor
+     - A case with each node the larger.
+     - ``tests/test_bandgap_bench.py``.
+     - Closed.
+   * - RV-7
+     - ``porcell.figures.read`` kept an earlier value when a later line
+       named a wanted figure without a value.
+     - moderate
+     - Such a line fails the read.
+     - ``tests/test_figures.py``.
+     - Closed.
+   * - RV-8
+     - The fault ``guard_ring_deleted_lvs`` is caught by LVS only because
+       the ring carries the cell's VSS label, which the entry did not say.
+     - minor
+     - The entry says so.
+     - ``signoff/primitives.toml``.
+     - Closed.
+   * - RV-9
+     - The header of the Miller capacitor fault said that no phase margin
+       was left, while fast_hot kept 4.2 degrees.
+     - minor
+     - The repair of DR-10 removed the Miller capacitor. The fault
+       ``compensation_capacitor_small`` takes its place, and its header
+       gives what the sign-off run found, a negative phase margin at all
+       three corners.
+     - Fault ``compensation_capacitor_small``, caught by
+       ``loop_phase_margin`` at -49.2 to -45.0 degrees.
+     - Closed.
 
 Cases of the second review
 --------------------------

@@ -10,6 +10,7 @@ import tempfile
 from pathlib import Path
 
 import numpy as np
+from scipy.special import sici
 
 from porcell import trim
 from porcell.figures import FigureError, read
@@ -189,6 +190,47 @@ def step_excursions(times_s, vref, up_s: float, down_s: float, low_v: float, hig
                              f"{target:.6g} V {where}")
     return {"up_mv": float(np.abs(vref[after_up] - high_v).max() * 1e3),
             "down_mv": float(np.abs(vref[after_down] - low_v).max() * 1e3)}
+
+
+def step_from_response(frequencies, response, times_s, edge_s: float) -> np.ndarray:
+    """Response of a linear system to a unit step that rises linearly over edge_s, at each time
+    after the step's start, from its complex frequency response on a rising sweep.
+
+    Uses s(t) = H(0) + (2/pi) * integral of Re[H(w) R(w) - H(0)] sin(w t) / w dw, where R is the
+    finite edge's transform against an ideal step and H(0) is taken at the sweep's first point.
+    The integral runs to the sweep's last point, on a log grid at low frequencies and on a
+    uniform grid fine enough for the latest time above them; the response is taken as zero
+    past the sweep."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    times_s = np.asarray(times_s, dtype=float)
+    if frequencies.ndim != 1 or frequencies.shape != response.shape or len(frequencies) < 2:
+        raise BenchError("step response: the frequencies and the response differ in shape or hold fewer than two points")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(response)) and np.all(np.isfinite(times_s))):
+        raise BenchError("step response: a value is not finite")
+    if frequencies[0] <= 0 or not np.all(np.diff(frequencies) > 0):
+        raise BenchError("step response: the frequencies do not rise steadily from above zero")
+    if not (math.isfinite(edge_s) and edge_s > 0) or times_s.ndim != 1 or not len(times_s) or np.any(times_s <= 0):
+        raise BenchError("step response: the edge and every time must be positive")
+    spacing = 1 / (50 * times_s.max())
+    split = max(50 * spacing, frequencies[0])
+    if split >= frequencies[-1]:
+        raise BenchError("step response: the sweep ends before it can resolve the latest time")
+    low = np.logspace(math.log10(frequencies[0]), math.log10(split), 400, endpoint=False)
+    grid = np.concatenate([low, np.arange(split, frequencies[-1], spacing)])
+    logs = np.log10(frequencies)
+    at = np.log10(grid)
+    values = np.interp(at, logs, response.real) + 1j * np.interp(at, logs, response.imag)
+    omega = 2 * math.pi * grid
+    edge = (1 - np.exp(-1j * omega * edge_s)) / (1j * omega * edge_s)
+    dc = response[0].real
+    weights = (values * edge).real - dc
+    result = np.empty(len(times_s))
+    for index, time in enumerate(times_s):
+        result[index] = np.trapezoid(weights * np.sin(omega * time) / omega, omega)
+    # The H(0) term past the sweep's end in closed form; the rest falls off as 1/w^2 there
+    beyond = np.pi / 2 - sici(omega[-1] * times_s)[0]
+    return dc + (2 / math.pi) * (result - dc * beyond)
 
 
 def loop_gain(voltage_ratio, current_ratio):

@@ -279,6 +279,52 @@ def test_a_repeat_that_moves_vref_by_a_tenth_of_a_step_fails():
         bench._check_repeat("vref_trim_v = 1.20011\n", 1.2)
 
 
+# Step response from a frequency response
+
+def ramp_through_low_pass(times, tau, edge):
+    """A unit step that rises over edge, through 1 / (1 + s tau)."""
+    times = np.asarray(times)
+    rising = (times - tau * (1 - np.exp(-times / tau))) / edge
+    after = (edge - tau * (np.exp(-(times - edge) / tau) - np.exp(-times / tau))) / edge
+    return np.where(times < edge, rising, after)
+
+
+STEP_FREQUENCIES = np.logspace(0, 9, 9 * 50 + 1)
+STEP_TIMES = np.array([20e-9, 0.2e-6, 1e-6, 3e-6])
+
+
+def test_step_from_a_low_pass_response():
+    s = 2j * math.pi * STEP_FREQUENCIES
+    found = bench.step_from_response(STEP_FREQUENCIES, 1 / (1 + s * 1e-6), STEP_TIMES, 10e-9)
+    assert found == pytest.approx(ramp_through_low_pass(STEP_TIMES, 1e-6, 10e-9), abs=1e-3)
+
+
+def test_step_from_a_high_pass_response_peaks_at_the_edge():
+    # The supply's path to VREF above the loop is of this kind; its peak sits at the end of the edge
+    s = 2j * math.pi * STEP_FREQUENCIES
+    times = np.array([10e-9, 0.5e-6, 2e-6])
+    found = bench.step_from_response(STEP_FREQUENCIES, 0.01 * s * 1e-6 / (1 + s * 1e-6), times, 10e-9)
+    assert found == pytest.approx(0.01 * (1 - ramp_through_low_pass(times, 1e-6, 10e-9)), abs=1e-4)
+
+
+def test_step_from_a_flat_response_is_its_gain():
+    found = bench.step_from_response(STEP_FREQUENCIES, np.full(len(STEP_FREQUENCIES), 0.5 + 0j), STEP_TIMES, 10e-9)
+    assert found == pytest.approx(np.full(len(STEP_TIMES), 0.5), abs=1e-3)
+
+
+@pytest.mark.parametrize("frequencies, response, times, edge", [
+    ([1.0, 1e3], [1.0, 1.0], [1e-6], 10e-9),
+    ([1.0, 1e9, 1e6], [1.0, 1.0, 1.0], [1e-6], 10e-9),
+    ([1.0, 1e9], [1.0, float("nan")], [1e-6], 10e-9),
+    ([1.0, 1e9], [1.0, 1.0], [0.0], 10e-9),
+    ([1.0, 1e9], [1.0, 1.0], [1e-6], 0.0),
+    ([1.0, 1e9], [1.0], [1e-6], 10e-9),
+], ids=["sweep too short", "unsorted", "nan", "time zero", "no edge", "lengths"])
+def test_step_from_response_rejects_broken_input(frequencies, response, times, edge):
+    with pytest.raises(bench.BenchError):
+        bench.step_from_response(np.array(frequencies), np.array(response, dtype=complex), np.array(times), edge)
+
+
 # The benches through signoff on the stand-in
 
 def simulate(name, *options):

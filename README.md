@@ -44,7 +44,7 @@ Each generator marks its device groups on layer 235/0, which the kit ignores, so
 
 ## Bandgap
 
-The bandgap is a Kuijk core on `hbt_array_4x32` with a five-bit PTAT trim, a PMOS-input two-stage amplifier and an rppd divider to VREF, near 1.20 V. `cells/bandgap/make_sch.py` writes `cells/bandgap/bandgap.sch` from `sizing/bandgap/sizes.toml` and the study's `sizing/bandgap/parameters.toml`, and `make netlists` turns it into `build/netlist/bandgap.spice` with the kit's xschemrc. `signoff/bandgap.toml` runs the benches `trim`, `dc`, `tc`, `psrr`, `startup`, `startup_offset` and `loop` (`benches/bandgap.py`) on the schematic at the three corners of the specification, each after a trim search at 27 C. The design, its hand calculations and its figures are in `doc/bandgap.md`.
+The bandgap is a Kuijk core on `hbt_array_4x32` with a five-bit PTAT trim, a PMOS-input two-stage amplifier and an rppd divider to VREF, near 1.20 V. `cells/bandgap/make_sch.py` writes `cells/bandgap/bandgap.sch` from `sizing/bandgap/sizes.toml` and the study's `sizing/bandgap/parameters.toml`, and `make netlists` turns it into `build/netlist/bandgap.spice` with the kit's xschemrc. `signoff/bandgap.toml` runs the benches `trim`, `dc`, `tc`, `psrr`, `supply_step`, `startup`, `startup_offset` and `loop` (`benches/bandgap.py`) on the schematic at the three corners of the specification, each after a trim search at 27 C. `python studies/bandgap_plots.py` draws the design note's picture of supply rejection, supply step and power-up from the last sign-off run; it needs matplotlib, which `pip install -e ".[plot]"` brings. The design, its hand calculations and its figures are in `doc/bandgap.md`.
 
 ## Sizing
 
