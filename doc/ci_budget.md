@@ -17,7 +17,7 @@ The run below is `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a cl
 | `linearity`, `power`, `conversion` | 24 | not run | no converter yet |
 | total | 56 | 510 | |
 
-The bandgap's sign-off took 133 s in the run before the repair of its supply rejection. The new `supply_step` transients, the `psrr` bench over 30 samples and the longer start-up transients of the repaired circuit, whose compensation capacitor is seven times larger, make up the difference.
+The bandgap's sign-off took 133 s in the run before the repair of its supply rejection. This step now also runs the `supply_step` transients, the `psrr` bench over 30 samples and a second fault, on a circuit with more devices; the run does not separate their shares of the difference.
 
 ## What is not known yet
 
