@@ -458,6 +458,17 @@ def test_startup_fails_when_the_dc_vref_is_out_of_its_window(tmp_path):
     assert "outside 1.15 to 1.25 V" in run.stderr
 
 
+def test_startup_peak_just_past_1_30_v(tmp_path):
+    # The core steps up by 100.5 mV from 20 us to 40 us, ten time constants of the filter
+    netlist = variant(tmp_path, "Bcore core VSS v = v(enable, VSS) * (1.2",
+                      "Bcore core VSS v = v(enable, VSS) * (1.2 + ((time > 20u) && (time < 40u) ? 0.1005 : 0)")
+    run = command(tmp_path, "startup", netlist)
+    assert run.returncode == 0, run.stderr
+    peak = float(re.search(r"^vref_peak_v = (\S+)$", run.stdout, re.M).group(1))
+    assert peak == pytest.approx(stub_vref(18, 27, 3.3) + 0.1005 * (1 - math.exp(-10)), abs=1e-4)
+    assert peak > 1.30
+
+
 def test_startup_fails_without_its_ramp(tmp_path):
     run = command(tmp_path, "startup", STUB, ramp_us="")
     assert run.returncode == 1
