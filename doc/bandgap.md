@@ -115,7 +115,7 @@ The repair takes away each path from VDD to VREF in turn.
 | the trim switches' gates at VDD, each coupling into the core through its channel | the trim inverters run from the filtered VDDT |
 | what still couples at high frequencies, mostly the gate's capacitance to VSS times the mirror ratio | 1.35 pF on VREF |
 
-Each row above was found on the way, in copies of the netlist at earlier steps of the repair, by putting an ideal element in place of the real one: an ideal current for the bias and a DC source for VDDT. Those copies are not kept. At such a step, the same circuit without the cascode reached 22.4 dB at tt against 26.1 dB with it. On the final circuit, without the capacitor on VREF the least rejection is 22.5 dB at 10 MHz and the supply step 11.4 mV at tt, and without the filter of VDDT the least rejection is 17.7 dB, which the planted fault `trim_supply_filter_removed` keeps.
+Each row above was found on the way, in copies of the netlist at earlier steps of the repair, by putting an ideal element in place of the real one: an ideal current for the bias and a DC source for VDDT. Those copies are not kept. At such a step, the same circuit without the cascode reached 22.4 dB at tt against 27.0 dB with it. On the final circuit, without the capacitor on VREF the least rejection is 22.5 dB at 10 MHz and the supply step 11.4 mV at tt, and without the filter of VDDT the least rejection is 17.7 dB, which the planted fault `trim_supply_filter_removed` keeps.
 
 The own row `psrr_worst` takes the least rejection from 1 Hz to 10 MHz of the `psrr` bench's sweep, at 20 points a decade. The own row `supply_step` steps VDD by 100 mV in 10 ns, up and, 30 us later, down again, and reads VREF's largest distance from its DC value at the new supply after each step. The step runs from the corner's VDD up to VDD + 0.1 V, or from VDD - 0.1 V up to VDD at fast_hot, so that it stays inside the specified 3.0 to 3.6 V. VREF must lie within 1 mV of its DC value before each step and at the end, or the bench fails. The own row `psrr_dc_mismatch` runs the `psrr` bench over the 30 mismatch samples, each at the code its own trim search chose.
 
