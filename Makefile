@@ -11,7 +11,9 @@ SCHEMATICS := $(CELLS:%=cells/primitives/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 BLOCKS := bandgap
-NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
+BLOCK_CELLS := bandgap bandgap_core
+SCHEMATIC_bandgap_core := blocks/bandgap/bandgap_core.sch
+NETLISTS := $(BLOCK_CELLS:%=build/netlist/%.spice)
 
 .PHONY: all install layouts schematics netlists check-layout check-rules test signoff clean
 
@@ -61,4 +63,5 @@ clean:
 # The fragment turns on .SECONDEXPANSION, so it comes after every rule above.
 include mk/xschem.mk
 
-cells/bandgap/bandgap.sch: cells/bandgap/circuit.py sizing/bandgap/sizes.toml sizing/bandgap/parameters.toml
+blocks/bandgap/bandgap.sch blocks/bandgap/bandgap_core.sch: blocks/bandgap/circuit.py blocks/bandgap/sizing/sizes.toml blocks/bandgap/sizing/parameters.toml
+build/netlist/bandgap.spice: blocks/bandgap/bandgap_core.sch blocks/bandgap/bandgap_core.sym

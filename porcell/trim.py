@@ -1,9 +1,6 @@
-"""The bandgap's PTAT trim: the code a tester would choose at 27 C, and its margin."""
+"""A binary trim: the code a tester would choose from a sweep of every code, and its margin."""
 
 import math
-
-# The zero-TC output of the typical design, which every trim aims at
-TARGET_VREF_V = 1.200
 
 CODES = 32
 CENTRE = 16
@@ -39,7 +36,7 @@ def read_sweep(text: str) -> list:
     return values
 
 
-def nearest_code(values, target: float = TARGET_VREF_V) -> int:
+def nearest_code(values, target: float) -> int:
     """The code whose VREF lies nearest the target.
 
     A tie goes to the code nearer the centre, which leaves more range for drift; between two codes

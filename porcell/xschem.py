@@ -67,14 +67,42 @@ def symbol(path):
     return Symbol(path, pins, attributes(properties.get("template", "")))
 
 
+def subcircuit_symbol(cell, ports):
+    """A symbol of one of our own subcircuits, as (its text, its Symbol): the inputs on the
+    left, the other ports on the right, in the order of the .subckt."""
+    word(cell, "cell name")
+    left = [port for port, direction in ports if direction == "in"]
+    right = [port for port, direction in ports if direction != "in"]
+    height = 20 * max(len(left), len(right)) + 20
+    lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}",
+             'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
+             "V {}", "S {}", "E {}",
+             f"L 4 -80 -20 80 -20 {{}}", f"L 4 -80 {height - 20} 80 {height - 20} {{}}",
+             f"L 4 -80 -20 -80 {height - 20} {{}}", f"L 4 80 -20 80 {height - 20} {{}}",
+             f"T {{@symname}} -70 -45 0 0 0.3 0.3 {{}}", f"T {{@name}} -70 {height - 15} 0 0 0.3 0.3 {{}}"]
+    pins = {}
+    for number, (port, direction) in enumerate(ports, start=1):
+        if direction not in PORT_SYMBOLS:
+            raise SchematicError(f"port {port}: direction {direction!r} is not one of {', '.join(PORT_SYMBOLS)}")
+        side, row = (-1, left.index(port)) if direction == "in" else (1, right.index(port))
+        x, y = side * 100, 20 * row
+        pins[word(port, "port")] = (x, y)
+        lines.append(f"L 4 {side * 80} {y} {x} {y} {{}}")
+        lines.append(f"B 5 {x - 2.5:g} {y - 2.5:g} {x + 2.5:g} {y + 2.5:g} "
+                     f"{{name={port} dir={direction} pinnumber={number}}}")
+        lines.append(f"T {{{port}}} {side * 75} {y - 6} 0 {int(side > 0)} 0.2 0.2 {{}}")
+    return "\n".join(lines) + "\n", Symbol(f"{cell}.sym", pins, {"name": "x1"})
+
+
 def word(text, what):
     if not isinstance(text, str) or not WORD.fullmatch(text):
         raise SchematicError(f"{what} {text!r} must be one word without quotes, braces or backslashes")
     return text
 
 
-def schematic(cell, ports, instances, note=""):
-    """Text of an xschem schematic: the devices on a grid, a label on every pin, the ports in order."""
+def schematic(cell, ports, instances, note="", symbols=None):
+    """Text of an xschem schematic: the devices on a grid, a label on every pin, the ports in order.
+    symbols holds our own subcircuits' symbols by path; the rest come from the kit."""
     lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
              f"T {{{word(cell, 'cell name')}}} -200 -160 0 0 0.6 0.6 {{}}"]
     if note:
@@ -84,7 +112,7 @@ def schematic(cell, ports, instances, note=""):
     names, nets = set(), set()
     label = 0
     for index, instance in enumerate(instances):
-        device = symbol(instance.symbol)
+        device = (symbols or {}).get(instance.symbol) or symbol(instance.symbol)
         name = word(instance.name, "instance name")
         if "[" in name:
             raise SchematicError(f"{name}: vector instances are not supported, repeat the instance")

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from porcell import bandgap_bench as bench
+from blocks.bandgap import bench
 from support import SIGNOFF_ENVIRONMENT
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -423,7 +423,7 @@ def command(tmp_path, name, netlist, ramp_us="1", offset_mv=None, vdd="3.3"):
         environment["SIGNOFF_OFFSET_MV"] = offset_mv
     if netlist is None:
         del environment["SIGNOFF_NETLIST"]
-    return subprocess.run([sys.executable, "benches/bandgap.py", name], cwd=ROOT, capture_output=True, text=True,
+    return subprocess.run([sys.executable, "-m", "blocks.bandgap.bench", name], cwd=ROOT, capture_output=True, text=True,
                           env=environment)
 
 

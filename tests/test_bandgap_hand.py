@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from porcell import bandgap_hand as hand
+from blocks.bandgap import hand
 from porcell.sizing import kit_models, spice_init
 
 ROOT = Path(__file__).resolve().parents[1]

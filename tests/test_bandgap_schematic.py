@@ -5,7 +5,7 @@ import pytest
 
 from support import ROOT, load_script
 
-CELL = ROOT / "cells" / "bandgap"
+CELL = ROOT / "blocks" / "bandgap"
 
 
 def devices(text):
@@ -22,9 +22,11 @@ def devices(text):
     return found
 
 
-def test_schematic_equals_its_generator():
-    make = load_script(CELL / "make_sch.py")
-    assert make.text() == (CELL / "bandgap.sch").read_text()
+def test_schematics_equal_their_generator():
+    written = load_script(CELL / "make_sch.py").texts()
+    assert sorted(written) == ["bandgap.sch", "bandgap_core.sch", "bandgap_core.sym"]
+    for name, text in written.items():
+        assert text == (CELL / name).read_text(), name
 
 
 def test_netlist_of_the_schematic_equals_the_circuit(tmp_path):
@@ -44,6 +46,7 @@ def test_netlist_of_the_schematic_equals_the_circuit(tmp_path):
         for key in common:
             assert dict(p.split("=") for p in parameters)[key] == dict(p.split("=") for p in drawn[name][1])[key], name
     assert re.search(r"^\.subckt bandgap VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBIAS1 IBIAS2$", netlist, re.M)
+    assert re.search(r"^\.subckt bandgap_core VREF NA NB TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 VSS$", netlist, re.M)
 
 
 def test_sizes_and_study_results_are_both_read(tmp_path):

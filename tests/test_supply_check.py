@@ -5,7 +5,7 @@ import pytest
 
 from support import ROOT, load_script
 
-study = load_script(ROOT / "studies" / "bandgap_supply_check.py")
+study = load_script(ROOT / "blocks" / "bandgap" / "studies" / "supply_check.py")
 
 
 @pytest.mark.parametrize("phase", [0.0, 1.0, 2.5])

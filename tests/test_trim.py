@@ -1,5 +1,6 @@
 import pytest
 
+from blocks.bandgap import bench
 from porcell import trim
 
 
@@ -56,9 +57,9 @@ def test_a_tie_equally_near_the_centre_goes_to_the_lower_code():
     assert trim.nearest_code(values, 1.0) == 15
 
 
-def test_the_target_is_the_typical_zero_tc_output():
+def test_the_bandgap_aims_at_its_typical_zero_tc_output():
     values = [1.2 + 0.0011 * (code - 18) for code in range(trim.CODES)]
-    assert trim.nearest_code(values) == 18
+    assert trim.nearest_code(values, bench.TARGET_VREF_V) == 18
 
 
 @pytest.mark.parametrize("code, expected", [(0, 0), (1, 1), (15, 15), (16, 15), (30, 1), (31, 0)])
@@ -75,7 +76,7 @@ def test_margin_outside_the_range_raises(code):
 @pytest.mark.parametrize("values", [steps()[:31], steps() + [1.5], steps()[:-1] + [float("nan")]])
 def test_nearest_code_needs_32_finite_values(values):
     with pytest.raises(trim.TrimError):
-        trim.nearest_code(values)
+        trim.nearest_code(values, 1.2)
 
 
 def test_read_sweep():

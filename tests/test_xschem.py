@@ -26,11 +26,11 @@ def netlist(folder, cell, text):
     """Runs the rule of mk/xschem.mk on one schematic, in a HOME as empty as CI's."""
     if shutil.which("xschem") is None:
         pytest.fail("xschem is not on the path")
-    (folder / "cells" / cell).mkdir(parents=True)
-    (folder / "cells" / cell / f"{cell}.sch").write_text(text)
+    (folder / "blocks" / cell).mkdir(parents=True)
+    (folder / "blocks" / cell / f"{cell}.sch").write_text(text)
     (folder / "home").mkdir(exist_ok=True)
     output = folder / "netlist" / f"{cell}.spice"
-    run = subprocess.run(["make", "--no-print-directory", "-f", "mk/xschem.mk", f"XSCHEM_CELLS={folder / 'cells'}",
+    run = subprocess.run(["make", "--no-print-directory", "-f", "mk/xschem.mk", f"XSCHEM_BLOCKS={folder / 'blocks'}",
                           f"XSCHEM_NETLISTS={folder / 'netlist'}", str(output)],
                          cwd=ROOT, capture_output=True, text=True, timeout=300,
                          env={**os.environ, "HOME": str(folder / "home")})

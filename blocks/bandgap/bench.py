@@ -15,7 +15,10 @@ from scipy.special import sici
 from porcell import trim
 from porcell.figures import FigureError, read
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
+
+# The zero-TC output of the typical design, which every trim aims at
+TARGET_VREF_V = 1.200
 
 # Temperatures, in C
 TRIM_TEMP_C = 27
@@ -329,7 +332,7 @@ def opened_loop(netlist: str, voltage: float, current: float) -> str:
 
 def hbt_peak_v(table: dict) -> float:
     """Largest HBT voltage magnitude; every HBT is diode-connected with its emitter on VSS, ground here."""
-    return float(max(np.abs(table["v(xdut.na)"]).max(), np.abs(table["v(xdut.nq)"]).max()))
+    return float(max(np.abs(table["v(xdut.na)"]).max(), np.abs(table["v(xdut.xcore.nq)"]).max()))
 
 
 def with_offset(netlist: str, offset_mv: float) -> str:
@@ -457,7 +460,7 @@ def search(run: Run):
     if not path.is_file():
         raise BenchError(f"ngspice wrote no {path}")
     values = trim.read_sweep(path.read_text())
-    code = trim.nearest_code(values)
+    code = trim.nearest_code(values, TARGET_VREF_V)
     return code, values, values[code]
 
 
@@ -486,12 +489,12 @@ let ibias1_ua = 1e6 * i(vibias1)
 let ibias2_ua = 1e6 * i(vibias2)
 print vref_v supply_ua ibias1_ua ibias2_ua
 {TEMPERATURE_SWEEP}
-wrdata dc_temp.txt v(vref) v(xdut.na) v(xdut.nq)
+wrdata dc_temp.txt v(vref) v(xdut.na) v(xdut.xcore.nq)
 {_repeat_at_trim(code)}
 """)
     _check_repeat(log, trimmed)
     figures = read(log, ["vref_v", "supply_ua", "ibias1_ua", "ibias2_ua"])
-    table = _temperature_table(run, "dc_temp.txt", ["v(vref)", "v(xdut.na)", "v(xdut.nq)"])
+    table = _temperature_table(run, "dc_temp.txt", ["v(vref)", "v(xdut.na)", "v(xdut.xcore.nq)"])
     return {"code": code, "vref_v": figures["vref_v"], "supply_ua": figures["supply_ua"],
             "hbt_v_max_v": hbt_peak_v(table), "ibias1_ua": figures["ibias1_ua"], "ibias2_ua": figures["ibias2_ua"]}
 
@@ -591,7 +594,7 @@ let vref_final_v = v(vref)
 print vref_final_v
 {_repeat_at_trim(code)}
 tran 10n {stop_us:g}u 0 {MAX_STEP_NS}n
-wrdata startup.txt v(vref) v(xdut.na) v(xdut.nq)
+wrdata startup.txt v(vref) v(xdut.na) v(xdut.xcore.nq)
 """, supply=f"dc {{vdd}} pwl(0 0 {ramp_us:g}u {{vdd}})")
     _check_repeat(log, trimmed)
     final = read(log, ["vref_final_v"])["vref_final_v"]
@@ -599,7 +602,7 @@ wrdata startup.txt v(vref) v(xdut.na) v(xdut.nq)
     if not low <= final <= high:
         raise BenchError(f"the trimmed DC VREF is {final:.6g} V, outside {low} to {high} V, so start-up has no "
                          "operating point to settle to")
-    table = run.table("startup.txt", ["time", "v(vref)", "v(xdut.na)", "v(xdut.nq)"])
+    table = run.table("startup.txt", ["time", "v(vref)", "v(xdut.na)", "v(xdut.xcore.nq)"])
     if table["time"][-1] < stop_us * 1e-6 * (1 - 1e-6):
         raise BenchError(f"the transient stopped at {table['time'][-1] * 1e6:g} us of {stop_us:g} us")
     return {"code": code, "settle_us": settle_us(table["time"], table["v(vref)"], final, ramp_us * 1e-6),
@@ -642,7 +645,7 @@ BENCHES = {"trim": bench_trim, "dc": bench_dc, "tc": bench_tc, "psrr": bench_psr
 
 def main(argv) -> int:
     if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: bandgap.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        print(f"usage: python3 -m blocks.bandgap.bench {{{'|'.join(BENCHES)}}}", file=sys.stderr)
         return 2
     bench = argv[0]
     try:
@@ -653,3 +656,7 @@ def main(argv) -> int:
     for name, value in figures.items():
         print(f"{name} = {value:.7g}")
     return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -7,9 +7,19 @@ PORTS = [("VDD", "inout"), ("VSS", "inout"), ("VREF", "out"),
 
 A_UNITS, B_UNITS = 4, 32
 TRIM_BITS = 5
-RPPD_W = 1.0        # rppd width of the ratio resistors, sized by their length in um
+RPPD_W = 1.0        # rppd width of every ratio resistor and of the units
+# Trim segments as (units in series, strings in parallel), bit 0 first
+TRIM_SEGMENTS = ((1, 4), (1, 2), (2, 2), (2, 1), (4, 1))
+SWITCH_UNITS = 4    # each trim switch is four units of two fingers
+SWITCH_FINGERS = 8
 
-SYMBOLS = {"nmos": "sg13g2_pr/sg13_hv_nmos.sym", "pmos": "sg13g2_pr/sg13_hv_pmos.sym",
+# Ports of bandgap_core in the order of its .subckt, and the nets they meet in bandgap
+CORE_PORTS = [("VREF", "inout"), ("NA", "out"), ("NB", "out"),
+              ("TRIMB0", "in"), ("TRIMB1", "in"), ("TRIMB2", "in"), ("TRIMB3", "in"), ("TRIMB4", "in"),
+              ("VSS", "inout")]
+CORE_PORTS_IN_BANDGAP = ["VREF", "NA", "NB", "TRIMB0", "TRIMB1", "TRIMB2", "TRIMB3", "TRIMB4", "VSS"]
+
+SYMBOLS = {"core": "bandgap_core.sym", "nmos": "sg13g2_pr/sg13_hv_nmos.sym", "pmos": "sg13g2_pr/sg13_hv_pmos.sym",
            "npn": "sg13g2_pr/npn13G2.sym", "rppd": "sg13g2_pr/rppd.sym", "cmim": "sg13g2_pr/cap_cmim.sym"}
 
 CMIM_F_PER_UM2 = 1.5e-15
@@ -21,10 +31,74 @@ def um(value):
     return f"{value:g}u"
 
 
-def devices(sizes):
-    """(kind, name, parameters, pins) for every device; sizes may be numbers or
-    SPICE expressions such as '{r2_l}'."""
+def core_devices(sizes, rounded=True):
+    """(kind, name, parameters, pins) for every device of bandgap_core. Rounded, every ratio
+    resistor is a string of whole rppd units as the layout draws them; otherwise each is one
+    device of its sized length, as the sizing study simulates it (sizes may then be SPICE
+    expressions such as '{r2_l}')."""
     found = []
+
+    def rppd(name, one, two, length, width=RPPD_W):
+        found.append(("rppd", name, {"w": um(width), "l": um(length), "m": "1", "b": "0"},
+                      {"P": one, "M": two, "body": "VSS"}))
+
+    def string(name, one, two, count, first=1):
+        """count units in series from one to two, named X<name>_<n> from n = first on."""
+        inner = [f"{name}_{first + index}" for index in range(count - 1)]
+        nets = [one] + inner + [two]
+        for index in range(count):
+            rppd(f"X{name}_{first + index}", nets[index], nets[index + 1], sizes["unit_l"])
+
+    # Core: 4 A units against 32 B units, all diode-connected
+    for index in range(1, A_UNITS + 1):
+        found.append(("npn", f"XQA_{index}", {"Nx": "1"}, {"C": "NA", "B": "NA", "E": "VSS", "S": "VSS"}))
+    for index in range(1, B_UNITS + 1):
+        found.append(("npn", f"XQB_{index}", {"Nx": "1"}, {"C": "NQ", "B": "NQ", "E": "VSS", "S": "VSS"}))
+
+    # Ratio resistors and the divider from VREF to the core node VC
+    if rounded:
+        string("R1", "NB", "NQ", sizes["r1_units"])
+        string("R2A", "VS", "NA", sizes["r2_units"])
+        string("R2B", "VS", "NB", sizes["r2_units"])
+        string("RTOP", "VREF", "VC", sizes["rtop_units"])
+        string("RBOT", "VC", "VSS", sizes["rbot_units"])
+    else:
+        rppd("XR1", "NB", "NQ", sizes["r1_l"])
+        rppd("XR2A", "VS", "NA", sizes["r2_l"])
+        rppd("XR2B", "VS", "NB", sizes["r2_l"])
+        rppd("XRTOP", "VREF", "VC", sizes["rtop_l"])
+        rppd("XRBOT", "VC", "VSS", sizes["rbot_l"])
+
+    # PTAT trim: binary segments of the common resistor, each shorted while its bit is low.
+    # Rounded, the LSB is four units in parallel, and bit 2 is two strings of two units in
+    # parallel, so that every segment has an even number of units for the two-row array.
+    # The fixed part of the common resistor rounds to no unit, so VC is the top of the trim.
+    if rounded:
+        top = "VC"
+    else:
+        rppd("XRC0", "VC", f"T{TRIM_BITS}", sizes["rc0_l"], sizes["trim_w"])
+        top = f"T{TRIM_BITS}"
+    for bit in reversed(range(TRIM_BITS)):
+        upper = top if bit == TRIM_BITS - 1 else f"T{bit + 1}"
+        lower = f"T{bit}" if bit else "VS"
+        if rounded:
+            series, parallel = TRIM_SEGMENTS[bit]
+            for strand in range(parallel):
+                string(f"RT{bit}", upper, lower, series, first=strand * series + 1)
+        else:
+            rppd(f"XRT{bit}", upper, lower, _times(sizes["rlsb_l"], 2 ** bit), sizes["trim_w"])
+        for unit in range(1, SWITCH_UNITS + 1):
+            found.append(("nmos", f"XMSW{bit}_{unit}",
+                          {"w": um(_times(sizes["w_switch"], 1 / SWITCH_UNITS)), "l": um(0.45),
+                           "ng": str(SWITCH_FINGERS // SWITCH_UNITS), "m": "1"},
+                          {"D": upper, "G": f"TRIMB{bit}", "S": lower, "B": "VSS"}))
+    return found
+
+
+def devices(sizes, rounded=True):
+    """(kind, name, parameters, pins) for every device of bandgap, with bandgap_core as one
+    instance XCORE."""
+    found = [("core", "XCORE", {}, dict(zip([port for port, _ in CORE_PORTS], CORE_PORTS_IN_BANDGAP)))]
 
     def mos(kind, name, drain, gate, source, bulk, width, length):
         found.append((kind, name, {"w": um(width), "l": um(length), "ng": "1", "m": "1"},
@@ -37,30 +111,11 @@ def devices(sizes):
     def cap(name, top, bottom, side):
         found.append(("cmim", name, {"w": um(side), "l": um(side), "m": "1"}, {"c0": top, "c1": bottom}))
 
-    # Core: 4 A units against 32 B units, all diode-connected
-    for index in range(1, A_UNITS + 1):
-        found.append(("npn", f"XQA{index}", {"Nx": "1"}, {"C": "NA", "B": "NA", "E": "VSS", "S": "VSS"}))
-    for index in range(1, B_UNITS + 1):
-        found.append(("npn", f"XQB{index}", {"Nx": "1"}, {"C": "NQ", "B": "NQ", "E": "VSS", "S": "VSS"}))
-    rppd("XR1", "NB", "NQ", sizes["r1_l"])
-    rppd("XR2A", "VS", "NA", sizes["r2_l"])
-    rppd("XR2B", "VS", "NB", sizes["r2_l"])
-
-    # Divider from VREF to the core node VC
-    rppd("XRTOP", "VREF", "VC", sizes["rtop_l"])
-    rppd("XRBOT", "VC", "VSS", sizes["rbot_l"])
-
-    # PTAT trim: binary segments of the common resistor, each shorted while its bit is low.
-    # The segments are wide, so that no short segment sees a high field when the core starts.
-    # The switches' gates couple into the core, so their inverters run from a filtered VDDT,
-    # which carries no current but leakage.
+    # Trim inverters on the filtered VDDT. The switches' gates couple into the core, so their
+    # inverters carry no current but leakage from the filter of XRF and XCF.
     rppd("XRF", "VDD", "VDDT", sizes["rf_l"])
     cap("XCF", "VDDT", "VSS", sizes["cf_side"])
-    rppd("XRC0", "VC", f"T{TRIM_BITS}", sizes["rc0_l"], sizes["trim_w"])
     for bit in reversed(range(TRIM_BITS)):
-        upper, lower = f"T{bit + 1}", (f"T{bit}" if bit else "VS")
-        rppd(f"XRT{bit}", upper, lower, _times(sizes["rlsb_l"], 2 ** bit), sizes["trim_w"])
-        mos("nmos", f"XMSW{bit}", upper, f"TRIMB{bit}", lower, "VSS", sizes["w_switch"], 0.45)
         mos("pmos", f"XMTP{bit}", f"TRIMB{bit}", f"TRIM{bit}", "VDDT", "VDDT", 1.0, 0.45)
         mos("nmos", f"XMTN{bit}", f"TRIMB{bit}", f"TRIM{bit}", "VSS", "VSS", 0.5, 0.45)
 
@@ -117,11 +172,18 @@ def _times(value, factor):
     return value * factor
 
 
-def spice(sizes, name="bandgap"):
-    """The same devices as SPICE lines, for studies that vary the sizes."""
-    lines = [f".subckt {name} " + " ".join(port for port, _ in PORTS)]
-    for kind, device, parameters, pins in devices(sizes):
-        if kind == "npn":
+def spice(sizes, rounded=True):
+    """bandgap_core and bandgap as SPICE lines, for studies that vary the sizes."""
+    return (_subcircuit("bandgap_core", CORE_PORTS, core_devices(sizes, rounded))
+            + _subcircuit("bandgap", PORTS, devices(sizes)))
+
+
+def _subcircuit(name, ports, found):
+    lines = [f".subckt {name} " + " ".join(port for port, _ in ports)]
+    for kind, device, parameters, pins in found:
+        if kind == "core":
+            lines.append(f"{device} {' '.join(pins[port] for port, _ in CORE_PORTS)} bandgap_core")
+        elif kind == "npn":
             nets = [pins[pin] for pin in ("C", "B", "E", "S")]
             lines.append(f"{device} {' '.join(nets)} npn13G2 Nx={parameters['Nx']}")
         elif kind == "rppd":
@@ -132,6 +194,6 @@ def spice(sizes, name="bandgap"):
         else:
             nets = [pins[pin] for pin in ("D", "G", "S", "B")]
             lines.append(f"{device} {' '.join(nets)} sg13_hv_{kind} w={parameters['w']} "
-                         f"l={parameters['l']} ng=1 m=1")
+                         f"l={parameters['l']} ng={parameters['ng']} m=1")
     lines.append(".ends")
     return "\n".join(lines) + "\n"

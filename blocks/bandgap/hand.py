@@ -13,12 +13,12 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from porcell.bandgap_bench import with_offset
+from blocks.bandgap.bench import with_offset
 from porcell.sizing import kit_models, load_parameters, spice_init
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 NETLIST = ROOT / "build" / "netlist" / "bandgap.spice"
-SIZING = ROOT / "sizing" / "bandgap"
+SIZING = ROOT / "blocks" / "bandgap" / "sizing"
 FIGURE = re.compile(r"^(\S+) = (\S+)$", re.M)
 ERROR = re.compile(r"^\s*error\b|aborted|timestep too small", re.I | re.M)
 
@@ -345,7 +345,7 @@ def tilt_ppm_per_k(sizes, hbt, rppd, offset_v: float, code=16, temp_c=27.0) -> f
 def simulate(folder: Path, name: str, code=16, temp=27, models=("tt",), offset_mv=0.0, control=None, shunts=None):
     """Figures that ngspice prints for the schematic at a code, temperature, corner and offset.
 
-    shunts maps a node of the core to the length in um of an rppd resistor from it to VSS."""
+    shunts maps a node of bandgap_core to the length in um of an rppd resistor from it to VSS."""
     if not NETLIST.is_file():
         raise SimulationError(f"{NETLIST} is missing; make netlists builds it")
     netlist = NETLIST.read_text()
@@ -354,12 +354,13 @@ def simulate(folder: Path, name: str, code=16, temp=27, models=("tt",), offset_m
     if shunts:
         lines = [f"XRSHUNT{node} {node} VSS VSS rppd w={RATIO_WIDTH_UM:g}u l={length:g}u m=1 b=0"
                  for node, length in shunts.items()]
-        end = re.search(r"^\.ends\b.*$", netlist, re.M)
+        end = re.search(r"^\.subckt bandgap_core\b.*?^(\.ends\b)", netlist, re.M | re.S)
         if end is None:
-            raise SimulationError(f"{NETLIST} has no .ends")
+            raise SimulationError(f"{NETLIST} has no .subckt bandgap_core with its .ends")
+        end = re.compile(r"^\.ends\b", re.M).search(netlist, end.start(1))
         netlist = netlist[:end.start()] + "\n".join(lines) + "\n" + netlist[end.start():]
     trims = "\n".join(f"Vtrim{bit} trim{bit} 0 {3.3 * (code >> bit & 1)}" for bit in range(5))
-    control = control or "op\nprint v(vref) v(xdut.na) v(xdut.nb) v(xdut.nq) v(xdut.vc)"
+    control = control or "op\nprint v(vref) v(xdut.na) v(xdut.nb) v(xdut.xcore.nq) v(xdut.xcore.vc)"
     deck = "\n".join([f"Hand check {name}", *kit_models(*models), f".temp {temp}", netlist, "Vdd vdd 0 3.3",
                       trims, "Vbias1 bias1 0 1.0", "Vbias2 bias2 0 1.0",
                       "xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 bias1 bias2 bandgap",

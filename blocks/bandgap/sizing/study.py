@@ -1,16 +1,14 @@
 """Bandgap study: the PTAT weight and the divider, trimmed at 27 C, at the three corners."""
 
-import sys
 import tomllib
 from pathlib import Path
 
 from porcell.sizing import Deck, Limit, Parameter, Study, kit_models
 
-HERE = Path(__file__).resolve().parent
-ROOT = HERE.parents[1]
-sys.path.insert(0, str(ROOT / "cells" / "bandgap"))
+from blocks.bandgap.circuit import spice
 
-from circuit import spice  # noqa: E402
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[2]
 
 TARGET_VREF_V = 1.200
 VARIED = ("r2_l", "rtop_l")
@@ -57,7 +55,7 @@ def deck_text():
     sizes.update({name: "{" + name + "}" for name in VARIED})
     bits = "\n".join(f"Btrim{bit} trim{bit} 0 v = {{vdd}} * (floor(v(vcode) / {2 ** bit} + 0.5e-3) - "
                      f"2 * floor(v(vcode) / {2 ** (bit + 1)} + 0.5e-3))" for bit in range(5))
-    lines = ["* Bandgap trimmed at 27 C, written by sizing/bandgap/study.py",
+    lines = ["* Bandgap trimmed at 27 C, written by blocks/bandgap/sizing/study.py",
              *[f".param {name} = {value}" for name, value in start.items()],
              ".param vdd = 3.3", spice(sizes),
              "Vdd vdd 0 {vdd}", "Vcode vcode 0 16", bits,

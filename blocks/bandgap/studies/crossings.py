@@ -1,7 +1,7 @@
 """The bandgap's trim, dc and tc benches where the passives and the HBTs sit at opposite corners.
 
 The specification's corners move rppd and npn13G2 together; DR-2 names the two crossings as the
-worst tilt. Runs outside CI on the schematic: python studies/bandgap_crossings.py
+worst tilt. Runs outside CI on the schematic: python blocks/bandgap/studies/crossings.py
 """
 
 import os
@@ -9,10 +9,10 @@ import sys
 import tempfile
 from pathlib import Path
 
-from porcell import bandgap_bench as bench
+from blocks.bandgap import bench
 from porcell.sizing import kit_models
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[3]
 NETLIST = ROOT / "build" / "netlist" / "bandgap.spice"
 RUNS = ROOT / "build" / "studies" / "bandgap_crossings"
 

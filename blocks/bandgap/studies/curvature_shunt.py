@@ -3,7 +3,7 @@
 The plan names a VBE/R current, from the same rppd array, as the bandgap's curvature correction.
 This study puts it across the A group or across the B group of the core and reports the bow that
 is left once the best straight line is taken out, at code 16 and tt. Runs outside CI:
-python studies/bandgap_curvature_shunt.py
+python blocks/bandgap/studies/curvature_shunt.py
 """
 
 import math
@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from porcell import bandgap_hand as hand
+from blocks.bandgap import hand
 
 TEMPS_C = np.arange(0.0, 105.1, 5.0)
 SLOPES_V_PER_K = np.linspace(-3e-4, 3e-4, 6001)

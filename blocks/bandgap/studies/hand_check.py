@@ -1,6 +1,6 @@
 """Hand figures of the bandgap beside the schematic's simulation, as a table for the design note.
 
-Runs outside CI: python studies/bandgap_hand_check.py. tests/test_bandgap_hand.py holds the
+Runs outside CI: python blocks/bandgap/studies/hand_check.py. tests/test_bandgap_hand.py holds the
 same comparisons to their tolerances.
 """
 
@@ -8,9 +8,9 @@ import sys
 import tempfile
 from pathlib import Path
 
-from porcell import bandgap_hand as hand
+from blocks.bandgap import hand
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[3]
 RUNS = ROOT / "build" / "studies" / "bandgap_hand_check"
 PMOS_THRESHOLD_V_UM = 4.5e-3
 NMOS_THRESHOLD_V_UM = 7e-3
@@ -31,8 +31,8 @@ def main() -> int:
     offset = point["v(xdut.na)"] - point["v(xdut.nb)"]
     core = hand.core(sizes, hbt, rppd, offset_v=offset)
     rows += [("VBE of the A group, mV", core["vbe_a"] * 1e3, point["v(xdut.na)"] * 1e3),
-             ("delta VBE, mV", core["delta_vbe"] * 1e3, (point["v(xdut.na)"] - point["v(xdut.nq)"]) * 1e3),
-             ("core node VC, V", core["node_c"], point["v(xdut.vc)"]),
+             ("delta VBE, mV", core["delta_vbe"] * 1e3, (point["v(xdut.na)"] - point["v(xdut.xcore.nq)"]) * 1e3),
+             ("core node VC, V", core["node_c"], point["v(xdut.xcore.vc)"]),
              ("VREF at code 16, V", core["vref"], point["v(vref)"])]
     rows += [("R2/R1", core["r2"] / core["r1"], None), ("divider gain", core["gain"], None)]
 

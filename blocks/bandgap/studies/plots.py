@@ -2,7 +2,7 @@
 
 Reads the tables that the `psrr`, `supply_step` and `startup` benches leave in the folder of
 the last `signoff run signoff/bandgap.toml`, and writes doc/bandgap_supply.png.
-Needs matplotlib: python studies/bandgap_plots.py
+Needs matplotlib: python blocks/bandgap/studies/plots.py
 """
 
 import sys
@@ -14,9 +14,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from porcell.bandgap_bench import STEP_HOLD_US, STEP_UP_US, read_table  # noqa: E402
+from blocks.bandgap.bench import STEP_HOLD_US, STEP_UP_US, read_table  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[3]
 RUN = ROOT / "build" / "signoff" / "bandgap" / "spec"
 OUT = ROOT / "doc" / "bandgap_supply.png"
 CORNERS = ("tt", "slow_cold", "fast_hot")

@@ -1,7 +1,7 @@
 """Bandgap start-up with an offset in series with the amplifier input, on the schematic.
 
 Second review of the plan, case 2: an adverse offset must not hold the loop at a low
-operating point. Runs outside CI: python studies/bandgap_startup_offset.py
+operating point. Runs outside CI: python blocks/bandgap/studies/startup_offset.py
 
 An offset of 6 mV moves VREF by about 70 mV, past what the trim corrects, so each case
 settles to its own operating point at code 16. That point must be the upper one.
@@ -12,10 +12,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-from porcell.bandgap_bench import read_table, settle_us, with_offset
+from blocks.bandgap.bench import read_table, settle_us, with_offset
 from porcell.sizing import kit_models, spice_init
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[3]
 NETLIST = ROOT / "build" / "netlist" / "bandgap.spice"
 RUNS = ROOT / "build" / "studies" / "bandgap_startup_offset"
 CORNERS = {"tt": (("tt",), 3.3, 27), "slow_cold": (("ss", "wcs", "wcs", "wcs"), 3.0, 0),

@@ -3,7 +3,7 @@
 The `psrr` bench reads the least rejection from an AC analysis, and the `supply_step` bench
 reads VREF's excursion from a transient. Here a sine on VDD at the frequency of least
 rejection, in a transient, checks the first, and the step response computed from the AC
-response checks the second. Runs outside CI: python studies/bandgap_supply_check.py
+response checks the second. Runs outside CI: python blocks/bandgap/studies/supply_check.py
 """
 
 import re
@@ -13,10 +13,10 @@ from pathlib import Path
 
 import numpy as np
 
-from porcell.bandgap_bench import read_table, step_from_response, step_levels, worst_rejection
+from blocks.bandgap.bench import read_table, step_from_response, step_levels, worst_rejection
 from porcell.sizing import kit_models, spice_init
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[3]
 NETLIST = ROOT / "build" / "netlist" / "bandgap.spice"
 RUNS = ROOT / "build" / "studies" / "bandgap_supply_check"
 # Trim codes that the sign-off run's trim search chose at each corner

@@ -34,37 +34,37 @@ schematic = "tests/cases/bandgap_stub/{cell}.spice"
 [[bench]]
 name = "trim"
 cell = "bandgap"
-command = "python3 benches/bandgap.py trim"
+command = "python3 -m blocks.bandgap.bench trim"
 
 [[bench]]
 name = "dc"
 cell = "bandgap"
-command = "python3 benches/bandgap.py dc"
+command = "python3 -m blocks.bandgap.bench dc"
 
 [[bench]]
 name = "tc"
 cell = "bandgap"
-command = "python3 benches/bandgap.py tc"
+command = "python3 -m blocks.bandgap.bench tc"
 
 [[bench]]
 name = "psrr"
 cell = "bandgap"
-command = "python3 benches/bandgap.py psrr"
+command = "python3 -m blocks.bandgap.bench psrr"
 
 [[bench]]
 name = "supply_step"
 cell = "bandgap"
-command = "python3 benches/bandgap.py supply_step"
+command = "python3 -m blocks.bandgap.bench supply_step"
 
 [[bench]]
 name = "startup"
 cell = "bandgap"
-command = "python3 benches/bandgap.py startup"
+command = "python3 -m blocks.bandgap.bench startup"
 
 [[bench]]
 name = "loop"
 cell = "bandgap"
-command = "python3 benches/bandgap.py loop"
+command = "python3 -m blocks.bandgap.bench loop"
 
 # The startup bench runs at the ramps that its rows name
 [[spec]]

@@ -50,4 +50,4 @@ The bandgap is a Kuijk core on `hbt_array_4x32` with a five-bit PTAT trim, a PMO
 
 `porcell.sizing` runs Optuna or SciPy over spicelib batches of ngspice, one thread a run and one folder a worker, with a fixed seed and a fixed number of trials. A study writes its parameter file and report beside its definition. Sizing is a design step and does not run in CI.
 
-    python -m porcell.sizing sizing/bandgap/study.py --trials 60 --workers 6 --seed 1 --engine optuna --out sizing/bandgap
+    python -m porcell.sizing blocks/bandgap/sizing/study.py --trials 60 --workers 6 --seed 1 --engine optuna --out blocks/bandgap/sizing

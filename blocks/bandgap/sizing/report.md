@@ -11,7 +11,7 @@
 
 Made by:
 
-    python -m porcell.sizing sizing/bandgap/study.py --trials 60 --workers 6 --seed 1 --engine optuna --out sizing/bandgap
+    python -m porcell.sizing blocks/bandgap/sizing/study.py --trials 60 --workers 6 --seed 1 --engine optuna --out blocks/bandgap/sizing
 
 ## Best trials
 
