@@ -6,7 +6,8 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 RING_CELLS := nmos_mirror_id pmos_mirror_cc nmos_pair_cc hbt_array_1x8 hbt_array_4x32 rppd_array cmim_array
 CELLS := $(RING_CELLS)
-GDS := $(CELLS:%=build/gds/%.gds)
+BLOCK_GDS := build/gds/bandgap_core.gds
+GDS := $(CELLS:%=build/gds/%.gds) $(BLOCK_GDS)
 SCHEMATICS := $(CELLS:%=cells/primitives/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -35,14 +36,20 @@ layouts: $(GDS)
 build/gds/%.gds: layout/%.py $(wildcard porcell/*.py) | $(VENV)/installed
 	PYTHONPATH=$(CURDIR) $(PYTHON) layout/$*.py $@
 
+build/gds/bandgap_core.gds: blocks/bandgap/layout.py blocks/bandgap/circuit.py blocks/bandgap/make_sch.py \
+  blocks/bandgap/sizing/sizes.toml blocks/bandgap/sizing/parameters.toml $(wildcard porcell/*.py) | $(VENV)/installed
+	PYTHONPATH=$(CURDIR) $(PYTHON) blocks/bandgap/layout.py $@
+
 schematics: $(SCHEMATICS)
 
 $(SCHEMATICS) &: cells/primitives/make_spice.py | $(VENV)/installed
 	$(PYTHON) cells/primitives/make_spice.py
 
-check-layout: layouts
-	$(PYTHON) -m porcell.checks.centroid $(GDS)
-	$(PYTHON) -m porcell.checks.ring $(RING_CELLS:%=build/gds/%.gds)
+# A block's core also has its units counted against its schematic (DR-16).
+check-layout: layouts netlists
+	$(PYTHON) -m porcell.checks.centroid $(CELLS:%=build/gds/%.gds)
+	$(PYTHON) -m porcell.checks.centroid --schematic build/netlist/bandgap_core.spice build/gds/bandgap_core.gds
+	$(PYTHON) -m porcell.checks.ring $(RING_CELLS:%=build/gds/%.gds) $(BLOCK_GDS)
 
 check-rules: layouts
 	$(PYTHON) -m porcell.checks.latchup $(GDS)

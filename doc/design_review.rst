@@ -3,7 +3,7 @@ Design review findings
 
 This page is the project's own table of the findings of the design review of
 the first plan ("Design review of the first plan", DR-1 to DR-9, and its
-second round, DR-10 to DR-12), of the cases of the second review of the plan
+second round, DR-10 to DR-12, and DR-16 of the block layouts), of the cases of the second review of the plan
 ("Cases from a second review of the plan") and of a review of the bandgap's
 schematic and the primitives (RV-1 to RV-9). For each finding it gives the failing case, the fix that the
 plan adopted and the test or run that covers it. For each case it gives the
@@ -245,6 +245,55 @@ Findings of the second round
      - The row, at tt with 30 samples.
      - Met on the schematic, 70.2 to 83.0 dB over 30 samples whose trim
        margins run from 9 to 15 codes. The row waits for the layout.
+
+Unit count of resistor strings
+------------------------------
+
+This finding of the "Design review of the first plan" concerns the block
+layouts, which place several primitive arrays as subcells of one top cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 30 22 14
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - DR-16
+     - The sign-off tool's LVS merges series resistors and compares the
+       merged value within 1%. It does not count resistor units, so a
+       string of about 300 units can lose one unit unseen.
+     - The project's own centroid check counts each group's units against
+       the schematic when given ``--schematic``. The layout count of a group
+       is its number of marker boxes through the whole hierarchy, with every
+       placement of a cell counted. The schematic count is its number of
+       ``X<G>_<n>`` instances in the ``.subckt`` named after the top cell,
+       compared without regard to case. Any difference fails, and so does a
+       group found on one side only. A netlist that is missing or unreadable,
+       or that has no such ``.subckt``, fails as well. The dummy group is not
+       counted. The check also reports each array cell of a block layout on
+       its own, in that cell's coordinates.
+     - ``test_unit_count_of_a_long_group`` in ``tests/test_centroid.py``,
+       where 80 units against 80 pass and 79 against 80 and 80 against 79
+       fail. ``test_group_on_one_side_only_fails``,
+       ``test_bad_netlists_fail``, ``test_nothing_to_count_fails``,
+       ``test_schematic_read_without_regard_to_case``,
+       ``test_layout_groups_differing_only_in_case_fail``,
+       ``test_cell_placed_twice_is_checked_once`` and
+       ``test_command_line_with_schematic`` cover the rest of the count.
+       ``test_arrays_in_subcells_are_checked_apart``,
+       ``test_worst_group_across_arrays``,
+       ``test_array_cell_may_place_unit_cells`` and
+       ``test_nested_arrays_fail`` cover the arrays of a block.
+       ``test_a_unit_taken_from_the_longest_string_fails`` in
+       ``tests/test_bandgap_layout.py`` takes one of the 94 units of RBOT
+       out of the generated ``bandgap_core`` layout, and the count fails.
+     - Done for ``bandgap_core``, whose units ``make check-layout`` counts
+       against ``build/netlist/bandgap_core.spice``. The primitives' test
+       cells are not counted, because their netlists name units in the form
+       ``xra1``, which the count does not read as units.
 
 Findings of the review of the bandgap schematic and the primitives
 --------------------------------------------------------------------

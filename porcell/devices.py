@@ -138,9 +138,10 @@ def tap(canvas, x1, y1, x2, y2, kind: str) -> int:
     return len(columns) * len(rows)
 
 
-def draw_mos_row(canvas, row: MosRow, tracks: list, track_span: tuple) -> dict:
+def draw_mos_row(canvas, row: MosRow, tracks: list, track_span: tuple, names=None) -> dict:
     """Draw the row in canvas coordinates (gate heads toward +y) with its track
-    channel above; return the track centre of each net."""
+    channel above; return the track centre of each net. names gives a unit letter's
+    group name on the marker, where it is not the letter itself."""
     w, l = row.finger_w, row.finger_l
     track_of = {net: row.track_y(position) for position, net in enumerate(tracks)}
     missing = set(row.nets()) - set(track_of)
@@ -182,7 +183,8 @@ def draw_mos_row(canvas, row: MosRow, tracks: list, track_span: tuple) -> dict:
         left = row.gate_x(index) - l / 2
         right = row.gate_x(index + count - 1) + l / 2
         canvas.box("marker", left, 0, right, w)
-        canvas.text("marker", "dummy" if letter == DUMMY else letter, (left + right) / 2, w / 2)
+        group = "dummy" if letter == DUMMY else (names or {}).get(letter, letter)
+        canvas.text("marker", group, (left + right) / 2, w / 2)
         index += count
 
     # Track channel

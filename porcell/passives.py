@@ -1,6 +1,7 @@
 """rppd resistor arrays and cap_cmim capacitor arrays of the kit's PCells."""
 
 from collections import deque
+from dataclasses import dataclass
 
 import klayout.db as db
 
@@ -432,3 +433,185 @@ def _plate_stub(canvas, x, rim, line) -> None:
     canvas.box("Metal4", x - STUB_WIDTH / 2, rim - RIM_PAD_HEIGHT / 2, x + STUB_WIDTH / 2,
                line + STUB_WIDTH / 2)
     canvas.box("Via3", x - VIA / 2, line - VIA / 2, x + VIA / 2, line + VIA / 2)
+
+
+@dataclass(frozen=True)
+class Resistor:
+    """A group of a two-row rppd array: strands in parallel from start to end, each of units
+    in series. name labels its units, as the schematic names them (X<name>_<n>)."""
+    name: str
+    start: str
+    end: str
+    series: int = 1
+    parallel: int = 1
+
+
+PORT_REACH = 1.0                # port tracks beyond the ring's outer edge
+STUB_WIDTH_RPPD = 0.38
+
+
+def rppd_rows(name, resistors: dict, pattern: str, w=1.0, l=12.5, ring_net="VSS"):
+    """Two rows of rppd units, the upper row the lower turned by 180 degrees and shifted by half
+    a pitch, so that the heads of both rows meet one channel between them without two stubs
+    in one column. resistors maps each pattern letter to its Resistor. A strand in parallel
+    lies in one row; a single strand runs through the lower row and back through the upper.
+    Internal links stay in the channels; every group's end nets leave on Metal3 tracks through
+    the left side of the ring, labelled there, and the ring net's tracks drop to the ring on
+    both sides."""
+    rows = patterns.parse(pattern)
+    if len(rows) != 2 or rows[1] != rows[0][::-1]:
+        raise PassiveError(f"rppd_rows draws two rows, the second the first reversed, not {pattern!r}")
+    patterns.check_centroid(pattern)
+    check_size("rppd", w, l)
+    letters = sorted(patterns.groups(pattern))
+    if set(letters) != set(resistors):
+        raise PassiveError(f"pattern {pattern!r} holds groups {letters}, the resistors are {sorted(resistors)}")
+    found = patterns.counts(pattern)
+    for letter in letters:
+        resistor = resistors[letter]
+        for value, what in ((resistor.series, "series"), (resistor.parallel, "parallel")):
+            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+                raise PassiveError(f"resistor {resistor.name}: {what} is {value!r}, not a whole number")
+        if resistor.series * resistor.parallel != found[letter]:
+            raise PassiveError(f"resistor {resistor.name} needs {resistor.series * resistor.parallel} units, "
+                               f"pattern {pattern!r} holds {found[letter]}")
+        if resistor.parallel > 1 and resistor.parallel % 2:
+            raise PassiveError(f"resistor {resistor.name}: {resistor.parallel} strands do not split over two rows")
+    names = [resistors[letter].name for letter in letters]
+    if len(set(names)) != len(names) or DUMMY_GROUP in names:
+        raise PassiveError(f"resistor names {names} must differ and may not be {DUMMY_GROUP!r}")
+
+    canvas = Canvas(name)
+    unit = kit.pcell(canvas.layout, "rppd", {"w": _length(w), "l": _length(l)})
+    bottom_head, top_head = _unit_heads(canvas.layout, unit, l)
+    pitch = tech.snap(w + RPPD_GAP)
+    heads = _row_heads(rows, resistors, ring_net)
+
+    # Channels: 0 below the lower row, 1 between the rows, 2 above the upper row
+    ports = sorted({net for resistor in resistors.values() for net in (resistor.start, resistor.end)}
+                   | {ring_net})
+    columns = len(rows[0])
+
+    def x_of(row, column):
+        return column * pitch + (pitch / 2 if row else 0.0)
+
+    def channel(row, side):
+        return row + (1 if side == "top" else 0)
+
+    spans = [{}, {}, {}]
+    left_edge = -pitch
+    right_edge = x_of(1, columns - 1) + w + pitch
+    for (row, column, side), net in heads.items():
+        head = top_head if side == "top" else bottom_head
+        x = x_of(row, column) + head.center().x
+        low, high = spans[channel(row, side)].get(net, (x, x))
+        spans[channel(row, side)][net] = (min(low, x), max(high, x))
+    segments = []
+    for number, found_spans in enumerate(spans):
+        segment = {}
+        for net, (low, high) in found_spans.items():
+            if net == ring_net:
+                low, high = left_edge, right_edge
+            elif net in ports:
+                low = left_edge
+            segment[net] = (low - STUB_WIDTH_RPPD, high + STUB_WIDTH_RPPD)
+        segments.append(segment)
+
+    # Track heights in each channel
+    head_reach = max(-bottom_head.bottom, top_head.top - l)
+    centres = [{}, {}, {}]
+    tracks0 = _pack(segments[0])
+    for net, track in tracks0.items():
+        centres[0][net] = tech.snap(-head_reach - TRACK_CLEARANCE - track * TRACK_PITCH)
+    tracks1 = _pack(segments[1])
+    for net, track in tracks1.items():
+        centres[1][net] = tech.snap(l + head_reach + TRACK_CLEARANCE + track * TRACK_PITCH)
+    upper = tech.snap(l + 2 * head_reach + 2 * TRACK_CLEARANCE + max(len(set(tracks1.values())) - 1, 0) * TRACK_PITCH)
+    tracks2 = _pack(segments[2])
+    for net, track in tracks2.items():
+        centres[2][net] = tech.snap(upper + l + head_reach + TRACK_CLEARANCE + track * TRACK_PITCH)
+
+    # Units and their markers
+    for row in (0, 1):
+        for column, letter in enumerate(rows[row]):
+            x, y = x_of(row, column), upper * row
+            canvas.place(unit, x, y)
+            group = DUMMY_GROUP if letter == patterns.DUMMY else resistors[letter].name
+            _mark(canvas, group, (x, y, x + w, y + l))
+
+    # Stubs from every head to its net's track
+    for (row, column, side), net in heads.items():
+        head = top_head if side == "top" else bottom_head
+        x = x_of(row, column) + head.center().x
+        y_head = upper * row + head.center().y
+        y_track = centres[channel(row, side)][net]
+        reach = VIA / 2 + VIA_END
+        low, high = sorted((y_head, y_track))
+        canvas.box("Metal2", x - STUB_WIDTH_RPPD / 2, low - reach, x + STUB_WIDTH_RPPD / 2, high + reach)
+        canvas.box("Via1", x - VIA / 2, y_head - VIA / 2, x + VIA / 2, y_head + VIA / 2)
+        canvas.box("Via2", x - VIA / 2, y_track - VIA / 2, x + VIA / 2, y_track + VIA / 2)
+    for number in range(3):
+        for net, (x1, x2) in segments[number].items():
+            if net in ports:
+                continue
+            y = centres[number][net]
+            canvas.box("Metal3", x1, y - TRACK_WIDTH / 2, x2, y + TRACK_WIDTH / 2)
+
+    # Substrate ring; ports leave through its left side, the ring net drops to it
+    content = canvas.bbox()
+    outer = guard_ring(canvas, (content.left - RING_CLEARANCE, content.bottom - RING_CLEARANCE,
+                                content.right + RING_CLEARANCE, content.top + RING_CLEARANCE),
+                       "p", ring_net)
+    for number in range(3):
+        for net, (x1, x2) in segments[number].items():
+            y = centres[number][net]
+            if net == ring_net:
+                for x in (outer[0] + RING_WIDTH / 2, outer[2] - RING_WIDTH / 2):
+                    _ring_stack(canvas, x, y, True, "Metal3")
+                canvas.box("Metal3", outer[0] + RING_WIDTH / 2 - VIA / 2 - VIA_END, y - TRACK_WIDTH / 2,
+                           outer[2] - RING_WIDTH / 2 + VIA / 2 + VIA_END, y + TRACK_WIDTH / 2)
+            elif net in ports:
+                start = outer[0] - PORT_REACH
+                canvas.box("Metal3", start, y - TRACK_WIDTH / 2, x2, y + TRACK_WIDTH / 2)
+                canvas.text("Metal3.text", net, start + TRACK_WIDTH / 2, y)
+
+    groups = {letter if letter == DUMMY_GROUP else resistors[letter].name: count
+              for letter, count in _unit_counts("".join(rows)).items()}
+    return Cell(canvas, ports, groups)
+
+
+def _row_heads(rows, resistors, ring_net) -> dict:
+    """The net of every head as (row, column, 'bottom' or 'top'). A unit entered at one end
+    leaves at the other, and the next unit of its strand is entered on the side it left."""
+    heads = {}
+    for row in (0, 1):
+        for column, letter in enumerate(rows[row]):
+            if letter == patterns.DUMMY:
+                heads[row, column, "bottom"] = heads[row, column, "top"] = ring_net
+    opposite = {"bottom": "top", "top": "bottom"}
+    for letter, resistor in resistors.items():
+        places = [[(row, column) for column, found in enumerate(rows[row]) if found == letter] for row in (0, 1)]
+        if resistor.parallel == 1:
+            # Along the lower row, then back along the upper one, meeting in the middle channel
+            per_row = len(places[0])
+            strands = [(places[0] + places[1][::-1], "bottom" if per_row % 2 else "top")]
+        else:
+            strands = []
+            for row in (0, 1):
+                for first in range(0, len(places[row]), resistor.series):
+                    units = places[row][first:first + resistor.series]
+                    # Both ends in the middle channel where the count allows it
+                    middle = "top" if row == 0 else "bottom"
+                    entry = middle if resistor.series % 2 == 0 else opposite[middle]
+                    strands.append((units, entry))
+        for number, (units, entry) in enumerate(strands):
+            side = entry
+            for index, (row, column) in enumerate(units):
+                if index and row != units[index - 1][0]:
+                    side = "bottom"
+                before = resistor.start if index == 0 else f"{resistor.name}.{number}.{index}"
+                after = resistor.end if index == len(units) - 1 else f"{resistor.name}.{number}.{index + 1}"
+                heads[row, column, side] = before
+                side = opposite[side]
+                heads[row, column, side] = after
+    return heads

@@ -55,8 +55,9 @@ def guard_ring(canvas, inner, kind: str, net: str) -> tuple:
     return ox1, oy1, ox2, oy2
 
 
-def mos_array(name, device, pattern, finger_w, finger_l, source, gates, drains, ring_net, ports):
-    """Rows of sg13_hv units after a pattern, each net on a Metal2 track, inside a guard ring."""
+def mos_array(name, device, pattern, finger_w, finger_l, source, gates, drains, ring_net, ports, names=None):
+    """Rows of sg13_hv units after a pattern, each net on a Metal2 track, inside a guard ring.
+    names maps a unit letter to its group name on the markers, such as the schematic's."""
     texts = patterns.parse(pattern)
     if len(texts) > 2:
         raise patterns.PatternError("mos_array draws one or two rows")
@@ -72,14 +73,14 @@ def mos_array(name, device, pattern, finger_w, finger_l, source, gates, drains, 
 
     # Lower row, gate heads up
     first = rows[0]
-    tracks = {0: draw_mos_row(canvas, first, first.nets(), {n: span(n) for n in first.nets()})}
+    tracks = {0: draw_mos_row(canvas, first, first.nets(), {n: span(n) for n in first.nets()}, names)}
     if len(rows) == 2:
         # Upper row turned over about its own axis, channel facing the lower one
         second = rows[1]
         lower_top = first.channel_top(len(first.nets()))
         offset = tech.snap(lower_top + ROW_GAP + second.channel_top(len(second.nets())))
         canvas.transform = db.DCplxTrans(1, 0, True, db.DVector(0, offset))
-        local = draw_mos_row(canvas, second, second.nets(), {n: span(n) for n in second.nets()})
+        local = draw_mos_row(canvas, second, second.nets(), {n: span(n) for n in second.nets()}, names)
         canvas.transform = db.DCplxTrans()
         tracks[1] = {net: tech.snap(offset - y) for net, y in local.items()}
         for net, x in straps.items():
@@ -116,6 +117,7 @@ def mos_array(name, device, pattern, finger_w, finger_l, source, gates, drains, 
     groups = {}
     for row in rows:
         for group, _ in row.fingers:
+            group = (names or {}).get(group, group)
             groups[group] = groups.get(group, 0) + 1
     return Cell(canvas, list(ports), groups)
 
@@ -174,10 +176,11 @@ def _pad(canvas, name, x, y, size=0.40):
     canvas.box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def hbt_array(name, ratio, pattern, rail="VSS"):
+def hbt_array(name, ratio, pattern, rail="VSS", names=None):
     """npn13G2 units after a pattern, group A against group B. Each group's collectors
     and bases run on Metal3 columns to Metal4 buses CA, BA, CB, BB; every emitter, the
-    dummies and the substrate ring sit on the rail."""
+    dummies and the substrate ring sit on the rail. names maps A and B to the group
+    names on the markers."""
     from porcell import kit
 
     patterns.check_ratio(pattern, ratio)
@@ -215,7 +218,7 @@ def hbt_array(name, ratio, pattern, rail="VSS"):
                 spans[(net, track)] = (min(low_y, stub_y), max(high_y, stub_y))
             _via(canvas, "Via2", x, y)
             canvas.box("marker", x - 0.5, y - 0.6, x + 0.5, y + 0.6)
-            canvas.text("marker", "dummy" if letter == patterns.DUMMY else letter, x, y)
+            canvas.text("marker", "dummy" if letter == patterns.DUMMY else (names or {}).get(letter, letter), x, y)
 
     # Buses above and below the array
     top = (len(rows) - 1) * pitch_y + unit.dbbox().top + 0.6
@@ -254,6 +257,6 @@ def hbt_array(name, ratio, pattern, rail="VSS"):
         canvas.box("Metal3", x - 0.15, outer[1] + RING_WIDTH / 2 - 0.145, x + 0.15,
                    outer[3] - RING_WIDTH / 2 + 0.145)
 
-    groups = patterns.counts(pattern)
+    groups = {(names or {}).get(letter, letter): count for letter, count in patterns.counts(pattern).items()}
     groups["dummy"] = "".join(rows).count(patterns.DUMMY)
     return Cell(canvas, ["CA", "BA", "CB", "BB", rail], dict(groups))

@@ -1,0 +1,71 @@
+import subprocess
+
+import klayout.db as db
+import pytest
+
+from blocks.bandgap import layout as core_layout
+from porcell import tech
+from porcell.checks import centroid
+from support import ROOT
+
+NETLIST = ROOT / "build" / "netlist" / "bandgap_core.spice"
+
+
+@pytest.fixture(scope="module")
+def core(tmp_path_factory):
+    run = subprocess.run(["make", "-s", "build/netlist/bandgap_core.spice"], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return core_layout.build(tmp_path_factory.mktemp("core") / "bandgap_core.gds")
+
+
+def without_one_unit(source, target, group):
+    """The layout with one unit of a group taken out: its rppd instance and its marker."""
+    layout = db.Layout()
+    layout.read(str(source))
+    array = layout.cell("rppd_core")
+    marker = layout.layer(*tech.MARKER)
+    texts = [shape for shape in array.shapes(marker).each(db.Shapes.STexts) if shape.text_string == group]
+    label = texts[len(texts) // 2]
+    box = next(shape for shape in array.shapes(marker).each(db.Shapes.SBoxes) if shape.box.contains(label.text.position()))
+    unit = next(instance for instance in array.each_inst() if instance.bbox().contains(box.box.center()))
+    unit.delete()
+    array.shapes(marker).erase(box)
+    array.shapes(marker).erase(label)
+    layout.write(str(target))
+    return target
+
+
+def test_core_units_match_the_schematic(core):
+    report = centroid.check(core, schematic=NETLIST)
+    assert report.passed, "\n".join(report.lines())
+
+
+def test_a_unit_taken_from_the_longest_string_fails(core, tmp_path):
+    # LVS merges the 94 units of RBOT and compares them within 1%, which 93 only just misses;
+    # the count fails on any one unit (DR-16).
+    cut = without_one_unit(core, tmp_path / "cut.gds", "RBOT")
+    report = centroid.check(cut, schematic=NETLIST)
+    assert not report.passed
+    assert any(line.startswith("bandgap_core RBOT units layout 93 schematic 94 FAIL") for line in report.lines())
+
+
+def test_core_ports_are_labelled_on_the_top_cell(core):
+    layout = db.Layout()
+    layout.read(str(core))
+    top = layout.top_cell()
+    found = set()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        for shape in top.shapes(index).each(db.Shapes.STexts):
+            if (info.layer, info.datatype) != tech.MARKER:
+                found.add(shape.text_string)
+    assert found == {"VREF", "NA", "NB", "VSS"} | {f"TRIMB{bit}" for bit in range(5)}
+    # No label of a primitive is left below the top cell
+    label_layers = {key for name, key in tech.layer_table().items() if name.endswith(".text")}
+    for cell in layout.each_cell():
+        if cell.cell_index() == top.cell_index():
+            continue
+        for index in layout.layer_indexes():
+            info = layout.get_info(index)
+            if (info.layer, info.datatype) in label_layers:
+                assert cell.shapes(index).is_empty(), (cell.name, info)
