@@ -8,13 +8,16 @@ from typing import Optional
 
 import klayout.db as kdb
 
+from porcell.checks.centroid import array_cells
 from porcell.checks.gds import device_area, load, point_um, region, report_files, to_dbu
 from porcell.tech import MARKER, layer, rule
 
+# The layers device_area draws a device from, besides Activ
+DEVICE_LAYERS = ("GatPoly", "EmWind", "PolyRes", "MIM")
+
 
 @dataclass(frozen=True)
-class RingReport:
-    path: Path
+class CellRing:
     cell: str
     reasons: tuple
     contacts: int
@@ -25,12 +28,62 @@ class RingReport:
     def passed(self) -> bool:
         return not self.reasons
 
-    def lines(self) -> list:
+    def lines(self, path) -> list:
         result = [f"{self.cell} {reason}" for reason in self.reasons]
         space = "-" if self.min_contact_space_um is None else f"{self.min_contact_space_um:.3f} um"
         reach = "-" if self.max_reach_um is None else f"{self.max_reach_um:.3f} um"
-        result.append(f"{self.path}: cell {self.cell}, {self.contacts} ring contacts, "
+        result.append(f"{path}: cell {self.cell}, {self.contacts} ring contacts, "
                       f"min space {space}, max reach {reach}: "
+                      f"{'pass' if self.passed else 'FAIL'}")
+        return result
+
+
+@dataclass(frozen=True)
+class RingReport:
+    path: Path
+    cell: str
+    rings: tuple
+    strays: tuple = ()
+
+    @property
+    def in_subcells(self) -> bool:
+        """Whether the rings are those of array cells below the top cell."""
+        return [ring.cell for ring in self.rings] != [self.cell]
+
+    @property
+    def ring(self) -> CellRing:
+        if len(self.rings) != 1:
+            raise ValueError(f"{self.path} holds {len(self.rings)} ring cells, "
+                             f"each with its own report")
+        return self.rings[0]
+
+    @property
+    def reasons(self) -> tuple:
+        return self.ring.reasons + self.strays
+
+    @property
+    def contacts(self) -> int:
+        return self.ring.contacts
+
+    @property
+    def min_contact_space_um(self) -> Optional[float]:
+        return self.ring.min_contact_space_um
+
+    @property
+    def max_reach_um(self) -> Optional[float]:
+        return self.ring.max_reach_um
+
+    @property
+    def passed(self) -> bool:
+        return all(ring.passed for ring in self.rings) and not self.strays
+
+    def lines(self) -> list:
+        result = [line for ring in self.rings for line in ring.lines(self.path)]
+        if not self.in_subcells:
+            return result
+        result += [f"{self.cell} {stray}" for stray in self.strays]
+        result.append(f"{self.path}: cell {self.cell}, {len(self.rings)} ring cells, "
+                      f"{len(self.strays)} cells with devices outside every ring: "
                       f"{'pass' if self.passed else 'FAIL'}")
         return result
 
@@ -90,16 +143,15 @@ def reach(ring: kdb.Region, contacts: kdb.Region, step: int) -> tuple:
     return total + high, farthest
 
 
-def check(path) -> RingReport:
-    path = Path(path)
-    layout, cell = load(path)
+def check_ring(layout: kdb.Layout, cell: kdb.Cell) -> tuple:
+    """The cell's ring report and its ring Activ polygon, None when there is no loop."""
     dbu = layout.dbu
     activ = region(layout, cell, layer("Activ")).merged()
     devices = (device_area(layout, cell) + region(layout, cell, MARKER)).merged()
 
     ring = find_ring(activ, devices)
     if ring is None:
-        return RingReport(path, cell.name, ("no closed Activ loop",), 0, None, None)
+        return CellRing(cell.name, ("no closed Activ loop",), 0, None, None), None
     ring_activ = kdb.Region(ring)
     interior = ring_activ.holes()
     reasons = []
@@ -150,14 +202,69 @@ def check(path) -> RingReport:
             reasons.append(f"device not inside the ring near "
                            f"{point_um(layout, first.bbox().center())}{more}")
 
-    return RingReport(
-        path=path,
+    report = CellRing(
         cell=cell.name,
         reasons=tuple(reasons),
         contacts=count,
         min_contact_space_um=None if space is None else space * dbu,
         max_reach_um=None if distance is None else distance * dbu,
     )
+    return report, ring
+
+
+def owners(layout: kdb.Layout, top: kdb.Cell, polygon: kdb.Polygon) -> list:
+    """Names of the cells whose device layer shapes overlap the polygon, in top cell coordinates."""
+    found = set()
+    area = kdb.Region(polygon)
+    for source in [layer(name) for name in DEVICE_LAYERS] + [MARKER]:
+        index = layout.find_layer(kdb.LayerInfo(*source))
+        if index is None:
+            continue
+        # The overlapping search of KLayout 0.30 misses shapes in subcells that
+        # cover the whole search box, so search touching and test the overlap here.
+        shapes = top.begin_shapes_rec_touching(index, polygon.bbox())
+        shapes.shape_flags = kdb.Shapes.SRegions
+        for item in shapes.each():
+            placed = item.shape().polygon.transformed(item.trans())
+            if not (area & kdb.Region(placed)).is_empty():
+                found.add(item.cell().name)
+    return sorted(found)
+
+
+def check(path) -> RingReport:
+    path = Path(path)
+    layout, top = load(path)
+    # A layout with no marker at all is one cell to check, as before.
+    if region(layout, top, MARKER).is_empty():
+        cells = [top]
+    else:
+        cells = array_cells(path, layout, top)
+    checked = [check_ring(layout, cell) for cell in cells]
+    rings = tuple(report for report, _ in checked)
+    if [cell.cell_index() for cell in cells] == [top.cell_index()]:
+        return RingReport(path, top.name, rings)
+
+    # Array cells emptied down to their ring holes. Their devices are checked
+    # against their own rings; what is left in the layout lies outside them.
+    interior = layout.layer()
+    for cell, (_, ring) in zip(cells, checked):
+        cell.clear()
+        if ring is not None:
+            cell.shapes(interior).insert(kdb.Region(ring).holes())
+    covered = kdb.Region(top.begin_shapes_rec(interior)).merged()
+
+    # Devices outside every ring, by the cell that draws them
+    devices = (device_area(layout, top) + region(layout, top, MARKER)).merged()
+    stray = {}
+    for polygon in devices.not_inside(covered).each():
+        for name in owners(layout, top, polygon):
+            stray.setdefault(name, []).append(polygon)
+    strays = []
+    for name, polygons in sorted(stray.items()):
+        more = f", {len(polygons) - 1} more" if len(polygons) > 1 else ""
+        strays.append(f"device in cell {name} outside every ring near "
+                      f"{point_um(layout, polygons[0].bbox().center())}{more}")
+    return RingReport(path, top.name, rings, tuple(strays))
 
 
 def main(argv=None) -> int:
