@@ -6,8 +6,9 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 RING_CELLS := nmos_mirror_id pmos_mirror_cc nmos_pair_cc hbt_array_1x8 hbt_array_4x32 rppd_array cmim_array
 CELLS := $(RING_CELLS)
+CELL_GDS := $(CELLS:%=build/gds/%.gds)
 BLOCK_GDS := build/gds/bandgap_core.gds
-GDS := $(CELLS:%=build/gds/%.gds) $(BLOCK_GDS)
+GDS := $(CELL_GDS) $(BLOCK_GDS)
 SCHEMATICS := $(CELLS:%=cells/primitives/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -16,7 +17,8 @@ BLOCK_CELLS := bandgap bandgap_core
 SCHEMATIC_bandgap_core := blocks/bandgap/bandgap_core.sch
 NETLISTS := $(BLOCK_CELLS:%=build/netlist/%.spice)
 
-.PHONY: all install layouts schematics netlists check-layout check-rules test signoff clean
+.PHONY: all install layouts cell-layouts block-layouts schematics netlists check-layout check-cell-layout \
+  check-block-layout check-rules test signoff clean
 
 all: layouts schematics netlists
 
@@ -30,7 +32,11 @@ $(VENV)/installed:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 	touch $@
 
-layouts: $(GDS)
+# The test cells build apart from the blocks, so that a fault planted in a primitive is
+# judged on its test cell even where it also breaks a block's generator.
+layouts: cell-layouts block-layouts
+cell-layouts: $(CELL_GDS)
+block-layouts: $(BLOCK_GDS)
 
 # The tree's own package comes first, so that a patched copy builds from its own code.
 build/gds/%.gds: layout/%.py $(wildcard porcell/*.py) | $(VENV)/installed
@@ -45,11 +51,16 @@ schematics: $(SCHEMATICS)
 $(SCHEMATICS) &: cells/primitives/make_spice.py | $(VENV)/installed
 	$(PYTHON) cells/primitives/make_spice.py
 
+check-layout: check-cell-layout check-block-layout
+
+check-cell-layout: cell-layouts
+	$(PYTHON) -m porcell.checks.centroid $(CELL_GDS)
+	$(PYTHON) -m porcell.checks.ring $(RING_CELLS:%=build/gds/%.gds)
+
 # A block's core also has its units counted against its schematic (DR-16).
-check-layout: layouts netlists
-	$(PYTHON) -m porcell.checks.centroid $(CELLS:%=build/gds/%.gds)
+check-block-layout: block-layouts netlists
 	$(PYTHON) -m porcell.checks.centroid --schematic build/netlist/bandgap_core.spice build/gds/bandgap_core.gds
-	$(PYTHON) -m porcell.checks.ring $(RING_CELLS:%=build/gds/%.gds) $(BLOCK_GDS)
+	$(PYTHON) -m porcell.checks.ring $(BLOCK_GDS)
 
 check-rules: layouts
 	$(PYTHON) -m porcell.checks.latchup $(GDS)
