@@ -451,16 +451,19 @@ STUB_WIDTH_RPPD = 0.38
 
 
 def rppd_rows(name, resistors: dict, pattern: str, w=1.0, l=12.5, ring_net="VSS"):
-    """Two rows of rppd units, the upper row the lower turned by 180 degrees and shifted by half
-    a pitch, so that the heads of both rows meet one channel between them without two stubs
-    in one column. resistors maps each pattern letter to its Resistor. A strand in parallel
-    lies in one row; a single strand runs through the lower row and back through the upper.
-    Internal links stay in the channels; every group's end nets leave on Metal3 tracks through
-    the left side of the ring, labelled there, and the ring net's tracks drop to the ring on
-    both sides."""
+    """An even number of rows of rppd units, each row the one opposite it about the centre
+    turned by 180 degrees, and every other row shifted by half a pitch, so that the heads of two
+    rows meet in the channel between them without two stubs in one column. resistors maps each
+    pattern letter to its Resistor. A strand in parallel lies in one row; a single strand runs
+    up through the rows that hold its group, turning in the channel between two rows, so every
+    row between its first and last must hold an odd number of its units. Internal links stay in
+    the channels; every group's end nets leave on Metal3 tracks through the left side of the
+    ring, labelled there, and the ring net's tracks drop to the ring on both sides."""
     rows = patterns.parse(pattern)
-    if len(rows) != 2 or rows[1] != rows[0][::-1]:
-        raise PassiveError(f"rppd_rows draws two rows, the second the first reversed, not {pattern!r}")
+    count = len(rows)
+    if count % 2 or any(rows[count - 1 - row] != rows[row][::-1] for row in range(count)):
+        raise PassiveError(f"rppd_rows draws an even number of rows, each the one opposite it reversed, "
+                           f"not {pattern!r}")
     patterns.check_centroid(pattern)
     check_size("rppd", w, l)
     letters = sorted(patterns.groups(pattern))
@@ -476,7 +479,8 @@ def rppd_rows(name, resistors: dict, pattern: str, w=1.0, l=12.5, ring_net="VSS"
             raise PassiveError(f"resistor {resistor.name} needs {resistor.series * resistor.parallel} units, "
                                f"pattern {pattern!r} holds {found[letter]}")
         if resistor.parallel > 1 and resistor.parallel % 2:
-            raise PassiveError(f"resistor {resistor.name}: {resistor.parallel} strands do not split over two rows")
+            raise PassiveError(f"resistor {resistor.name}: {resistor.parallel} strands do not split over "
+                               f"the two halves of the rows")
     names = [resistors[letter].name for letter in letters]
     if len(set(names)) != len(names) or DUMMY_GROUP in names:
         raise PassiveError(f"resistor names {names} must differ and may not be {DUMMY_GROUP!r}")
@@ -486,19 +490,18 @@ def rppd_rows(name, resistors: dict, pattern: str, w=1.0, l=12.5, ring_net="VSS"
     bottom_head, top_head = _unit_heads(canvas.layout, unit, l)
     pitch = tech.snap(w + RPPD_GAP)
     heads = _row_heads(rows, resistors, ring_net)
-
-    # Channels: 0 below the lower row, 1 between the rows, 2 above the upper row
     ports = sorted({net for resistor in resistors.values() for net in (resistor.start, resistor.end)}
                    | {ring_net})
     columns = len(rows[0])
 
+    # Channel c lies below row c; channel count lies above the last row
     def x_of(row, column):
-        return column * pitch + (pitch / 2 if row else 0.0)
+        return column * pitch + (pitch / 2 if row % 2 else 0.0)
 
     def channel(row, side):
         return row + (1 if side == "top" else 0)
 
-    spans = [{}, {}, {}]
+    spans = [{} for _ in range(count + 1)]
     left_edge = -pitch
     right_edge = x_of(1, columns - 1) + w + pitch
     for (row, column, side), net in heads.items():
@@ -506,8 +509,8 @@ def rppd_rows(name, resistors: dict, pattern: str, w=1.0, l=12.5, ring_net="VSS"
         x = x_of(row, column) + head.center().x
         low, high = spans[channel(row, side)].get(net, (x, x))
         spans[channel(row, side)][net] = (min(low, x), max(high, x))
-    segments = []
-    for number, found_spans in enumerate(spans):
+    segments, tracks = [], []
+    for found_spans in spans:
         segment = {}
         for net, (low, high) in found_spans.items():
             if net == ring_net:
@@ -516,25 +519,29 @@ def rppd_rows(name, resistors: dict, pattern: str, w=1.0, l=12.5, ring_net="VSS"
                 low = left_edge
             segment[net] = (low - STUB_WIDTH_RPPD, high + STUB_WIDTH_RPPD)
         segments.append(segment)
+        tracks.append(_pack(segment))
 
-    # Track heights in each channel
+    # Rows and track heights; channels opposite each other are as high, so that the rows
+    # stay point-symmetric
     head_reach = max(-bottom_head.bottom, top_head.top - l)
-    centres = [{}, {}, {}]
-    tracks0 = _pack(segments[0])
-    for net, track in tracks0.items():
-        centres[0][net] = tech.snap(-head_reach - TRACK_CLEARANCE - track * TRACK_PITCH)
-    tracks1 = _pack(segments[1])
-    for net, track in tracks1.items():
-        centres[1][net] = tech.snap(l + head_reach + TRACK_CLEARANCE + track * TRACK_PITCH)
-    upper = tech.snap(l + 2 * head_reach + 2 * TRACK_CLEARANCE + max(len(set(tracks1.values())) - 1, 0) * TRACK_PITCH)
-    tracks2 = _pack(segments[2])
-    for net, track in tracks2.items():
-        centres[2][net] = tech.snap(upper + l + head_reach + TRACK_CLEARANCE + track * TRACK_PITCH)
+    used = [len(set(found.values())) for found in tracks]
+    row_y = [0.0]
+    for number in range(1, count):
+        lines = max(used[number], used[count - number], 1)
+        row_y.append(tech.snap(row_y[-1] + l + 2 * head_reach + 2 * TRACK_CLEARANCE + (lines - 1) * TRACK_PITCH))
+    centres = []
+    for number, found in enumerate(tracks):
+        if number == 0:
+            centres.append({net: tech.snap(-head_reach - TRACK_CLEARANCE - track * TRACK_PITCH)
+                            for net, track in found.items()})
+        else:
+            base = row_y[number - 1] + l + head_reach + TRACK_CLEARANCE
+            centres.append({net: tech.snap(base + track * TRACK_PITCH) for net, track in found.items()})
 
     # Units and their markers
-    for row in (0, 1):
-        for column, letter in enumerate(rows[row]):
-            x, y = x_of(row, column), upper * row
+    for row, text in enumerate(rows):
+        for column, letter in enumerate(text):
+            x, y = x_of(row, column), row_y[row]
             canvas.place(unit, x, y)
             group = DUMMY_GROUP if letter == patterns.DUMMY else resistors[letter].name
             _mark(canvas, group, (x, y, x + w, y + l))
@@ -543,15 +550,15 @@ def rppd_rows(name, resistors: dict, pattern: str, w=1.0, l=12.5, ring_net="VSS"
     for (row, column, side), net in heads.items():
         head = top_head if side == "top" else bottom_head
         x = x_of(row, column) + head.center().x
-        y_head = upper * row + head.center().y
+        y_head = row_y[row] + head.center().y
         y_track = centres[channel(row, side)][net]
         reach = VIA / 2 + VIA_END
         low, high = sorted((y_head, y_track))
         canvas.box("Metal2", x - STUB_WIDTH_RPPD / 2, low - reach, x + STUB_WIDTH_RPPD / 2, high + reach)
         canvas.box("Via1", x - VIA / 2, y_head - VIA / 2, x + VIA / 2, y_head + VIA / 2)
         canvas.box("Via2", x - VIA / 2, y_track - VIA / 2, x + VIA / 2, y_track + VIA / 2)
-    for number in range(3):
-        for net, (x1, x2) in segments[number].items():
+    for number, segment in enumerate(segments):
+        for net, (x1, x2) in segment.items():
             if net in ports:
                 continue
             y = centres[number][net]
@@ -562,8 +569,8 @@ def rppd_rows(name, resistors: dict, pattern: str, w=1.0, l=12.5, ring_net="VSS"
     outer = guard_ring(canvas, (content.left - RING_CLEARANCE, content.bottom - RING_CLEARANCE,
                                 content.right + RING_CLEARANCE, content.top + RING_CLEARANCE),
                        "p", ring_net)
-    for number in range(3):
-        for net, (x1, x2) in segments[number].items():
+    for number, segment in enumerate(segments):
+        for net, (x1, x2) in segment.items():
             y = centres[number][net]
             if net == ring_net:
                 for x in (outer[0] + RING_WIDTH / 2, outer[2] - RING_WIDTH / 2):
@@ -583,25 +590,41 @@ def rppd_rows(name, resistors: dict, pattern: str, w=1.0, l=12.5, ring_net="VSS"
 def _row_heads(rows, resistors, ring_net) -> dict:
     """The net of every head as (row, column, 'bottom' or 'top'). A unit entered at one end
     leaves at the other, and the next unit of its strand is entered on the side it left."""
+    count = len(rows)
     heads = {}
-    for row in (0, 1):
-        for column, letter in enumerate(rows[row]):
+    for row, text in enumerate(rows):
+        for column, letter in enumerate(text):
             if letter == patterns.DUMMY:
                 heads[row, column, "bottom"] = heads[row, column, "top"] = ring_net
     opposite = {"bottom": "top", "top": "bottom"}
     for letter, resistor in resistors.items():
-        places = [[(row, column) for column, found in enumerate(rows[row]) if found == letter] for row in (0, 1)]
+        places = [[(row, column) for column, found in enumerate(rows[row]) if found == letter]
+                  for row in range(count)]
+        held = [row for row in range(count) if places[row]]
         if resistor.parallel == 1:
-            # Along the lower row, then back along the upper one, meeting in the middle channel
-            per_row = len(places[0])
-            strands = [(places[0] + places[1][::-1], "bottom" if per_row % 2 else "top")]
+            # Up through the rows, turning in each channel, each row the other way along
+            if held != list(range(held[0], held[-1] + 1)):
+                raise PassiveError(f"resistor {resistor.name} skips a row between rows {held[0]} and {held[-1]}")
+            for row in held[1:-1]:
+                if len(places[row]) % 2 == 0:
+                    raise PassiveError(f"resistor {resistor.name} has {len(places[row])} units in row {row}; "
+                                       f"a strand passes through a row only with an odd number")
+            units = []
+            for number, row in enumerate(held):
+                units += places[row] if number % 2 == 0 else places[row][::-1]
+            first = len(places[held[0]])
+            entry = "bottom" if len(held) == 1 or first % 2 else "top"
+            strands = [(units, entry)]
         else:
             strands = []
-            for row in (0, 1):
+            for row in held:
+                if len(places[row]) % resistor.series:
+                    raise PassiveError(f"resistor {resistor.name} has {len(places[row])} units in row {row}, "
+                                       f"no whole number of strands of {resistor.series}")
                 for first in range(0, len(places[row]), resistor.series):
                     units = places[row][first:first + resistor.series]
-                    # Both ends in the middle channel where the count allows it
-                    middle = "top" if row == 0 else "bottom"
+                    # Both ends in the channel toward the centre where the count allows it
+                    middle = "top" if row < count // 2 else "bottom"
                     entry = middle if resistor.series % 2 == 0 else opposite[middle]
                     strands.append((units, entry))
         for number, (units, entry) in enumerate(strands):

@@ -69,3 +69,32 @@ def test_core_ports_are_labelled_on_the_top_cell(core):
             info = layout.get_info(index)
             if (info.layer, info.datatype) in label_layers:
                 assert cell.shapes(index).is_empty(), (cell.name, info)
+
+
+def test_rppd_pattern_holds_every_unit_in_four_point_symmetric_rows():
+    from blocks.bandgap.make_sch import sizes
+    from porcell import patterns
+
+    groups = core_layout.resistors(sizes())
+    pattern = core_layout.rppd_pattern(groups)
+    rows = pattern.split("/")
+    assert len(rows) == 4 and rows[3] == rows[0][::-1] and rows[2] == rows[1][::-1]
+    patterns.check_centroid(pattern)
+    for letter, resistor in groups.items():
+        assert pattern.count(letter) == resistor.series * resistor.parallel, resistor.name
+        if resistor.parallel == 1:
+            # A single strand passes the inner rows only with an odd count
+            assert rows[1].count(letter) % 2 == 1, resistor.name
+
+
+@pytest.mark.parametrize("units", [(8, 26, 14, 94), (10, 30, 12, 80), (6, 24, 16, 100)])
+def test_rows_balance_for_other_unit_counts(units):
+    chosen = dict(zip(("r1_units", "r2_units", "rtop_units", "rbot_units"), units))
+    groups = core_layout.resistors(chosen)
+    shares = core_layout.row_shares(groups)
+    for letter, resistor in groups.items():
+        assert sum(shares[letter]) * 2 == resistor.series * resistor.parallel
+    outer = sum(counts[0] for counts in shares.values())
+    inner = sum(counts[1] for counts in shares.values())
+    assert abs(outer - inner) <= 2
+    core_layout.rppd_pattern(groups)

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from porcell import passives
+from porcell.checks import centroid
 from porcell.passives import PassiveError, Resistor, rppd_rows
 from porcell.patterns import PatternError
 
@@ -72,9 +73,9 @@ def test_array_labels_its_ports_outside_the_ring(tmp_path):
 
 
 @pytest.mark.parametrize("groups, pattern, error, message", [
-    (GROUPS, f"{ROW}/{ROW}", PassiveError, "second the first reversed"),
-    (GROUPS, ROW, PassiveError, "two rows"),
-    (GROUPS, "DBACEBCEABD/DBACEBCEABD", PassiveError, "second the first reversed"),
+    (GROUPS, f"{ROW}/{ROW}", PassiveError, "each the one opposite it reversed"),
+    (GROUPS, ROW, PassiveError, "even number of rows"),
+    (GROUPS, "DBACEBCEABD/DBACEBCEABD", PassiveError, "each the one opposite it reversed"),
     ({**GROUPS, "B": Resistor("RB", "Q", "VSS", 5)}, PATTERN, PassiveError, "needs 5 units"),
     ({**GROUPS, "E": Resistor("RE", "R", "S", 2, 3)}, PATTERN, PassiveError, "needs 6 units"),
     ({**GROUPS, "E": Resistor("RA", "R", "S", 2, 2)}, PATTERN, PassiveError, "must differ"),
@@ -91,5 +92,59 @@ def test_bad_arrays_are_refused(groups, pattern, error, message):
 
 def test_strands_that_do_not_split_over_two_rows_are_refused():
     groups = {"A": Resistor("RA", "P", "Q", 4), "E": Resistor("RE", "Q", "R", 2, 3)}
-    with pytest.raises(PassiveError, match="do not split over two rows"):
+    with pytest.raises(PassiveError, match="do not split over the two halves"):
         rppd_rows("rows", groups, "DAEEEAD/DAEEEAD", l=5.0)
+
+
+# Four rows: RA passes through the middle rows with one unit each, RB holds them alone,
+# RC has a strand in each row
+FOUR = {"A": Resistor("RA", "P", "Q", 8), "B": Resistor("RB", "Q", "R", 2), "C": Resistor("RC", "R", "S", 1, 4)}
+FOUR_ROWS = ["DAACAD", "DABCDD"]
+FOUR_PATTERN = "/".join(FOUR_ROWS + [row[::-1] for row in FOUR_ROWS[::-1]])
+
+
+def test_four_rows_hold_every_group():
+    rows = FOUR_PATTERN.split("/")
+    heads = passives._row_heads(rows, FOUR, "VSS")
+    for letter, resistor in FOUR.items():
+        expected = resistor.series / resistor.parallel
+        found = resistance_of(heads, rows, letter, resistor.start, resistor.end)
+        assert found == pytest.approx(expected), letter
+
+
+def resistance_of(heads, rows, letter, start, end):
+    edges = [(heads[row, column, "bottom"], heads[row, column, "top"])
+             for row in range(len(rows)) for column, found in enumerate(rows[row]) if found == letter]
+    nets = sorted({net for edge in edges for net in edge})
+    index = {net: number for number, net in enumerate(nets)}
+    laplacian = np.zeros((len(nets), len(nets)))
+    for one, two in edges:
+        i, j = index[one], index[two]
+        laplacian[i, i] += 1
+        laplacian[j, j] += 1
+        laplacian[i, j] -= 1
+        laplacian[j, i] -= 1
+    drive = np.zeros(len(nets))
+    drive[index[start]], drive[index[end]] = 1, -1
+    keep = [number for number in range(len(nets)) if number != index[end]]
+    voltages = np.linalg.solve(laplacian[np.ix_(keep, keep)], drive[keep])
+    return voltages[keep.index(index[start])]
+
+
+def test_four_rows_are_centred(tmp_path):
+    path = rppd_rows("four", FOUR, FOUR_PATTERN, l=5.0).write(tmp_path / "four.gds")
+    report = centroid.check(path)
+    assert report.passed, "\n".join(report.lines())
+
+
+@pytest.mark.parametrize("rows, message", [
+    (["DAAAAD", "DAABCD"], "odd number"),
+    (["DAAAAD", "DBBCCD"], "skips a row"),
+])
+def test_strands_through_rows_that_cannot_pass_them_are_refused(rows, message):
+    pattern = "/".join(rows + [row[::-1] for row in rows[::-1]])
+    counts = {letter: pattern.count(letter) for letter in "ABC"}
+    groups = {"A": Resistor("RA", "P", "Q", counts["A"]), "B": Resistor("RB", "Q", "R", counts["B"]),
+              "C": Resistor("RC", "R", "S", 1, counts["C"])}
+    with pytest.raises(PassiveError, match=message):
+        rppd_rows("four", groups, pattern, l=5.0)

@@ -40,15 +40,62 @@ def resistors(chosen) -> dict:
     return {letters[index]: resistor for index, resistor in enumerate(found.values())}
 
 
-def rppd_pattern(groups: dict) -> str:
-    """The lower row spreads every group's half evenly; the upper row is it reversed, with a
-    dummy at each end of both."""
-    slots = []
+def row_shares(groups: dict) -> dict:
+    """Units of each group in the outer and the inner row of the lower half; the upper half
+    holds them turned about the centre. A single strand passes the inner rows with an odd
+    number of units; strands in parallel go inner row first. The rows are then balanced by
+    moving strands or pairs of units between them."""
+    shares = {}
     for letter, resistor in groups.items():
         half = resistor.series * resistor.parallel // 2
-        slots += [((index + 0.5) / half, letter) for index in range(half)]
-    row = patterns.DUMMY + "".join(letter for _, letter in sorted(slots)) + patterns.DUMMY
-    return f"{row}/{row[::-1]}"
+        if resistor.parallel == 1:
+            inner = max(1, min(half, 2 * (half // 4) + 1))
+            shares[letter] = [half - inner, inner]
+        else:
+            strands = resistor.parallel // 2
+            inner = (strands + 1) // 2
+            shares[letter] = [(strands - inner) * resistor.series, inner * resistor.series]
+
+    def difference():
+        return sum(outer - inner for outer, inner in shares.values())
+
+    # Moves that keep every strand whole and every inner count odd, smallest first
+    moves = []
+    for letter, resistor in groups.items():
+        step = 2 if resistor.parallel == 1 else resistor.series
+        moves.append((step, letter))
+    for step, letter in sorted(moves):
+        while difference() != 0:
+            outer, inner = shares[letter]
+            sign = -1 if difference() > 0 else 1
+            if abs(difference()) < 2 * step:
+                break
+            new = [outer + sign * step, inner - sign * step]
+            if min(new) < 0 or (groups[letter].parallel == 1 and new[1] < 1):
+                break
+            shares[letter] = new
+    return shares
+
+
+def rppd_pattern(groups: dict) -> str:
+    """Four rows: each spreads its groups' units evenly, with a dummy at each end, and the
+    upper two are the lower two turned about the centre. A row left shorter is padded with
+    dummies at its ends."""
+    shares = row_shares(groups)
+    rows = []
+    for index in range(2):
+        slots = []
+        for letter, counts in shares.items():
+            number = counts[index]
+            slots += [((position + 0.5) / number, letter) for position in range(number)]
+        rows.append("".join(letter for _, letter in sorted(slots)))
+    longest = max(len(row) for row in rows)
+    padded = []
+    for row in rows:
+        extra = longest - len(row)
+        left, right = patterns.DUMMY * (extra // 2 + 1), patterns.DUMMY * (extra - extra // 2 + 1)
+        padded.append(left + row + right)
+    return "/".join(padded + [row[::-1] for row in padded[::-1]])
 
 
 def end_pin(pin: Pin, side: str, length: float = 0.6) -> Pin:
