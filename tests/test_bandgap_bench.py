@@ -246,7 +246,7 @@ def test_step_excursion_rejects_broken_input(times, vref, up, down, low, high):
 @pytest.mark.parametrize("na, nq, peak", [([0.70, 0.72], [0.60, 0.65], 0.72), ([0.60, 0.65], [0.70, 0.73], 0.73)],
                          ids=["NA larger", "NQ larger"])
 def test_hbt_peak_reads_both_diode_groups(na, nq, peak):
-    assert bench.hbt_peak_v({"v(xdut.na)": np.array(na), "v(xdut.nq)": np.array(nq)}) == pytest.approx(peak)
+    assert bench.hbt_peak_v({"v(xdut.na)": np.array(na), "v(xdut.xcore.nq)": np.array(nq)}) == pytest.approx(peak)
 
 
 TABLE = " temp-sweep          v(vref)             v(xdut.na)         \n" \
@@ -467,6 +467,20 @@ def test_startup_peak_just_past_1_30_v(tmp_path):
     peak = float(re.search(r"^vref_peak_v = (\S+)$", run.stdout, re.M).group(1))
     assert peak == pytest.approx(stub_vref(18, 27, 3.3) + 0.1005 * (1 - math.exp(-10)), abs=1e-4)
     assert peak > 1.30
+
+
+@pytest.mark.parametrize("name, transient", [("startup", "startup"), ("supply_step", "supply_step")])
+def test_operating_points_run_on_a_dc_supply_apart_from_the_transient(tmp_path, name, transient):
+    run = command(tmp_path, name, STUB)
+    assert run.returncode == 0, run.stderr
+    decks = {deck.stem: deck.read_text() for deck in (tmp_path / "run").glob("*.sp")}
+    assert all(bench.OPERATING_POINT in text for text in decks.values())
+    analyses = {stem: re.findall(r"^(op|dc|ac|tran)\b", text, re.M) for stem, text in decks.items()}
+    assert analyses.pop(transient) == ["tran"]
+    assert "pwl" in re.search(r"^Vdd .*$", decks[transient], re.M).group(0)
+    for stem, found in analyses.items():
+        assert "tran" not in found, stem
+        assert "pwl" not in re.search(r"^Vdd .*$", decks[stem], re.M).group(0), stem
 
 
 def test_startup_fails_without_its_ramp(tmp_path):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from blocks.bandgap import hand
+from blocks.bandgap import circuit, hand
 from porcell.sizing import kit_models, spice_init
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -140,18 +140,33 @@ def typical(tmp_path_factory):
 def test_core_voltages_against_the_simulation(typical):
     _, _, _, point, calculated = typical
     assert calculated["vbe_a"] == pytest.approx(point["v(xdut.na)"], abs=1e-3)
-    assert calculated["delta_vbe"] == pytest.approx(point["v(xdut.na)"] - point["v(xdut.nq)"], rel=2e-3)
+    assert calculated["delta_vbe"] == pytest.approx(point["v(xdut.na)"] - point["v(xdut.xcore.nq)"], rel=2e-3)
     # The trim switches' on-resistance, left out of the hand figure, adds about 1 mV at code 16
-    assert calculated["node_c"] == pytest.approx(point["v(xdut.vc)"], abs=2e-3)
+    assert calculated["node_c"] == pytest.approx(point["v(xdut.xcore.vc)"], abs=2e-3)
     assert calculated["vref"] == pytest.approx(point["v(vref)"], abs=2e-3)
 
 
-def test_rppd_against_the_simulation(tmp_path):
+def network(index, series, parallel, width, length):
+    """Strings of units in parallel from a<index> to ground, each string of its own nodes."""
+    lines = [f"V{index} a{index} 0 1"]
+    for strand in range(parallel):
+        nets = [f"a{index}"] + [f"n{index}_{strand}_{unit}" for unit in range(1, series)] + ["0"]
+        lines += [f"X{index}_{strand}_{unit} {nets[unit]} {nets[unit + 1]} 0 rppd w={width}u l={length}u b=0 m=1"
+                  for unit in range(series)]
+    return lines
+
+
+def test_rppd_strings_against_the_simulation(tmp_path):
     _, rppd = hand.kit_cards()
-    shapes = [(1.0, 105.38), (1.0, 417.84), (4.0, 9.2)]
-    lines = [f"V{index} a{index} 0 1\nX{index} a{index} 0 0 rppd w={width}u l={length}u b=0 m=1"
-             for index, (width, length) in enumerate(shapes)]
-    control = "op\n" + "\n".join(f"let r{index} = -1 / i(v{index})\nprint r{index}" for index in range(len(shapes)))
+    chosen = sizes()
+    unit = chosen["unit_l"]
+    expected = [(1, 1, 1.0, 105.38, rppd.ohm(105.38, 1.0)), (1, 1, 4.0, 8.0, rppd.ohm(8.0, 4.0)),
+                (int(chosen["r1_units"]), 1, 1.0, unit, hand.string_ohm(chosen, rppd, int(chosen["r1_units"])))]
+    for bit, (series, parallel) in enumerate(circuit.TRIM_SEGMENTS):
+        expected.append((series, parallel, 1.0, unit, hand.segment_ohm(chosen, rppd, bit)))
+    lines = [line for index, (series, parallel, width, length, _) in enumerate(expected)
+             for line in network(index, series, parallel, width, length)]
+    control = "op\n" + "\n".join(f"let r{index} = -1 / i(v{index})\nprint r{index}" for index in range(len(expected)))
     folder = tmp_path / "rppd"
     folder.mkdir()
     (folder / ".spiceinit").write_text(spice_init())
@@ -159,14 +174,42 @@ def test_rppd_against_the_simulation(tmp_path):
     (folder / "run.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     figures = {key: float(value) for key, value in FIGURE.findall(result.stdout)}
-    for index, (width, length) in enumerate(shapes):
-        assert rppd.ohm(length, width) == pytest.approx(figures[f"r{index}"], rel=1e-3)
+    assert len(figures) == len(expected), result.stdout + result.stderr
+    for index, (_, _, _, _, ohm) in enumerate(expected):
+        assert ohm == pytest.approx(figures[f"r{index}"], rel=1e-3), index
+
+
+def test_units_and_segments_by_hand():
+    _, rppd = hand.kit_cards()
+    chosen = sizes()
+    unit = rppd.ohm(chosen["unit_l"], 1.0)
+    assert hand.string_ohm(chosen, rppd, 8) == pytest.approx(8 * unit)
+    assert [hand.segment_ohm(chosen, rppd, bit) / unit for bit in range(5)] == pytest.approx([0.25, 0.5, 1, 2, 4])
+    # The sized design has the fixed part RC0 as well; the units have none
+    assert hand.trim_ohm(chosen, rppd, 16) == pytest.approx(4 * unit)
+    assert hand.trim_ohm(chosen, rppd, 16, rounded=False) == pytest.approx(
+        rppd.ohm(chosen["rc0_l"], chosen["trim_w"]) + rppd.ohm(16 * chosen["rlsb_l"], chosen["trim_w"]))
+
+
+@pytest.mark.parametrize("value", [8.5, 0, -2, "8", True])
+def test_a_broken_count_of_units_fails(value):
+    _, rppd = hand.kit_cards()
+    with pytest.raises(ValueError):
+        hand.resistors(dict(sizes(), r1_units=value), rppd)
+
+
+def test_a_missing_count_of_units_fails():
+    _, rppd = hand.kit_cards()
+    broken = sizes()
+    del broken["rbot_units"]
+    with pytest.raises(ValueError):
+        hand.resistors(broken, rppd)
 
 
 def test_trim_step_against_the_simulation(typical):
     folder, hbt, rppd, _, _ = typical
     step = (hand.simulate(folder, "code17", 17)["v(vref)"] - hand.simulate(folder, "code15", 15)["v(vref)"]) / 2
-    # The switches add about 8% to the simulated step
+    # The switches add about 5% to the simulated step
     assert hand.trim_step_v(sizes(), hbt, rppd) == pytest.approx(step, rel=0.12)
 
 
@@ -195,7 +238,7 @@ def test_core_over_temperature_against_the_simulation(typical, temp):
     offset = point["v(xdut.na)"] - point["v(xdut.nb)"]
     calculated = hand.core(sizes(), hbt, rppd, temp_c=temp, offset_v=offset)
     assert calculated["vbe_a"] == pytest.approx(point["v(xdut.na)"], abs=0.2e-3)
-    assert calculated["delta_vbe"] == pytest.approx(point["v(xdut.na)"] - point["v(xdut.nq)"], rel=1e-3)
+    assert calculated["delta_vbe"] == pytest.approx(point["v(xdut.na)"] - point["v(xdut.xcore.nq)"], rel=1e-3)
     # The switches' share grows with temperature, to about 1.5 mV at 105 C
     assert calculated["vref"] == pytest.approx(point["v(vref)"], abs=2e-3)
 

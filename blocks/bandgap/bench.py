@@ -63,6 +63,13 @@ MAX_STEP_NS = 20
 REPEAT_TOLERANCE_V = 0.1e-3
 
 TRIM_BITS = 5
+# On the strings of rppd units, Newton, gmin and source stepping often fail on an operating point
+# or end on a false one (VREF near 0 V or 0.97 V) that a transient leaves at once, and so did
+# ngspice's last fallback, a transient from the supplies. A fallback transient of 100 us found the
+# right points. Its supplies start at full value: a ramp time would ramp every later transient too.
+# KLU found more points without it but failed some mismatch samples and slowed some start-up
+# transients fiftyfold.
+OPERATING_POINT = "optran 0 1 1 100n 100u 0"
 NGSPICE_ERROR = re.compile(r"^\s*error\b|aborted|interrupted|timestep too small|doanalyses", re.IGNORECASE)
 
 
@@ -412,6 +419,7 @@ Vibias2 ibias2 0 1.0
 xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 ibias1 ibias2 bandgap
 
 .control
+{OPERATING_POINT}
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
@@ -540,9 +548,10 @@ def bench_supply_step(run: Run) -> dict:
     up_s, down_s = STEP_UP_US * 1e-6, (STEP_UP_US + STEP_HOLD_US) * 1e-6
     edge_s = STEP_EDGE_NS * 1e-9
     stop_s = down_s + STEP_HOLD_US * 1e-6
-    supply = (f"dc {{vdd}} pwl(0 {low:g} {up_s:g} {low:g} {up_s + edge_s:g} {high:g} "
+    supply = (f"dc {low:g} pwl(0 {low:g} {up_s:g} {low:g} {up_s + edge_s:g} {high:g} "
               f"{down_s:g} {high:g} {down_s + edge_s:g} {low:g})")
-    log = run.simulate("supply_step", code, f"""
+    # The operating points run on a DC supply, apart from the transient: see bench_startup
+    log = run.simulate("supply_step_dc", code, f"""
 {_repeat_at_trim(code)}
 alter vdd dc = {low:g}
 op
@@ -552,10 +561,12 @@ alter vdd dc = {high:g}
 op
 let vref_high_v = v(vref)
 print vref_high_v
+""", supply="dc {vdd}")
+    _check_repeat(log, trimmed)
+    run.simulate("supply_step", code, f"""
 tran 1n {stop_s:g} 0 {STEP_MAX_STEP_NS}n
 wrdata supply_step.txt v(vref) v(vdd)
 """, supply=supply)
-    _check_repeat(log, trimmed)
     settled = read(log, ["vref_low_v", "vref_high_v"])
     table = run.table("supply_step.txt", ["time", "v(vref)", "v(vdd)"])
     if table["time"][-1] < stop_s * (1 - 1e-6):
@@ -586,22 +597,25 @@ def bench_startup(run: Run) -> dict:
         raise BenchError(f"SIGNOFF_RAMP_US is {ramp_us:g}")
     stop_us = ramp_us + AFTER_RAMP_US
     code, _, trimmed = search(run)
-    # TRIM bits follow the ramped supply, as they would tied to VDD and VSS. The operating
-    # points come first: ngspice solved one from the end of a transient to a false point.
-    log = run.simulate("startup", code, f"""
+    # The operating points run on a DC supply, in a run of their own. Where ngspice falls back on
+    # a transient to find one, it takes a ramped supply at 0 V and ends with every current off.
+    log = run.simulate("startup_dc", code, f"""
 op
 let vref_final_v = v(vref)
 print vref_final_v
 {_repeat_at_trim(code)}
-tran 10n {stop_us:g}u 0 {MAX_STEP_NS}n
-wrdata startup.txt v(vref) v(xdut.na) v(xdut.xcore.nq)
-""", supply=f"dc {{vdd}} pwl(0 0 {ramp_us:g}u {{vdd}})")
+""", supply="dc {vdd}")
     _check_repeat(log, trimmed)
     final = read(log, ["vref_final_v"])["vref_final_v"]
     low, high = FINAL_VREF_V
     if not low <= final <= high:
         raise BenchError(f"the trimmed DC VREF is {final:.6g} V, outside {low} to {high} V, so start-up has no "
                          "operating point to settle to")
+    # TRIM bits follow the ramped supply, as they would tied to VDD and VSS
+    run.simulate("startup", code, f"""
+tran 10n {stop_us:g}u 0 {MAX_STEP_NS}n
+wrdata startup.txt v(vref) v(xdut.na) v(xdut.xcore.nq)
+""", supply=f"dc {{vdd}} pwl(0 0 {ramp_us:g}u {{vdd}})")
     table = run.table("startup.txt", ["time", "v(vref)", "v(xdut.na)", "v(xdut.xcore.nq)"])
     if table["time"][-1] < stop_us * 1e-6 * (1 - 1e-6):
         raise BenchError(f"the transient stopped at {table['time'][-1] * 1e6:g} us of {stop_us:g} us")

@@ -12,6 +12,7 @@ RPPD_W = 1.0        # rppd width of every ratio resistor and of the units
 TRIM_SEGMENTS = ((1, 4), (1, 2), (2, 2), (2, 1), (4, 1))
 SWITCH_UNITS = 4    # each trim switch is four units of two fingers
 SWITCH_FINGERS = 8
+UNIT_COUNTS = ("r1_units", "r2_units", "rtop_units", "rbot_units")
 
 # Ports of bandgap_core in the order of its .subckt, and the nets they meet in bandgap
 CORE_PORTS = [("VREF", "inout"), ("NA", "out"), ("NB", "out"),
@@ -29,6 +30,20 @@ def um(value):
     if isinstance(value, str):
         return "{" + value.strip("{}") + "*1e-6}"
     return f"{value:g}u"
+
+
+def uneven_counts(sizes, segments=TRIM_SEGMENTS):
+    """The strings and trim segments whose count of units the two rows of the array cannot hold:
+    every count must be whole and even."""
+    def even(count):
+        return (not isinstance(count, bool) and isinstance(count, (int, float)) and count > 0
+                and float(count).is_integer() and int(count) % 2 == 0)
+
+    missing = [name for name in UNIT_COUNTS if name not in sizes]
+    if missing:
+        raise ValueError(f"the sizes have no {', '.join(missing)}")
+    found = [name for name in UNIT_COUNTS if not even(sizes[name])]
+    return found + [f"trim bit {bit}" for bit, (series, parallel) in enumerate(segments) if not even(series * parallel)]
 
 
 def core_devices(sizes, rounded=True):

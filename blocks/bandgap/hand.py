@@ -4,6 +4,10 @@ The equations are the textbook ones for a Kuijk core with an ideal amplifier, so
 simulation of the schematic can be held against them. The VBIC card's reverse Early effect is
 kept, as it raises VBE by about 3 mV. Left out: base current, the trim switches' on-resistance,
 self-heating and the amplifier's finite gain.
+
+The ratio resistors are strings of whole rppd units as the schematic draws them, each unit with
+the two heads of its own. The resistances of the sized lengths that the units replace stay
+readable beside them (rounded=False), so that the rounding can be held against the sized design.
 """
 
 import math
@@ -13,7 +17,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from blocks.bandgap.bench import with_offset
+from blocks.bandgap.bench import OPERATING_POINT, with_offset
+from blocks.bandgap.circuit import TRIM_SEGMENTS
 from porcell.sizing import kit_models, load_parameters, spice_init
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -33,6 +38,12 @@ SHUNT_VBE_BOUND_V = 0.8
 
 # Mismatch of the kit's cards, per unit of area in um2 for the MOS threshold
 HBT_AREA_SIGMA = 0.1
+
+# How far the units may move each figure from the sized lengths. An error of G scales the share
+# of VBE, which the PTAT trim cannot take out: 1.5e-4 leaves a slope of about 0.6 ppm/K after the
+# trim. The PTAT weight only moves the chosen code, by two codes at most. R2/R1 is free while the
+# PTAT weight holds, but it moves VC and the input pair's common mode, by about 30 mV at 15%.
+ROUNDING_TOLERANCES = {"ratio": 0.15, "gain": 1.5e-4, "weight_codes": 2.0}
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -204,15 +215,82 @@ def vbe(hbt: Hbt, current_a: float, units: int, temp_c: float, area: float = 1.0
 
 # Core, divider and trim
 
-def trim_ohm(sizes: dict, rppd: Rppd, code: int, temp_c: float = 27.0) -> float:
-    """The common resistor: RC0 and every segment whose bit is high."""
+def _whole(count, what: str) -> int:
+    # The sizes come as floats, so 8.0 is a count and 8.5 is not
+    if isinstance(count, bool) or not isinstance(count, (int, float)) or count < 1 or not float(count).is_integer():
+        raise ValueError(f"{what} = {count!r} is not a whole number of units")
+    return int(count)
+
+
+def unit_count(sizes: dict, name: str) -> int:
+    """A count of units from the sizes, which must be a whole number above zero."""
+    if name not in sizes:
+        raise ValueError(f"the sizes have no {name}")
+    return _whole(sizes[name], name)
+
+
+def string_ohm(sizes: dict, rppd: Rppd, count: int, temp_c: float = 27.0) -> float:
+    """count units of unit_l in series, each with its own two heads."""
+    return _whole(count, "a string") * rppd.ohm(sizes["unit_l"], RATIO_WIDTH_UM, temp_c)
+
+
+def segment_ohm(sizes: dict, rppd: Rppd, bit: int, temp_c: float = 27.0, rounded: bool = True) -> float:
+    """One trim segment: strings of units in parallel as drawn, or 2**bit LSB of the sized width."""
+    if not 0 <= bit < TRIM_BITS:
+        raise ValueError(f"trim bit {bit}")
+    if not rounded:
+        return rppd.ohm(sizes["rlsb_l"] * 2 ** bit, sizes["trim_w"], temp_c)
+    series, parallel = TRIM_SEGMENTS[bit]
+    return string_ohm(sizes, rppd, series, temp_c) / parallel
+
+
+def trim_ohm(sizes: dict, rppd: Rppd, code: int, temp_c: float = 27.0, rounded: bool = True) -> float:
+    """The common resistor: every segment whose bit is high. Only the sized design has a fixed
+    part RC0; in units it rounds to none."""
     if not 0 <= code < 2 ** TRIM_BITS:
         raise ValueError(f"trim code {code}")
-    total = rppd.ohm(sizes["rc0_l"], sizes["trim_w"], temp_c)
+    total = 0.0 if rounded else rppd.ohm(sizes["rc0_l"], sizes["trim_w"], temp_c)
     for bit in range(TRIM_BITS):
         if code >> bit & 1:
-            total += rppd.ohm(sizes["rlsb_l"] * 2 ** bit, sizes["trim_w"], temp_c)
+            total += segment_ohm(sizes, rppd, bit, temp_c, rounded)
     return total
+
+
+def resistors(sizes: dict, rppd: Rppd, code: int = 16, temp_c: float = 27.0, rounded: bool = True) -> dict:
+    """R1, each R2, RTOP, RBOT and the common resistor at a code, in ohm: strings of whole units
+    as drawn, or single devices of the sized lengths."""
+    names = {"r1": "r1", "r2": "r2", "top": "rtop", "bottom": "rbot"}
+    if rounded:
+        found = {key: string_ohm(sizes, rppd, unit_count(sizes, f"{name}_units"), temp_c) for key, name in names.items()}
+    else:
+        found = {key: rppd.ohm(sizes[f"{name}_l"], RATIO_WIDTH_UM, temp_c) for key, name in names.items()}
+    found["common"] = trim_ohm(sizes, rppd, code, temp_c, rounded)
+    return found
+
+
+def ptat_weight(values: dict) -> float:
+    """VREF per volt of delta VBE with equal branch currents: G (R2 + 2 Rc) / R1 + 2 RTOP / R1."""
+    gain = 1 + values["top"] / values["bottom"]
+    return (gain * (values["r2"] + 2 * values["common"]) + 2 * values["top"]) / values["r1"]
+
+
+def rounding(sizes: dict, rppd: Rppd, temp_c: float = 27.0) -> dict:
+    """What the units change against the sized lengths: R2/R1 and G as relative errors, and the
+    PTAT weight in trim codes of the sized design at code 16."""
+    sized = resistors(sizes, rppd, temp_c=temp_c, rounded=False)
+    drawn = resistors(sizes, rppd, temp_c=temp_c)
+    gain_sized = 1 + sized["top"] / sized["bottom"]
+    # One code adds one LSB to the common resistor, which both branch currents cross
+    code_weight = 2 * gain_sized * segment_ohm(sizes, rppd, 0, temp_c, rounded=False) / sized["r1"]
+    return {"ratio": (drawn["r2"] / drawn["r1"]) / (sized["r2"] / sized["r1"]) - 1,
+            "gain": (1 + drawn["top"] / drawn["bottom"]) / gain_sized - 1,
+            "weight_codes": (ptat_weight(drawn) - ptat_weight(sized)) / code_weight}
+
+
+def rounding_misses(sizes: dict, rppd: Rppd, temp_c: float = 27.0) -> list:
+    """The figures of rounding() that lie outside ROUNDING_TOLERANCES."""
+    found = rounding(sizes, rppd, temp_c)
+    return [name for name, tolerance in ROUNDING_TOLERANCES.items() if abs(found[name]) > tolerance]
 
 
 def _group_current(hbt, total_a, units, temp_c, area, shunt_ohm):
@@ -237,11 +315,8 @@ def core(sizes: dict, hbt: Hbt, rppd: Rppd, code: int = 16, temp_c: float = 27.0
     area_a and area_b scale the saturation current of the A and B groups, for mismatch.
     shunt_a_ohm and shunt_b_ohm are resistors from the top of each diode group to VSS.
     """
-    r1 = rppd.ohm(sizes["r1_l"], RATIO_WIDTH_UM, temp_c)
-    r2 = rppd.ohm(sizes["r2_l"], RATIO_WIDTH_UM, temp_c)
-    top = rppd.ohm(sizes["rtop_l"], RATIO_WIDTH_UM, temp_c)
-    bottom = rppd.ohm(sizes["rbot_l"], RATIO_WIDTH_UM, temp_c)
-    common = trim_ohm(sizes, rppd, code, temp_c)
+    values = resistors(sizes, rppd, code, temp_c)
+    r1, r2, top, bottom, common = (values[key] for key in ("r1", "r2", "top", "bottom", "common"))
 
     # The unknown is the current of R2B and R1. Equal voltage across both R2 gives R2A's
     # current less offset / R2; each shunt then takes its group's VBE over its resistance.
@@ -364,7 +439,7 @@ def simulate(folder: Path, name: str, code=16, temp=27, models=("tt",), offset_m
     deck = "\n".join([f"Hand check {name}", *kit_models(*models), f".temp {temp}", netlist, "Vdd vdd 0 3.3",
                       trims, "Vbias1 bias1 0 1.0", "Vbias2 bias2 0 1.0",
                       "xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 bias1 bias2 bandgap",
-                      ".control", "set wr_singlescale", "set wr_vecnames", control, ".endc", ".end", ""])
+                      ".control", OPERATING_POINT, "set wr_singlescale", "set wr_vecnames", control, ".endc", ".end", ""])
     run = folder / name
     run.mkdir()
     (run / ".spiceinit").write_text(spice_init())

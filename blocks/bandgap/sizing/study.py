@@ -57,7 +57,7 @@ def deck_text():
                      f"2 * floor(v(vcode) / {2 ** (bit + 1)} + 0.5e-3))" for bit in range(5))
     lines = ["* Bandgap trimmed at 27 C, written by blocks/bandgap/sizing/study.py",
              *[f".param {name} = {value}" for name, value in start.items()],
-             ".param vdd = 3.3", spice(sizes),
+             ".param vdd = 3.3", spice(sizes, rounded=False),
              "Vdd vdd 0 {vdd}", "Vcode vcode 0 16", bits,
              "Vbias1 bias1 0 1.0", "Vbias2 bias2 0 1.0",
              "Xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 bias1 bias2 bandgap",

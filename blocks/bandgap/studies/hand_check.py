@@ -86,7 +86,7 @@ def release_table(folder):
         sizes = hand.design_sizes()
         # The sense device copies the pass device at w_leg / w_pass
         copy = sizes["w_leg"] / sizes["w_pass"]
-        divider = DIVIDER_VC_V / rppd.ohm(sizes["rbot_l"], hand.RATIO_WIDTH_UM, temp)
+        divider = DIVIDER_VC_V / hand.resistors(sizes, rppd, temp_c=temp)["bottom"]
         passing = abs(figures["xmpass"])
         lines.append(f"| {corner} | {passing * 1e6:.3g} | {passing * copy * 1e6:.3g} | {abs(figures['xmth']) * 1e6:.3g}"
                      f" | {divider * copy * 1e6:.3g} | {abs(figures['xmcl']) * 1e6:.3g} |")

@@ -13,15 +13,15 @@ from pathlib import Path
 
 import numpy as np
 
-from blocks.bandgap.bench import read_table, step_from_response, step_levels, worst_rejection
+from blocks.bandgap.bench import OPERATING_POINT, read_table, step_from_response, step_levels, worst_rejection
 from porcell.sizing import kit_models, spice_init
 
 ROOT = Path(__file__).resolve().parents[3]
 NETLIST = ROOT / "build" / "netlist" / "bandgap.spice"
 RUNS = ROOT / "build" / "studies" / "bandgap_supply_check"
 # Trim codes that the sign-off run's trim search chose at each corner
-CORNERS = {"tt": (("tt",), 3.3, 27, 16), "slow_cold": (("ss", "wcs", "wcs", "wcs"), 3.0, 0, 15),
-           "fast_hot": (("ff", "bcs", "bcs", "bcs"), 3.6, 105, 17)}
+CORNERS = {"tt": (("tt",), 3.3, 27, 14), "slow_cold": (("ss", "wcs", "wcs", "wcs"), 3.0, 0, 13),
+           "fast_hot": (("ff", "bcs", "bcs", "bcs"), 3.6, 105, 15)}
 RIPPLE_V = 0.01
 RIPPLE_CYCLES = 40
 FITTED_CYCLES = 10
@@ -39,7 +39,7 @@ def deck(netlist, corner, supply, analysis, save):
         f"Supply check, {corner}", *kit_models(*models), f".temp {temp}", netlist,
         f"Vdd vdd 0 {supply}", trims, "Vbias1 bias1 0 1.0", "Vbias2 bias2 0 1.0",
         "xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 bias1 bias2 bandgap",
-        ".control", "set wr_singlescale", "set wr_vecnames", analysis, f"wrdata out.txt {save}", ".endc", ".end", ""])
+        ".control", OPERATING_POINT, "set wr_singlescale", "set wr_vecnames", analysis, f"wrdata out.txt {save}", ".endc", ".end", ""])
 
 
 def run(name, text, names):

@@ -36,10 +36,16 @@ Esecond third VSS second VSS 1
 Rthird third FB 1k
 Cfb FB VSS 3.1831p
 
-* Diode-connected HBT branches, the B units 54.75 mV under the A unit at 27 C
+* Diode-connected HBT branches, the B units 54.75 mV under the A unit at 27 C. NA is a net
+* of bandgap and NQ lies inside XCORE, as in the bandgap.
 Bna na VSS v = v(enable, VSS) * (0.68 - 2m * (temper - 27))
-Bnq nq VSS v = v(enable, VSS) * (0.68 - 2m * (temper - 27) - 54.75m * (temper + 273.15) / tzero)
+XCORE enable VSS bandgap_core
 .ends bandgap
+
+.subckt bandgap_core enable VSS
+.param tzero = 300.15
+Bnq nq VSS v = v(enable, VSS) * (0.68 - 2m * (temper - 27) - 54.75m * (temper + 273.15) / tzero)
+.ends bandgap_core
 
 * The loop's driver: a transconductance into its own output impedance and a series RC
 .subckt loop_driver d g s b
