@@ -1,6 +1,6 @@
 # Bandgap reference
 
-The bandgap gives the converter its 1.2 V reference and its bias currents from a 3.3 V supply. It is a Kuijk core on the 4:32 npn13G2 array, with a PTAT trim of five bits, a PMOS-input two-stage amplifier, a PMOS pass device and an rppd divider from VREF to the core. This note covers the schematic in `blocks/bandgap/bandgap.sch` and its core, the subcircuit `bandgap_core` in `blocks/bandgap/bandgap_core.sch`, which holds the HBT array, the ratio resistors, the trim and its switches. The layout comes in the next step, so every figure below was measured on the schematic.
+The bandgap gives the converter its 1.2 V reference and its bias currents from a 3.3 V supply. It is a Kuijk core on the 4:32 npn13G2 array, with a PTAT trim of five bits, a PMOS-input two-stage amplifier, a PMOS pass device and an rppd divider from VREF to the core. This note covers the schematic in `blocks/bandgap/bandgap.sch` and its core, the subcircuit `bandgap_core` in `blocks/bandgap/bandgap_core.sch`, which holds the HBT array, the ratio resistors, the trim and its switches. The core is laid out and signed off for DRC, LVS and extraction; the rest of the layout comes in the next step, so every figure of the bandgap's rows below was measured on the schematic.
 
 ## Circuit
 
@@ -252,13 +252,55 @@ The crossings of the passive corners against the HBT corners are not corners of 
 
 The trim brings the five crossings that ran from 8.7 to 60.7 ppm/K down to at most 6.7 ppm/K, on the schematic of resistor units. At slow_cold with res wcs and hbt bcs the `dc` bench ended an operating point at 0 C on a false point, and its check that the run finds the trim search's VREF again at 27 C stopped it (1.436 V against 1.201 V). Before the units, the six crossings ran from 29 to 38 ppm/K untrimmed and at most 5.6 ppm/K trimmed, at codes 13 and 19.
 
+## Layout of the core
+
+`blocks/bandgap/layout.py` draws `bandgap_core` from the primitives, and `make layouts` writes it to `build/gds/bandgap_core.gds`. The cell holds the 4:32 HBT array, one array of every ratio resistor and trim segment, and the five trim switches. The rest of the bandgap is still a schematic.
+
+| part | cell | contents |
+|---|---|---|
+| HBT array | `hbt_core` | `hbt_array` of 4 units QA on the centre of a 6 x 6 core and 32 units QB, a ring of 28 dummies, p+ ring |
+| resistor array | `rppd_core` | `rppd_rows`: 184 rppd units of 1 x 12.5 um in four rows of 49, a dummy at each end of every row, p+ ring |
+| trim switches | `switch0` to `switch4` | one sg13_hv nmos row each: four units of two 5 um fingers at 0.45 um, a dummy finger at each end, p+ ring |
+
+The resistor array holds R1, R2A, R2B, RTOP, RBOT and the five trim segments as groups of one pattern. The upper two rows are the lower two turned by 180 degrees about the array's centre, so every group is centred on both axes, and every other row is shifted by half a pitch so that the heads of two rows meet in the channel between them in different columns. A string climbs through the rows, turning in the channel between two rows, so it passes an inner row only with an odd number of units; every link of a string stays in a channel and no wire runs over a resistor body. Each group's two end nets leave on Metal3 through the left side of the ring.
+
+| group | units | lower two rows, outer and inner |
+|---|---|---|
+| R1 | 8 | 1, 3 |
+| R2A, R2B | 26 each | 6, 7 |
+| RTOP | 14 | 4, 3 |
+| RBOT | 94 | 24, 23 |
+| trim bit 0 | four units in parallel | 2, 0 |
+| trim bit 1 | two units in parallel | 1, 0 |
+| trim bit 2 | two strings of two in parallel | 0, 2 |
+| trim bit 3 | two units in series | 0, 1 |
+| trim bit 4 | four units in series | 1, 1 |
+
+`porcell.routing` wires the primitives through a bay of ten Metal4 trunks, one a net, between the switches on the left and the arrays on the right. The resistor array reaches the trunks on Metal3, and the HBT array's collector and base buses and the switches' tracks on Metal5, so that no two straps of one metal cross. Every strap is refused if it lands off its pins, comes closer than a space rule to another shape, or covers the groups of a declared matched array unevenly; both arrays are declared. The rings are joined on Metal1. The top cell labels VREF, NA and NB on their trunks, TRIMB0 to TRIMB4 on Metal2 beyond the switches, and VSS on a ring strap.
+
+The sign-off run of the results above (`signoff run signoff/bandgap.toml` on 2026-12-24) and `make check-layout` and `make check-rules` on the same layout gave:
+
+| check | result |
+|---|---|
+| drc | no violation |
+| lvs | 240 devices and 9 ports match |
+| pex | 1320 fF and 2528 resistors of wiring, `parasitics = "rc"` |
+| area | 21541 um2 |
+| centroid | every group of the seven array cells within 0.00 nm of its array's centre |
+| unit count | 17 groups, each as many units as the schematic names (DR-16) |
+| rings | seven ring cells closed, no device outside them |
+| LU.b | every N+ area within 4.475 um of a substrate tie |
+| wide metal | no violation |
+
+LVS compares the merged strings within 1%, and one unit of RBOT's 94 is 1.06%, so LVS would just see it; the own count sees any one unit of any group. `tests/test_bandgap_layout.py` takes a unit out of RBOT in a built core and the count fails.
+
 ## Sizing
 
 `porcell.sizing` varied R2 and RTOP with Optuna over the `dc`, `tc` and trim figures at the three corners, on the amplifier before the repair of the supply rejection. The repair left VREF at code 16 at 1.1992 V at tt and the chosen codes at 15 to 17, so the study was not run again. The report of the study, with its best and runner-up trials and the command that made it, is `blocks/bandgap/sizing/report.md`. The study simulates the sized lengths as single devices, which the resistor units then replaced; it was not run again on the units.
 
 ## Not built yet
 
-- The layout, and with it every row on extracted netlists.
+- The layout of the bandgap around its core, and with it every row on extracted netlists.
 - Curvature correction. The trimmed box TC is 6.25 to 6.97 ppm/K without it. At tt the bow alone, with the best slope taken out of the trimmed `tc` sweep of the sign-off run above, is 0.60 mV, or 4.7 ppm/K, against the 0.2 mV that the plan aims at. The plan's VBE/R current does not help where it is simplest to draw. `python blocks/bandgap/studies/curvature_shunt.py` puts an rppd resistor from the top of either diode group to VSS and computes the bow by hand: 0.655 mV without it, which the simulated 0.60 mV matches within 10%, and 0.659 to 0.894 mV with it across the A group or 0.668 to 0.698 mV across the B group, for lengths of 40000 to 12000 um. `tests/test_bandgap_hand.py` holds the hand model with such a shunt to ngspice: at 20000 um the shift of VREF is -17.1 mV across the A group and +13.0 mV across the B group in both, within 2%.
 - The RC filter on VREF. The stretch row `psrr_10meg` reads 35.9 to 37.0 dB and misses its 40 dB by 3 to 4 dB. A larger capacitor on VREF would close it but lowers the loop's second pole: 2.7 pF gave 43.6 dB at 10 MHz at tt with the phase margin down to 54 degrees, in a copy of an earlier step of the repair.
 - A start from VREF held low with the supply up. After the release VREF rises to near the supply for a few microseconds, because the compensation capacitor winds up while VREF is held. No row covers it; a clamp of D1B during the start-up would.
