@@ -65,7 +65,7 @@ Findings of the first plan
        against HBTs.
      - Partly. After the trim the box TC is 4.93 to 6.58 ppm/K at the three
        corners and 4.82 to 5.55 ppm/K at the six crossings of passives
-       against HBTs, all on the schematic (``studies/bandgap_crossings.py``).
+       against HBTs, all on the schematic (``blocks/bandgap/studies/crossings.py``).
        The trim LSB was widened after a 300-sample run left one sample at
        the end of the range. The converter's drift waits for the converter.
    * - DR-3
@@ -215,7 +215,7 @@ Findings of the second round
      - Own rows ``psrr_worst`` (at least 20 dB from DC to 10 MHz) and
        ``supply_step`` (at most 10 mV) at three corners. The fault
        ``trim_supply_filter_removed`` fails ``psrr_worst``.
-       ``studies/bandgap_supply_check.py`` measures both figures a second
+       ``blocks/bandgap/studies/supply_check.py`` measures both figures a second
        way.
      - Met on the schematic, 26.9 to 30.5 dB and 1.82 to 2.44 mV. The fault
        is caught at 17.7 dB. The rows wait for the layout.
