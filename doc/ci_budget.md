@@ -17,7 +17,7 @@ The run below is `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a cl
 | `linearity`, `power`, `conversion` | 24 | not run | no converter yet |
 | total | 56 | 836 | |
 
-The bandgap's sign-off took 361 s on two cores in the run that this table recorded before, when its ratio resistors were single devices. The schematic now holds 184 rppd units in place of 14 resistors, and the benches solve their operating points in runs of their own before each transient, with a transient of 100 us as ngspice's last fallback; the run does not separate the shares of the two. Its drc, lvs and pex of the core took 28 s of the 648 s. The bandgap's step now exceeds its plan of 8 minutes by 2.8 minutes, which the total still holds.
+The bandgap's sign-off took 361 s on two cores in the run that this table recorded before, when its ratio resistors were single devices. The core now holds 184 rppd units in place of its 11 resistors, and the benches solve their operating points in runs of their own before each transient, with a transient of 100 us as ngspice's last fallback; the run does not separate the shares of the two. Its drc, lvs and pex of the core took 28 s of the 648 s. The bandgap's step now exceeds its plan of 8 minutes by 2.8 minutes, which the total still holds.
 
 ## What is not known yet
 
