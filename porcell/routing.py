@@ -7,24 +7,15 @@ import klayout.db as db
 
 from porcell import tech
 from porcell.canvas import Canvas
+from porcell.passives import DUMMY_GROUP
 from porcell.primitives import Cell
-from porcell.tech import Rule, rule
+from porcell.tech import rule
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
-DUMMY_GROUP = "dummy"
 WIRE_STEP = 0.01            # widths and pad sides, so that both edges of a centred box stay on the grid
 # The groups of a matched array may differ in covered fraction by this part of the largest fraction
 COVERAGE_TOLERANCE = Fraction(1, 10 ** 6)
 
-# Rules that porcell.tech lacks, as the kit's drc/rule_decks/sg13g2_tech_default.json gives them
-ROUTING_RULES = {item.name: item for item in [
-    Rule("M1.d", 0.09, "Metal1 area, at least (um2)"),
-    Rule("Mn.d", 0.144, "Metal2 to Metal5 area, at least (um2)"),
-    Rule("V1.b1", 0.29, "Via1 space in an array of more than 3 rows and more than 3 columns"),
-    Rule("Vn.b1", 0.29, "Via2 to Via4 space in an array of more than 3 rows and more than 3 columns"),
-    Rule("Vn.c", 0.005, "Metal(n) enclosure of Via(n)"),
-    Rule("Vn.c1", 0.05, "Metal(n) endcap enclosure of Via(n)"),
-]}
 ARRAY_LINES = 3             # V1.b1 and Vn.b1 hold beyond this many rows and columns
 # Line widths above which the wide-line spaces hold (M1_e_w, Mn_e_w, M1_f_w, Mn_f_w of the deck)
 WIDER_THAN = {"M1.e": 0.30, "M1.f": 10.0, "Mn.e": 0.39, "Mn.f": 10.0}
@@ -32,10 +23,6 @@ WIDER_THAN = {"M1.e": 0.30, "M1.f": 10.0, "Mn.e": 0.39, "Mn.f": 10.0}
 
 class RoutingError(ValueError):
     pass
-
-
-def _rule(name: str) -> float:
-    return ROUTING_RULES[name].value if name in ROUTING_RULES else rule(name)
 
 
 def _metal_rules(metal: str) -> str:
@@ -224,8 +211,8 @@ def _check_width(layer: str, width) -> float:
     if width <= 0:
         raise RoutingError(f"{layer} width {width} um is not positive")
     name = f"{_metal_rules(layer)}.a"
-    if width < _rule(name) - 1e-9:
-        raise RoutingError(f"{layer} width {width} um is under {_rule(name)} um ({name})")
+    if width < rule(name) - 1e-9:
+        raise RoutingError(f"{layer} width {width} um is under {rule(name)} um ({name})")
     if abs(round(width / WIRE_STEP) * WIRE_STEP - width) > 1e-9:
         raise RoutingError(f"{layer} width {width} um is not a multiple of {WIRE_STEP} um")
     return round(width, 6)
@@ -354,11 +341,11 @@ class Router:
         for level in range(lower, upper):
             via = f"Via{level + 1}"
             family = _via_rules(via)
-            size = _dbu(_rule(f"{family}.a"))
+            size = _dbu(rule(f"{family}.a"))
             # The wider array space is kept both ways, though the rule asks it one way only
             big = rows > ARRAY_LINES and columns > ARRAY_LINES
             space_name = f"{family}.b1" if big else f"{family}.b"
-            pitch = size + _dbu(_rule(space_name))
+            pitch = size + _dbu(rule(space_name))
             arrays[via] = (columns * pitch - pitch + size, rows * pitch - pitch + size)
             for row in range(rows):
                 for column in range(columns):
@@ -389,14 +376,14 @@ class Router:
         """Width and height of a pad in dbu, checked against the enclosures, width and area."""
         step = _dbu(WIRE_STEP)
         area_name = f"{_metal_rules(metal)}.d"
-        least_area = round(_rule(area_name) / tech.DBU_UM ** 2)
+        least_area = round(rule(area_name) / tech.DBU_UM ** 2)
         width_name = f"{_metal_rules(metal)}.a"
         if pad is None:
             # Endcap enclosure on all four sides, then the shorter side grows to the area
-            width = max(arrays[via][0] + 2 * _dbu(_rule(endcap)) for via, _, endcap in enclosed)
-            height = max(arrays[via][1] + 2 * _dbu(_rule(endcap)) for via, _, endcap in enclosed)
-            width = max(width, _dbu(_rule(width_name)))
-            height = max(height, _dbu(_rule(width_name)))
+            width = max(arrays[via][0] + 2 * _dbu(rule(endcap)) for via, _, endcap in enclosed)
+            height = max(arrays[via][1] + 2 * _dbu(rule(endcap)) for via, _, endcap in enclosed)
+            width = max(width, _dbu(rule(width_name)))
+            height = max(height, _dbu(rule(width_name)))
             while width * height < least_area:
                 if width <= height:
                     width += step
@@ -414,17 +401,17 @@ class Router:
         for via, normal, endcap in enclosed:
             side_x = (width - arrays[via][0]) / 2
             side_y = (height - arrays[via][1]) / 2
-            if min(side_x, side_y) < _dbu(_rule(normal)):
+            if min(side_x, side_y) < _dbu(rule(normal)):
                 raise RoutingError(f"{size} encloses {via} by {_um(min(side_x, side_y))} um, under "
-                                   f"{_rule(normal)} um ({normal})")
-            if max(side_x, side_y) < _dbu(_rule(endcap)):
+                                   f"{rule(normal)} um ({normal})")
+            if max(side_x, side_y) < _dbu(rule(endcap)):
                 raise RoutingError(f"{size} has no pair of opposite sides that enclose {via} by "
-                                   f"{_rule(endcap)} um ({endcap})")
-        if min(width, height) < _dbu(_rule(width_name)):
-            raise RoutingError(f"{size} is narrower than {_rule(width_name)} um ({width_name})")
+                                   f"{rule(endcap)} um ({endcap})")
+        if min(width, height) < _dbu(rule(width_name)):
+            raise RoutingError(f"{size} is narrower than {rule(width_name)} um ({width_name})")
         if width * height < least_area:
             raise RoutingError(f"{size} has {round(width * height * tech.DBU_UM ** 2, 6)} um2, under "
-                               f"{_rule(area_name)} um2 ({area_name})")
+                               f"{rule(area_name)} um2 ({area_name})")
         return width, height
 
     def _draw(self, plan, pins) -> None:
@@ -459,7 +446,7 @@ class Router:
         else:
             spaces = [(f"{_via_rules(layer)}.b", 0.0)]
         for name, wider in spaces:
-            space = _dbu(_rule(name))
+            space = _dbu(rule(name))
             if wider:
                 # The deck also asks for a parallel run above 1 um (10 um for .f); any run counts here
                 half = _dbu(wider / 2)
@@ -473,7 +460,7 @@ class Router:
                     closest = min(found.each(), key=lambda pair: pair.distance())
                     raise RoutingError(f"{layer} at {_where(closest.bbox())} would come "
                                        f"{_um(closest.distance())} um from a shape off its pins, "
-                                       f"under {_rule(name)} um ({name})")
+                                       f"under {rule(name)} um ({name})")
 
     def _check_arrays(self, shapes) -> None:
         """Each layer of the new shapes covers the same fraction of every group's unit area of

@@ -15,7 +15,7 @@ PATTERN = f"{ROW}/{ROW[::-1]}"
 def resistance(heads, rows, letter, start, end):
     """Resistance between two nets of a group, each unit one ohm, from the head nets."""
     edges = [(heads[row, column, "bottom"], heads[row, column, "top"])
-             for row in (0, 1) for column, found in enumerate(rows[row]) if found == letter]
+             for row in range(len(rows)) for column, found in enumerate(rows[row]) if found == letter]
     nets = sorted({net for edge in edges for net in edge})
     index = {net: number for number, net in enumerate(nets)}
     laplacian = np.zeros((len(nets), len(nets)))
@@ -108,27 +108,8 @@ def test_four_rows_hold_every_group():
     heads = passives._row_heads(rows, FOUR, "VSS")
     for letter, resistor in FOUR.items():
         expected = resistor.series / resistor.parallel
-        found = resistance_of(heads, rows, letter, resistor.start, resistor.end)
+        found = resistance(heads, rows, letter, resistor.start, resistor.end)
         assert found == pytest.approx(expected), letter
-
-
-def resistance_of(heads, rows, letter, start, end):
-    edges = [(heads[row, column, "bottom"], heads[row, column, "top"])
-             for row in range(len(rows)) for column, found in enumerate(rows[row]) if found == letter]
-    nets = sorted({net for edge in edges for net in edge})
-    index = {net: number for number, net in enumerate(nets)}
-    laplacian = np.zeros((len(nets), len(nets)))
-    for one, two in edges:
-        i, j = index[one], index[two]
-        laplacian[i, i] += 1
-        laplacian[j, j] += 1
-        laplacian[i, j] -= 1
-        laplacian[j, i] -= 1
-    drive = np.zeros(len(nets))
-    drive[index[start]], drive[index[end]] = 1, -1
-    keep = [number for number in range(len(nets)) if number != index[end]]
-    voltages = np.linalg.solve(laplacian[np.ix_(keep, keep)], drive[keep])
-    return voltages[keep.index(index[start])]
 
 
 def test_four_rows_are_centred(tmp_path):

@@ -18,7 +18,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from blocks.bandgap.bench import OPERATING_POINT, with_offset
-from blocks.bandgap.circuit import TRIM_SEGMENTS
+from blocks.bandgap.circuit import A_UNITS, B_UNITS, RPPD_W, TRIM_BITS, TRIM_SEGMENTS
 from porcell.sizing import kit_models, load_parameters, spice_init
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -31,9 +31,7 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 ZERO_C_K = 273.15
 
-A_UNITS, B_UNITS = 4, 32
-TRIM_BITS = 5
-RATIO_WIDTH_UM = 1.0
+RATIO_WIDTH_UM = RPPD_W
 SHUNT_VBE_BOUND_V = 0.8
 
 # Mismatch of the kit's cards, per unit of area in um2 for the MOS threshold

@@ -9,7 +9,7 @@ from porcell import patterns, tech
 from porcell.canvas import Canvas
 from porcell.passives import Resistor, rppd_rows
 from porcell.primitives import RING_WIDTH, hbt_array, mos_array
-from porcell.routing import Pin, Router, place
+from porcell.routing import METALS, Pin, Router, place
 
 CELL = "bandgap_core"
 SWITCH_L = 0.45
@@ -167,10 +167,12 @@ def build(path=f"build/gds/{CELL}.gds"):
                 for value in (low, high)]
         router.strap(ends[0], ends[1], "Metal4", TRUNK_WIDTH)
         trunks[net] = Pin(net, "Metal4", (x - TRUNK_WIDTH / 2, low - 0.3, x + TRUNK_WIDTH / 2, high + 0.3))
+    # The stack comes first, so that the strap starts on a pin of its own metal: a strap knows
+    # its net's shapes only through its pins on that metal, and two straps of one net may meet.
     for net, found in reaches.items():
         for pin, layer in found:
             if pin.layer != layer:
-                stacked = router.via_stack(*pin.centre, *sorted((pin.layer, layer), key=_level), pins=[pin])
+                stacked = router.via_stack(*pin.centre, *sorted((pin.layer, layer), key=METALS.index), pins=[pin])
                 pin = Pin(net, layer, stacked[layer])
             router.strap(pin, trunks[net], layer, STRAP_WIDTH)
 
@@ -202,10 +204,6 @@ def build(path=f"build/gds/{CELL}.gds"):
         x1, y1, x2, y2 = trunks[net].box
         canvas.text("Metal4.text", net, (x1 + x2) / 2, y2 - 0.3)
     return canvas.write(path)
-
-
-def _level(metal):
-    return int(metal[-1])
 
 
 if __name__ == "__main__":
