@@ -6,6 +6,8 @@ from collections import Counter
 from fractions import Fraction
 
 DUMMY = "D"
+# Group letters in the order of a ratio's parts; the dummy's letter is no group's
+GROUP_LETTERS = [chr(code) for code in range(ord("A"), ord("Z") + 1) if chr(code) != DUMMY]
 
 
 class PatternError(ValueError):
@@ -80,7 +82,7 @@ def check_ratio(pattern: str, ratio) -> None:
     """The pattern holds the groups A, B, ... in exactly the given unit ratio."""
     ratio = _check_parts(ratio)
     found = counts(pattern)
-    letters = [chr(ord("A") + index) for index in range(len(ratio))]
+    letters = GROUP_LETTERS[:len(ratio)]
     if set(found) != set(letters):
         raise PatternError(f"pattern {pattern!r} holds groups {sorted(found)}, expected {letters}")
     scale = Fraction(found["A"], ratio[0])
@@ -105,9 +107,9 @@ def with_dummies(pattern: str, count: int = 1) -> str:
 
 
 def _letters(ratio) -> list:
-    if len(ratio) > 25:
+    if len(ratio) > len(GROUP_LETTERS):
         raise PatternError("too many groups")
-    return [chr(ord("A") + index) for index in range(len(ratio))]
+    return GROUP_LETTERS[:len(ratio)]
 
 
 def _spread(units: dict, length: int) -> str:

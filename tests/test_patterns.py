@@ -65,3 +65,15 @@ def test_hbt_cores_with_dummy_rings():
 def test_block_off_the_centre_fails(shape):
     with pytest.raises(PatternError):
         patterns.centred_block(*shape)
+
+
+def test_four_groups_skip_the_dummy_letter():
+    pattern = patterns.common_centroid((8, 16, 2, 2, 2))
+    assert patterns.counts(pattern) == {"A": 8, "B": 16, "C": 2, "E": 2, "F": 2}
+    assert patterns.DUMMY not in pattern
+    assert patterns.counts(patterns.interdigitated((1, 2, 2, 4))) == {"A": 1, "B": 2, "C": 2, "E": 4}
+
+
+def test_ratio_of_four_groups_refuses_a_dummy_as_group():
+    with pytest.raises(patterns.PatternError, match="expected"):
+        patterns.check_ratio("ABCDDCBA", (2, 2, 2, 2))
