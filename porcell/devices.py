@@ -138,10 +138,11 @@ def tap(canvas, x1, y1, x2, y2, kind: str) -> int:
     return len(columns) * len(rows)
 
 
-def draw_mos_row(canvas, row: MosRow, tracks: list, track_span: tuple, names=None) -> dict:
+def draw_mos_row(canvas, row: MosRow, tracks: list, track_span: tuple, names=None, marked=True) -> dict:
     """Draw the row in canvas coordinates (gate heads toward +y) with its track
     channel above; return the track centre of each net. names gives a unit letter's
-    group name on the marker, where it is not the letter itself."""
+    group name on the marker, where it is not the letter itself; an unmarked row
+    holds no matched group and gets no markers."""
     w, l = row.finger_w, row.finger_l
     track_of = {net: row.track_y(position) for position, net in enumerate(tracks)}
     missing = set(row.nets()) - set(track_of)
@@ -178,7 +179,7 @@ def draw_mos_row(canvas, row: MosRow, tracks: list, track_span: tuple, names=Non
 
     # Device groups
     index = 0
-    for letter in row.units:
+    for letter in row.units if marked else "":
         count = 1 if letter == DUMMY else 2
         left = row.gate_x(index) - l / 2
         right = row.gate_x(index + count - 1) + l / 2

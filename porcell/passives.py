@@ -280,12 +280,13 @@ def _margins(layout, cell, name: str) -> tuple:
 
 
 def cmim_array(name="cmim_array", ratio=(1, 2, 4), pattern=None, w=10.0, l=10.0, common="TOP",
-               ring_net="VSS"):
+               ring_net="VSS", names=None):
     """A grid of cap_cmim units of w x l um after a pattern whose first row is the top. The top
     plates of all units form one TopMetal1 sheet on the common net; each group's bottom plates
     are in parallel on its own net; the dummies' bottom plates lie on the ring net. A unit may
     be rectangular. Every unit has the same orientation, and the sheet ends as far beyond the
-    outer MIMs as the kit's PCell draws TopMetal1 in each axis."""
+    outer MIMs as the kit's PCell draws TopMetal1 in each axis. names maps a group letter to
+    its name on the markers, such as the schematic's."""
     if pattern is None:
         pattern = ringed(CMIM_CORE)
     rows = patterns.parse(pattern)
@@ -311,7 +312,8 @@ def cmim_array(name="cmim_array", ratio=(1, 2, 4), pattern=None, w=10.0, l=10.0,
     for column, row, letter in grid.units():
         x, y = grid.corner(column, row)
         canvas.place(unit, x, y)
-        _mark(canvas, DUMMY_GROUP if letter == patterns.DUMMY else letter, (x, y, x + w, y + l))
+        group = DUMMY_GROUP if letter == patterns.DUMMY else (names or {}).get(letter, letter)
+        _mark(canvas, group, (x, y, x + w, y + l))
 
     # Common top plate over every unit
     x1, y1, x2, y2 = grid.extent(*_margins(canvas.layout, unit, "TopMetal1"))
@@ -319,6 +321,8 @@ def cmim_array(name="cmim_array", ratio=(1, 2, 4), pattern=None, w=10.0, l=10.0,
     canvas.text("TopMetal1.text", common, (x1 + x2) / 2, (y1 + y2) / 2)
 
     frame = _dummy_plates(canvas, grid)
+    if common == ring_net:
+        _tie_sheet(canvas, grid, (y1, y2))
     bars = {letter: tech.snap(frame[0] - BAR_CLEARANCE - index * BAR_PITCH)
             for index, letter in enumerate(letters)}
     _group_lines(canvas, grid, letters, bars)
@@ -340,7 +344,8 @@ def cmim_array(name="cmim_array", ratio=(1, 2, 4), pattern=None, w=10.0, l=10.0,
             _ring_stack(canvas, left + (index + 0.5) * RING_STACK_PITCH, y, False, "Metal5")
 
     ports = [common] + letters + [ring_net]
-    return Cell(canvas, ports, _unit_counts("".join(rows)))
+    groups = {(names or {}).get(group, group): count for group, count in _unit_counts("".join(rows)).items()}
+    return Cell(canvas, ports, groups)
 
 
 class _CmimGrid:
@@ -394,6 +399,25 @@ def _dummy_plates(canvas, grid) -> tuple:
             canvas.box("Metal5", x - margin, y - grid.pitch_y + grid.l + margin, x + grid.w + margin,
                        y - margin)
     return left, bottom, right, top
+
+
+def _tie_sheet(canvas, grid, sheet) -> None:
+    """TopVia1 columns from the common sheet down to the dummy frame, in the gaps between the
+    units of the top and the bottom row, for a common net that is the ring net. The sheet may
+    end inside the outer MIMs, so each column keeps TV1.d to the sheet's ends."""
+    size, space, enclosure = rule("TV1.a"), rule("TV1.b"), rule("TV1.d")
+    for row in (0, len(grid.rows) - 1):
+        _, y = grid.corner(0, row)
+        low = max(y, sheet[0]) + enclosure
+        high = min(y + grid.l, sheet[1]) - enclosure
+        number = int((high - low + space) / (size + space))
+        first = low + (high - low - number * (size + space) + space) / 2
+        for column in range(len(grid.rows[0]) - 1):
+            x, _ = grid.corner(column, row)
+            middle = x + grid.w + (grid.pitch_x - grid.w) / 2
+            for index in range(number):
+                bottom = first + index * (size + space)
+                canvas.box("TopVia1", middle - size / 2, bottom, middle + size / 2, bottom + size)
 
 
 def _group_lines(canvas, grid, letters, bars) -> None:

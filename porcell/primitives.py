@@ -71,9 +71,11 @@ def mos_array(name, device, pattern, finger_w, finger_l, source, gates, drains, 
         right = straps[net] + STRAP_WIDTH / 2 + 0.05 if net in straps else width + 0.3
         return (-0.3, right)
 
-    # Lower row, gate heads up
+    # Lower row, gate heads up. Its tracks reach past the straps, so that a block can take
+    # every net at the array's right end without crossing a strap on Metal3.
     first = rows[0]
-    tracks = {0: draw_mos_row(canvas, first, first.nets(), {n: span(n) for n in first.nets()}, names)}
+    reach = tech.snap(max(straps.values()) + STRAP_WIDTH / 2 + 2 * STRAP_PITCH) if straps else width + 0.3
+    tracks = {0: draw_mos_row(canvas, first, first.nets(), {n: (-0.3, reach) for n in first.nets()}, names)}
     if len(rows) == 2:
         # Upper row turned over about its own axis, channel facing the lower one
         second = rows[1]
@@ -120,6 +122,56 @@ def mos_array(name, device, pattern, finger_w, finger_l, source, gates, drains, 
             group = (names or {}).get(group, group)
             groups[group] = groups.get(group, 0) + 1
     return Cell(canvas, list(ports), groups)
+
+
+def mos_rows(name, device, rows, ring_net, ports):
+    """Rows of unmatched sg13_hv devices inside one guard ring: each row a MosRow of its own
+    finger size, source and nets, with its track channel above it, labelled at its left end.
+    No row is a matched group, so none carries markers."""
+    if not isinstance(rows, (list, tuple)) or not rows:
+        raise DeviceError(f"{name} has no rows")
+    for row in rows:
+        if not isinstance(row, MosRow):
+            raise DeviceError(f"{row!r} of {name} is not a MosRow")
+        if row.device != device:
+            raise DeviceError(f"row {row.units!r} of {name} is {row.device}, not {device}")
+    canvas = Canvas(name)
+    labelled = set()
+    ring_tracks = []
+    y = 0.0
+    left = -0.3
+    for row in rows:
+        nets = row.nets()
+        canvas.transform = db.DCplxTrans(db.DVector(0, y))
+        tracks = draw_mos_row(canvas, row, nets, {net: (left, row.width + 0.3) for net in nets}, marked=False)
+        canvas.transform = db.DCplxTrans()
+        for net, track in tracks.items():
+            if net in ports:
+                canvas.text("Metal2.text", net, 0.0, y + track)
+                labelled.add(net)
+        if ring_net in tracks:
+            ring_tracks.append(tech.snap(y + tracks[ring_net]))
+        y = tech.snap(y + row.channel_top(len(nets)) + ROW_GAP + rule("Gat.c"))
+    missing = [net for net in ports if net != ring_net and net not in labelled]
+    if missing:
+        raise DeviceError(f"ports {missing} are on no track of {name}")
+
+    # Guard ring, each row's ring-net track joined to it
+    content = canvas.bbox()
+    inner = (content.left - RING_CLEARANCE, content.bottom - RING_CLEARANCE,
+             content.right + RING_CLEARANCE, content.top + RING_CLEARANCE)
+    outer = guard_ring(canvas, inner, "n" if device == "pmos" else "p", ring_net)
+    for track in ring_tracks:
+        canvas.box("Metal2", outer[0], track - TRACK_WIDTH / 2, left, track + TRACK_WIDTH / 2)
+        x = outer[0] + RING_WIDTH / 2
+        canvas.box("Via1", x - VIA / 2, track - VIA / 2, x + VIA / 2, track + VIA / 2)
+    if device == "pmos":
+        grow = max(rule("NW.e1"), rule("NW.c1"))
+        canvas.box("NWell", outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
+    else:
+        grow = rule("TGO.a")
+    canvas.box("ThickGateOx", outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
+    return Cell(canvas, list(ports), {})
 
 
 def current_mirror(name, device, ratio, pattern, finger_w, finger_l, rail="VSS"):

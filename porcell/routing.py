@@ -161,8 +161,9 @@ def _units(cell: Cell, shift: db.Trans) -> dict:
     return units
 
 
-def place(canvas, cell, x, y, name=None, nets=None) -> Placed:
-    """Copy a primitive into the block's layout as a subcell and place it unrotated at (x, y).
+def place(canvas, cell, x, y, name=None, nets=None, mirror=False) -> Placed:
+    """Copy a primitive into the block's layout as a subcell and place its origin at (x, y),
+    unrotated, or mirrored about the vertical axis through its origin.
     The copy keeps its markers but loses the texts on kit layers of its top cell, its labels.
     Nets maps ports to block nets; a port left out keeps its own name as its net."""
     _check_canvas(canvas)
@@ -185,8 +186,10 @@ def place(canvas, cell, x, y, name=None, nets=None) -> Placed:
         raise RoutingError(f"the block already holds a cell {name}; give this placement another name")
     if cell.canvas.layout.dbu != canvas.layout.dbu:
         raise RoutingError(f"{cell.name} is drawn in units of {cell.canvas.layout.dbu} um")
+    if not isinstance(mirror, bool):
+        raise RoutingError(f"mirror {mirror!r} is not true or false")
     x, y = tech.snap(x), tech.snap(y)
-    shift = db.Trans(_dbu(x), _dbu(y))
+    shift = db.Trans(db.Trans.M90 if mirror else db.Trans.R0, _dbu(x), _dbu(y))
     pins = _pins(cell, shift, nets)
     units = _units(cell, shift)
 
@@ -201,7 +204,7 @@ def place(canvas, cell, x, y, name=None, nets=None) -> Placed:
             shapes = target.shapes(index)
             for text in list(shapes.each(db.Shapes.STexts)):
                 shapes.erase(text)
-    canvas.place(target, x, y)
+    canvas.cell.insert(db.CellInstArray(target.cell_index(), shift))
     box = target.bbox().transformed(shift)
     return Placed(name, (_um(box.left), _um(box.bottom), _um(box.right), _um(box.top)), pins, units)
 

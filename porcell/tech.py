@@ -131,6 +131,10 @@ RULES = {rule.name: rule for rule in [
     Rule("Vn.b1", 0.29, "Via2 to Via4 space in an array of more than 3 rows and more than 3 columns"),
     Rule("Vn.c", 0.005, "Metal(n) enclosure of Via(n)"),
     Rule("Vn.c1", 0.05, "Metal(n) endcap enclosure of Via(n)"),
+    Rule("TV1.a", 0.42, "TopVia1 width"),
+    Rule("TV1.b", 0.42, "TopVia1 space"),
+    Rule("TV1.c", 0.10, "Metal5 enclosure of TopVia1"),
+    Rule("TV1.d", 0.42, "TopMetal1 enclosure of TopVia1"),
     # MIM capacitors
     Rule("MIM.g", 5625.0, "MIM area of one device, at most (um2)"),
     # Latch-up

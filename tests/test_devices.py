@@ -61,3 +61,43 @@ def test_hbt_array_holds_two_groups_only(tmp_path):
     with pytest.raises(PatternError, match="cannot hold"):
         hbt_array("h", (1, 4), "DDDDD/DBBBD/DBABD/DBBBD/DDDDD")
     assert not list(tmp_path.iterdir())
+
+
+def rows_of(device="nmos"):
+    from porcell.devices import MosRow
+    return [MosRow(device, 0.5, 0.45, "AB", "VSS", {"A": "IN", "B": "IN"}, {"A": "IN", "B": "OUT"}),
+            MosRow(device, 2.0, 4.0, "A", "NS", {"A": "IN"}, {"A": "OUT"})]
+
+
+def test_rows_of_unmatched_devices_label_every_net_of_each_row(tmp_path):
+    import klayout.db as db
+    from porcell import tech
+    from porcell.primitives import mos_rows
+
+    cell = mos_rows("rows", "nmos", rows_of(), "VSS", ["VSS", "IN", "OUT", "NS"])
+    path = cell.write(tmp_path / "rows.gds")
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    labels = [shape.text_string for shape in top.shapes(layout.find_layer(*tech.layer("Metal2.text"))).each()]
+    # IN and OUT lie on both rows, VSS and NS on one each
+    assert sorted(labels) == ["IN", "IN", "NS", "OUT", "OUT", "VSS"]
+    assert cell.groups == {}
+    assert layout.find_layer(*tech.MARKER) is None
+
+
+@pytest.mark.parametrize("rows, ports, message", [
+    ([], ["VSS"], "has no rows"),
+    (["AB"], ["VSS"], "is not a MosRow"),
+    (None, ["VSS", "IN", "OUT", "NS", "LOST"], "are on no track"),
+], ids=["no rows", "not a row", "port on no track"])
+def test_rows_of_unmatched_devices_refuse_bad_input(rows, ports, message):
+    from porcell.primitives import mos_rows
+    with pytest.raises(DeviceError, match=message):
+        mos_rows("rows", "nmos", rows_of() if rows is None else rows, "VSS", ports)
+
+
+def test_rows_of_one_kind_only():
+    from porcell.primitives import mos_rows
+    with pytest.raises(DeviceError, match="is pmos, not nmos"):
+        mos_rows("rows", "nmos", rows_of()[:1] + rows_of("pmos")[1:], "VSS", ["VSS"])

@@ -86,3 +86,25 @@ def test_post_fails_on_a_missing_or_garbled_log(tmp_path, log, message):
     assert run.returncode == 1
     assert run.stdout == ""
     assert run.stderr.startswith("passives_post: ") and message in run.stderr, run.stderr
+
+
+def count_on(cell, name):
+    import klayout.db as db
+    from porcell import tech
+    index = cell.canvas.layout.find_layer(*tech.layer(name))
+    return 0 if index is None else db.Region(cell.canvas.cell.begin_shapes_rec(index)).count()
+
+
+def test_common_sheet_on_the_ring_net_is_tied_to_the_frame():
+    # Two gaps in the top row and two in the bottom row of a 3 x 3 grid, each with a column of
+    # TopVia1; a sheet on another net gets none
+    tied = cmim_array("tied", ratio=(1,), pattern="DDD/DAD/DDD", w=10.0, l=10.0, common="VSS", ring_net="VSS")
+    apart = cmim_array("apart", ratio=(1,), pattern="DDD/DAD/DDD", w=10.0, l=10.0, common="TOP", ring_net="VSS")
+    assert count_on(apart, "TopVia1") == 0
+    vias = count_on(tied, "TopVia1")
+    assert vias > 0 and vias % 4 == 0
+
+
+def test_capacitor_groups_carry_their_names_on_the_markers():
+    cell = cmim_array(names={"A": "CA", "C": "CC"})
+    assert cell.groups == {"CA": 1, "B": 2, "CC": 4, "dummy": 18}

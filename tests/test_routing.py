@@ -103,6 +103,27 @@ def test_placement_names_and_instance_box():
     assert place(block, cell, 5.0, 2.0, name="pad2").pin("N").box == (5.0, 2.0, 6.0, 3.0)
 
 
+def test_mirrored_placement_turns_pins_markers_and_box_about_the_origin():
+    canvas = Canvas("marked")
+    canvas.box("Metal2", 1, 0, 2, 1)
+    canvas.text("Metal2.text", "N", 1.5, 0.5)
+    canvas.box("marker", 3, 0, 4, 1)
+    canvas.text("marker", "A", 3.5, 0.5)
+    block = Canvas("block")
+    placed = place(block, Cell(canvas, ["N"]), 10.0, 0.0, mirror=True)
+    assert placed.pin("N").box == (8.0, 0.0, 9.0, 1.0)
+    assert placed.units == {"A": [(6.0, 0.0, 7.0, 1.0)]}
+    assert placed.bbox == (6.0, 0.0, 9.0, 1.0)
+    instance = next(block.cell.each_inst())
+    assert instance.trans.is_mirror()
+
+
+@pytest.mark.parametrize("mirror", [1, "yes", None])
+def test_mirror_must_be_true_or_false(mirror):
+    with pytest.raises(RoutingError, match="not true or false"):
+        place(Canvas("block"), pad_cell("pad", "N"), 0, 0, mirror=mirror)
+
+
 def labelled(layer_of_box, label_layer, x, y, ports=("N",), net="N"):
     canvas = Canvas("bad")
     canvas.box(layer_of_box, 0, 0, 1, 1)
