@@ -458,3 +458,26 @@ def test_command_line_with_schematic(tmp_path):
     result = run(tmp_path / "absent.spice")
     assert result.returncode == 1
     assert result.stdout.splitlines()[-1].startswith("ERROR")
+
+
+@pytest.mark.parametrize("instances, passed", [(1, False), (2, True), (3, False)])
+def test_units_of_a_placed_subcircuit_count_once_for_each_instance(tmp_path, instances, passed):
+    # The layout draws 4 units of R1; the schematic's BLOCK places a core of 2 units of R1
+    path = resistor_string(tmp_path / "string.gds", 4)
+    core = ".subckt core A B VSS\nXR1_1 A M VSS rppd w=1u l=1u\nXR1_2 M B VSS rppd w=1u l=1u\n.ends\n"
+    placed = "".join(f"XCORE{index} A B VSS core\n" for index in range(instances))
+    netlist = tmp_path / "block.spice"
+    netlist.write_text(f".subckt BLOCK A B VSS\n{placed}.ends\n{core}")
+    report = check(path, schematic=netlist)
+    assert counted(report) == {"R1": (4, 2 * instances, passed)}
+    assert report.ignored == 0
+    assert report.passed is passed
+
+
+def test_a_subcircuit_that_places_itself_fails(tmp_path):
+    path = resistor_string(tmp_path / "string.gds", 2)
+    netlist = tmp_path / "block.spice"
+    netlist.write_text(".subckt BLOCK A B VSS\nXLOOP A B VSS loop\n.ends\n"
+                       ".subckt loop A B VSS\nXAGAIN A B VSS loop\n.ends\n")
+    with pytest.raises(CheckError, match="places itself"):
+        check(path, schematic=netlist)

@@ -365,3 +365,27 @@ def test_command_line_on_blocks(tmp_path):
     result = run(good, tmp_path / "absent.gds")
     assert result.returncode == 1
     assert result.stdout.splitlines()[-1].startswith("ERROR")
+
+
+@pytest.mark.parametrize("ring, passed", [(True, True), (False, False)])
+def test_unmarked_cell_with_its_own_ring(tmp_path, ring, passed):
+    # Unmatched devices drawn by a cell inside its own ring, beside the array cells
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("BLOCK")
+    place(top, ringed(layout, "HBT"), 0, 0)
+    rows = layout.create_cell("ROWS")
+    if ring:
+        track(rows, layer("Activ"), False)
+        track(rows, layer("Metal1"), False)
+        draw_contacts(rows)
+    draw_gate(rows, (9, 9, 11, 10), None)
+    place(top, rows, 0, 40)
+    path = tmp_path / "block.gds"
+    layout.write(str(path))
+    report = check(path)
+    assert report.passed is passed
+    if ring:
+        assert [item.cell for item in report.rings] == ["HBT", "ROWS"]
+    else:
+        assert report.strays == ("device in cell ROWS outside every ring near (10.000, 49.500)",)

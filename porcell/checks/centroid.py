@@ -280,7 +280,8 @@ def statements(path: Path, text: str) -> list:
 
 
 def schematic_units(path: Path, top: str) -> tuple:
-    """Units per group in the .subckt named after the top cell, and its other device lines.
+    """Units per group in the .subckt named after the top cell, with those of the subcircuits
+    that it places, once for each instance; and the count of its other device lines.
 
     Groups are keyed in upper case, each with the name as first written.
     """
@@ -291,11 +292,8 @@ def schematic_units(path: Path, top: str) -> tuple:
     except (OSError, UnicodeDecodeError) as error:
         raise CheckError(f"{path}: cannot read netlist: {error}") from None
 
-    units = {}
-    seen = set()
-    ignored = 0
-    found = False
-    # Names of the open .subckt blocks, outermost first
+    # Device lines of each .subckt: (line number, name, model)
+    bodies = {}
     blocks = []
     for number, line in statements(path, text):
         words = re.sub(r"\s*=\s*", "=", line).split()
@@ -304,40 +302,53 @@ def schematic_units(path: Path, top: str) -> tuple:
             if len(words) < 2:
                 raise CheckError(f"{path}:{number}: .subckt without a name")
             blocks.append(words[1])
-            if len(blocks) == 1 and words[1].upper() == top.upper():
-                if found:
-                    raise CheckError(f"{path}:{number}: .subckt {top} is defined twice")
-                found = True
+            if len(blocks) == 1:
+                if words[1].upper() in bodies:
+                    raise CheckError(f"{path}:{number}: .subckt {words[1]} is defined twice")
+                bodies[words[1].upper()] = []
             continue
         if keyword == ".ends":
             if not blocks:
                 raise CheckError(f"{path}:{number}: .ends outside any .subckt")
             blocks.pop()
             continue
-        if len(blocks) != 1 or blocks[0].upper() != top.upper() or keyword.startswith("."):
+        if len(blocks) != 1 or keyword.startswith("."):
             continue
-
-        # Device line of the top's .subckt
         name = words[0]
         positional = [word for word in words[1:] if "=" not in word]
         if not name[0].isalpha() or "=" in name or len(positional) < 2:
             raise CheckError(f"{path}:{number}: cannot read device line {line!r}, "
                              f"which needs a name, nets and a model")
-        if name.upper() in seen:
-            raise CheckError(f"{path}:{number}: instance {name} is listed twice")
-        seen.add(name.upper())
-        match = UNIT_INSTANCE.fullmatch(name)
-        if match is None or match.group(1).upper() == DUMMY.upper():
-            ignored += 1
-            continue
-        group = match.group(1)
-        known, count = units.get(group.upper(), (group, 0))
-        units[group.upper()] = (known, count + 1)
+        bodies[blocks[0].upper()].append((number, name, positional[-1]))
     if blocks:
         raise CheckError(f"{path}: .subckt {blocks[-1]} has no .ends")
-    if not found:
+    if top.upper() not in bodies:
         raise CheckError(f"{path}: no .subckt {top}")
-    return units, ignored
+
+    def count(cell, inside):
+        units, seen, ignored = {}, set(), 0
+        for number, name, model in bodies[cell]:
+            if name.upper() in seen:
+                raise CheckError(f"{path}:{number}: instance {name} is listed twice")
+            seen.add(name.upper())
+            if model.upper() in bodies and name[0].upper() == "X":
+                if model.upper() in inside:
+                    raise CheckError(f"{path}:{number}: .subckt {model} places itself")
+                below, _ = count(model.upper(), inside | {model.upper()})
+                for key, (known, number_below) in below.items():
+                    found, total = units.get(key, (known, 0))
+                    units[key] = (found, total + number_below)
+                continue
+            match = UNIT_INSTANCE.fullmatch(name)
+            if match is None or match.group(1).upper() == DUMMY.upper():
+                ignored += 1
+                continue
+            group = match.group(1)
+            known, total = units.get(group.upper(), (group, 0))
+            units[group.upper()] = (known, total + 1)
+        return units, ignored
+
+    return count(top.upper(), {top.upper()})
 
 
 def check(path, tolerance_um: float = TOLERANCE_UM, schematic=None) -> CentroidReport:

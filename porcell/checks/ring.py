@@ -212,6 +212,15 @@ def check_ring(layout: kdb.Layout, cell: kdb.Cell) -> tuple:
     return report, ring
 
 
+def own_gates(layout: kdb.Layout, cell: kdb.Cell) -> kdb.Region:
+    """Gates that the cell draws in its own shapes, not in its subcells."""
+    found = []
+    for name in ("GatPoly", "Activ"):
+        index = layout.find_layer(kdb.LayerInfo(*layer(name)))
+        found.append(kdb.Region() if index is None else kdb.Region(cell.shapes(index)))
+    return found[0] & found[1]
+
+
 def owners(layout: kdb.Layout, top: kdb.Cell, polygon: kdb.Polygon) -> list:
     """Names of the cells whose device layer shapes overlap the polygon, in top cell coordinates."""
     found = set()
@@ -240,6 +249,19 @@ def check(path) -> RingReport:
     else:
         cells = array_cells(path, layout, top)
     checked = [check_ring(layout, cell) for cell in cells]
+
+    # Cells of unmatched devices that draw their own gates inside a ring of their own
+    if cells != [top]:
+        below = set()
+        for cell in cells:
+            below |= set(cell.called_cells())
+        for cell in sorted((layout.cell(number) for number in top.called_cells()), key=lambda cell: cell.name):
+            if cell in cells or cell.cell_index() in below or own_gates(layout, cell).is_empty():
+                continue
+            report, ring = check_ring(layout, cell)
+            if ring is not None:
+                cells.append(cell)
+                checked.append((report, ring))
     rings = tuple(report for report, _ in checked)
     if [cell.cell_index() for cell in cells] == [top.cell_index()]:
         return RingReport(path, top.name, rings)
