@@ -7,7 +7,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 RING_CELLS := nmos_mirror_id pmos_mirror_cc nmos_pair_cc hbt_array_1x8 hbt_array_4x32 rppd_array cmim_array
 CELLS := $(RING_CELLS)
 CELL_GDS := $(CELLS:%=build/gds/%.gds)
-BLOCK_GDS := build/gds/bandgap_core.gds
+BLOCK_GDS := build/gds/bandgap_core.gds build/gds/bandgap.gds
 GDS := $(CELL_GDS) $(BLOCK_GDS)
 SCHEMATICS := $(CELLS:%=cells/primitives/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -17,7 +17,7 @@ BLOCK_CELLS := bandgap bandgap_core
 SCHEMATIC_bandgap_core := blocks/bandgap/bandgap_core.sch
 NETLISTS := $(BLOCK_CELLS:%=build/netlist/%.spice)
 
-.PHONY: all install layouts cell-layouts block-layouts schematics netlists check-layout check-cell-layout \
+.PHONY: all install layouts cell-layouts block-layouts floorplans schematics netlists check-layout check-cell-layout \
   check-block-layout check-rules test signoff clean
 
 all: layouts schematics netlists
@@ -46,6 +46,17 @@ build/gds/bandgap_core.gds: blocks/bandgap/layout.py blocks/bandgap/circuit.py b
   blocks/bandgap/sizing/sizes.toml blocks/bandgap/sizing/parameters.toml $(wildcard porcell/*.py) | $(VENV)/installed
 	PYTHONPATH=$(CURDIR) $(PYTHON) blocks/bandgap/layout.py $@
 
+build/gds/bandgap.gds: blocks/bandgap/top_layout.py blocks/bandgap/layout.py blocks/bandgap/circuit.py \
+  blocks/bandgap/make_sch.py blocks/bandgap/sizing/sizes.toml blocks/bandgap/sizing/parameters.toml \
+  $(wildcard porcell/*.py) | $(VENV)/installed
+	PYTHONPATH=$(CURDIR) $(PYTHON) blocks/bandgap/top_layout.py $@
+
+# The floorplan picture of the bandgap's design note, committed beside it
+floorplans: doc/bandgap_floorplan.png
+
+doc/bandgap_floorplan.png: build/gds/bandgap.gds blocks/bandgap/floorplan.py | $(VENV)/installed
+	PYTHONPATH=$(CURDIR) $(PYTHON) blocks/bandgap/floorplan.py $< $@
+
 schematics: $(SCHEMATICS)
 
 $(SCHEMATICS) &: cells/primitives/make_spice.py | $(VENV)/installed
@@ -60,6 +71,7 @@ check-cell-layout: cell-layouts
 # A block's core also has its units counted against its schematic (DR-16).
 check-block-layout: block-layouts netlists
 	$(PYTHON) -m porcell.checks.centroid --schematic build/netlist/bandgap_core.spice build/gds/bandgap_core.gds
+	$(PYTHON) -m porcell.checks.centroid --schematic build/netlist/bandgap.spice build/gds/bandgap.gds
 	$(PYTHON) -m porcell.checks.ring $(BLOCK_GDS)
 
 check-rules: layouts

@@ -25,6 +25,11 @@ SYMBOLS = {"core": "bandgap_core.sym", "nmos": "sg13g2_pr/sg13_hv_nmos.sym", "pm
 
 CMIM_F_PER_UM2 = 1.5e-15
 
+# Units of two fingers of the transistors of bandgap's matched arrays; every other transistor
+# is one unit
+MOS_UNITS = {"MIA": 4, "MIB": 4, "MLA": 2, "MLB": 2, "MT": 4, "MB3": 2, "MB4": 2,
+             "MCL": 8, "MPASS": 16, "MLEG1": 2, "MLEG2": 2, "MSENSE": 2}
+
 
 def um(value):
     if isinstance(value, str):
@@ -112,72 +117,84 @@ def core_devices(sizes, rounded=True):
 
 def devices(sizes, rounded=True):
     """(kind, name, parameters, pins) for every device of bandgap, with bandgap_core as one
-    instance XCORE."""
+    instance XCORE. Every transistor is drawn in units of two fingers, X<name>_<n>, and every
+    resistor and capacitor in units, as the layout draws them."""
     found = [("core", "XCORE", {}, dict(zip([port for port, _ in CORE_PORTS], CORE_PORTS_IN_BANDGAP)))]
 
     def mos(kind, name, drain, gate, source, bulk, width, length):
-        found.append((kind, name, {"w": um(width), "l": um(length), "ng": "1", "m": "1"},
-                      {"D": drain, "G": gate, "S": source, "B": bulk}))
+        # A device of one unit keeps its plain name
+        count = MOS_UNITS.get(name, 1)
+        for index in range(1, count + 1):
+            found.append((kind, f"X{name}_{index}" if count > 1 else f"X{name}",
+                          {"w": um(_times(width, 1 / count)), "l": um(length), "ng": "2", "m": "1"},
+                          {"D": drain, "G": gate, "S": source, "B": bulk}))
 
-    def rppd(name, one, two, length, width=RPPD_W):
-        found.append(("rppd", name, {"w": um(width), "l": um(length), "m": "1", "b": "0"},
-                      {"P": one, "M": two, "body": "VSS"}))
+    def string(name, one, two, count, length):
+        inner = [f"{name}_{index}" for index in range(1, count)]
+        nets = [one] + inner + [two]
+        for index in range(count):
+            found.append(("rppd", f"X{name}_{index + 1}", {"w": um(RPPD_W), "l": um(length), "m": "1", "b": "0"},
+                          {"P": nets[index], "M": nets[index + 1], "body": "VSS"}))
 
-    def cap(name, top, bottom, side):
-        found.append(("cmim", name, {"w": um(side), "l": um(side), "m": "1"}, {"c0": top, "c1": bottom}))
+    def caps(name, plate, count):
+        # The top plates are the array's common sheet on VSS
+        side = sizes["cap_unit_side"]
+        for index in range(1, count + 1):
+            found.append(("cmim", f"X{name}_{index}", {"w": um(side), "l": um(side), "m": "1"},
+                          {"c0": "VSS", "c1": plate}))
 
     # Trim inverters on the filtered VDDT. The switches' gates couple into the core, so their
     # inverters carry no current but leakage from the filter of XRF and XCF.
-    rppd("XRF", "VDD", "VDDT", sizes["rf_l"])
-    cap("XCF", "VDDT", "VSS", sizes["cf_side"])
+    string("RF", "VDD", "VDDT", sizes["rf_units"], sizes["bias_unit_l"])
+    caps("CF", "VDDT", sizes["cf_units"])
     for bit in reversed(range(TRIM_BITS)):
-        mos("pmos", f"XMTP{bit}", f"TRIMB{bit}", f"TRIM{bit}", "VDDT", "VDDT", 1.0, 0.45)
-        mos("nmos", f"XMTN{bit}", f"TRIMB{bit}", f"TRIM{bit}", "VSS", "VSS", 0.5, 0.45)
+        mos("pmos", f"MTP{bit}", f"TRIMB{bit}", f"TRIM{bit}", "VDDT", "VDDT", 1.0, 0.45)
+        mos("nmos", f"MTN{bit}", f"TRIMB{bit}", f"TRIM{bit}", "VSS", "VSS", 0.6, 0.45)
 
     # Amplifier bias, free of the core and of VDD: a PTAT current from XRB in a PMOS-NMOS loop.
     # The grounded-gate XMB0 only starts the loop; once VBN is up, XMS1 holds XMS2 off.
-    mos("pmos", "XMB3", "VBP", "VBP", "VDD", "VDD", sizes["w_tail"], sizes["l_tail"])
-    mos("pmos", "XMB4", "VBN", "VBP", "VDD", "VDD", sizes["w_tail"], sizes["l_tail"])
-    mos("nmos", "XMB1", "VBN", "VBN", "VSS", "VSS", sizes["w_bn"], sizes["l_bn"])
-    mos("nmos", "XMB2", "VBP", "VBN", "NRB", "VSS", sizes["w_bnk"], sizes["l_bn"])
-    rppd("XRB", "NRB", "VSS", sizes["rb_l"])
-    mos("pmos", "XMB0", "BS", "VSS", "VDD", "VDD", sizes["w_bias"], sizes["l_bias"])
-    mos("nmos", "XMS1", "BS", "VBN", "VSS", "VSS", 2.0, 1.0)
-    mos("nmos", "XMS2", "VBP", "BS", "VSS", "VSS", 0.5, 4.0)
+    mos("pmos", "MB3", "VBP", "VBP", "VDD", "VDD", sizes["w_tail"], sizes["l_tail"])
+    mos("pmos", "MB4", "VBN", "VBP", "VDD", "VDD", sizes["w_tail"], sizes["l_tail"])
+    mos("nmos", "MB1", "VBN", "VBN", "VSS", "VSS", sizes["w_bn"], sizes["l_bn"])
+    mos("nmos", "MB2", "VBP", "VBN", "NRB", "VSS", sizes["w_bnk"], sizes["l_bn"])
+    string("RB", "NRB", "VSS", sizes["rb_units"], sizes["bias_unit_l"])
+    mos("pmos", "MB0", "BS", "VSS", "VDD", "VDD", sizes["w_bias"], sizes["l_bias"])
+    mos("nmos", "MS1", "BS", "VBN", "VSS", "VSS", 2.0, 1.0)
+    mos("nmos", "MS2", "VBP", "BS", "VSS", "VSS", 0.6, 4.0)
 
-    # First stage: pmos pair on the two branch tops, nmos mirror load
-    mos("pmos", "XMT1", "TAIL", "VBP", "VDD", "VDD", sizes["w_tail"], sizes["l_tail"])
-    mos("pmos", "XMT2", "TAIL", "VBP", "VDD", "VDD", sizes["w_tail"], sizes["l_tail"])
-    mos("pmos", "XMIA", "D1A", "NA", "TAIL", "TAIL", sizes["w_in"], sizes["l_in"])
-    mos("pmos", "XMIB", "D1B", "NB", "TAIL", "TAIL", sizes["w_in"], sizes["l_in"])
-    mos("nmos", "XMLA", "D1A", "D1A", "VSS", "VSS", sizes["w_load"], sizes["l_load"])
-    mos("nmos", "XMLB", "D1B", "D1A", "VSS", "VSS", sizes["w_load"], sizes["l_load"])
+    # First stage: pmos pair on the two branch tops, nmos mirror load. The tail is the two
+    # copies of the bias current that XMT1 and XMT2 were, as one group of units.
+    mos("pmos", "MT", "TAIL", "VBP", "VDD", "VDD", _times(sizes["w_tail"], 2), sizes["l_tail"])
+    mos("pmos", "MIA", "D1A", "NA", "TAIL", "TAIL", sizes["w_in"], sizes["l_in"])
+    mos("pmos", "MIB", "D1B", "NB", "TAIL", "TAIL", sizes["w_in"], sizes["l_in"])
+    mos("nmos", "MLA", "D1A", "D1A", "VSS", "VSS", sizes["w_load"], sizes["l_load"])
+    mos("nmos", "MLB", "D1B", "D1A", "VSS", "VSS", sizes["w_load"], sizes["l_load"])
 
     # Second stage: a cascoded nmos into the diode XMCL, which the pass device and the legs
     # mirror. The diode holds the pass device's gate to VDD at every frequency, so the supply
     # does not reach VREF through the pass device. The cascode's gate sits on VREF.
-    mos("nmos", "XMCS", "CSD", "D1B", "VSS", "VSS", sizes["w_cs"], sizes["l_cs"])
-    mos("nmos", "XMCC", "GATE", "VREF", "CSD", "VSS", sizes["w_cc"], sizes["l_cc"])
-    mos("pmos", "XMCL", "GATE", "GATE", "VDD", "VDD", sizes["w_cl"], sizes["l_pass"])
+    mos("nmos", "MCS", "CSD", "D1B", "VSS", "VSS", sizes["w_cs"], sizes["l_cs"])
+    mos("nmos", "MCC", "GATE", "VREF", "CSD", "VSS", sizes["w_cc"], sizes["l_cc"])
+    mos("pmos", "MCL", "GATE", "GATE", "VDD", "VDD", sizes["w_cl"], sizes["l_pass"])
 
     # Dominant pole on the first stage's output, and a capacitor on VREF
-    cap("XCC", "D1B", "VSS", sizes["cc_side"])
-    cap("XCOUT", "VREF", "VSS", sizes["cout_side"])
+    caps("CC", "D1B", sizes["cc_units"])
+    caps("COUT", "VREF", sizes["cout_units"])
 
     # Pass device and the bias legs, which copy its current
-    mos("pmos", "XMPASS", "VREF", "GATE", "VDD", "VDD", sizes["w_pass"], sizes["l_pass"])
-    mos("pmos", "XMLEG1", "IBIAS1", "GATE", "VDD", "VDD", sizes["w_leg"], sizes["l_pass"])
-    mos("pmos", "XMLEG2", "IBIAS2", "GATE", "VDD", "VDD", sizes["w_leg"], sizes["l_pass"])
+    mos("pmos", "MPASS", "VREF", "GATE", "VDD", "VDD", sizes["w_pass"], sizes["l_pass"])
+    mos("pmos", "MLEG1", "IBIAS1", "GATE", "VDD", "VDD", sizes["w_leg"], sizes["l_pass"])
+    mos("pmos", "MLEG2", "IBIAS2", "GATE", "VDD", "VDD", sizes["w_leg"], sizes["l_pass"])
 
     # Start-up: a copy of the pass current against a threshold from the bias. Below it the
     # inverter pulls the gate down, and XMSD charges the first stage's output, which would
     # otherwise wait for a small error current to charge XCC.
-    mos("pmos", "XMSENSE", "X", "GATE", "VDD", "VDD", sizes["w_leg"], sizes["l_pass"])
-    mos("nmos", "XMTH", "X", "VBN", "VSS", "VSS", sizes["w_th"], sizes["l_bn"])
-    mos("pmos", "XMYP", "Y", "X", "VDD", "VDD", 1.0, 0.45)
-    mos("nmos", "XMYN", "Y", "X", "VSS", "VSS", 0.5, 0.45)
-    mos("nmos", "XMSU", "GATE", "Y", "VSS", "VSS", sizes["w_startup"], sizes["l_startup"])
-    mos("pmos", "XMSD", "D1B", "X", "VDD", "VDD", sizes["w_kick"], sizes["l_kick"])
+    mos("pmos", "MSENSE", "X", "GATE", "VDD", "VDD", sizes["w_leg"], sizes["l_pass"])
+    mos("nmos", "MTH", "X", "VBN", "VSS", "VSS", sizes["w_th"], sizes["l_bn"])
+    mos("pmos", "MYP", "Y", "X", "VDD", "VDD", 1.0, 0.45)
+    mos("nmos", "MYN", "Y", "X", "VSS", "VSS", 0.6, 0.45)
+    mos("nmos", "MSU", "GATE", "Y", "VSS", "VSS", sizes["w_startup"], sizes["l_startup"])
+    mos("pmos", "MSD", "D1B", "X", "VDD", "VDD", sizes["w_kick"], sizes["l_kick"])
     return found
 
 

@@ -3,12 +3,12 @@ two-row rppd array, and the trim switches, wired through a bay of Metal4 trunks.
 
 import sys
 
-from blocks.bandgap.circuit import SWITCH_FINGERS, SWITCH_UNITS, TRIM_BITS, TRIM_SEGMENTS
+from blocks.bandgap.circuit import CORE_PORTS, SWITCH_FINGERS, SWITCH_UNITS, TRIM_BITS, TRIM_SEGMENTS
 from blocks.bandgap.make_sch import sizes as design_sizes
 from porcell import patterns, tech
 from porcell.canvas import Canvas
 from porcell.passives import Resistor, rppd_rows
-from porcell.primitives import RING_WIDTH, hbt_array, mos_array
+from porcell.primitives import RING_WIDTH, Cell, hbt_array, mos_array
 from porcell.routing import METALS, Pin, Router, place
 
 CELL = "bandgap_core"
@@ -22,6 +22,7 @@ BAY_MARGIN = 2.0            # from a primitive's ring to the nearest trunk
 # Trunks from left to right: the switches' nets nearest the switches, the HBT array's nearest it
 TRUNKS = ["VS", "T1", "T2", "T3", "T4", "VC", "VREF", "NB", "NQ", "NA"]
 PORT_LABELS = ("VREF", "NA", "NB")
+PORT_REACH = 2.0            # of the ports' trunks above the arrays
 
 
 def resistors(chosen) -> dict:
@@ -105,7 +106,8 @@ def end_pin(pin: Pin, side: str, length: float = 0.6) -> Pin:
     return Pin(pin.net, pin.layer, box)
 
 
-def build(path=f"build/gds/{CELL}.gds"):
+def draw() -> Cell:
+    """bandgap_core as a cell that a block can place, labelled on its ports."""
     chosen = design_sizes()
     groups = resistors(chosen)
     canvas = Canvas(CELL)
@@ -157,11 +159,15 @@ def build(path=f"build/gds/{CELL}.gds"):
             if net in reaches:
                 reaches[net] += [(end_pin(pin, "right"), "Metal5") for pin in pins]
 
-    # Trunks, then the straps onto them
+    # Trunks, then the straps onto them. The ports' trunks run up past the arrays, where the
+    # block takes them.
     trunks = {}
+    top = tech.snap(max(placed_array.bbox[3], placed_hbt.bbox[3]) + PORT_REACH)
     for net, found in reaches.items():
         ys = [pin.centre[1] for pin, _ in found]
         low, high = min(ys) - 1.0, max(ys) + 1.0
+        if net in PORT_LABELS:
+            high = top
         x = trunk_x[net]
         ends = [Pin(net, "Metal4", (x - TRUNK_WIDTH / 2, value - 0.3, x + TRUNK_WIDTH / 2, value + 0.3))
                 for value in (low, high)]
@@ -203,7 +209,11 @@ def build(path=f"build/gds/{CELL}.gds"):
     for net in PORT_LABELS:
         x1, y1, x2, y2 = trunks[net].box
         canvas.text("Metal4.text", net, (x1 + x2) / 2, y2 - 0.3)
-    return canvas.write(path)
+    return Cell(canvas, [port for port, _ in CORE_PORTS])
+
+
+def build(path=f"build/gds/{CELL}.gds"):
+    return draw().write(path)
 
 
 if __name__ == "__main__":
