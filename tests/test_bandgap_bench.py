@@ -246,7 +246,15 @@ def test_step_excursion_rejects_broken_input(times, vref, up, down, low, high):
 @pytest.mark.parametrize("na, nq, peak", [([0.70, 0.72], [0.60, 0.65], 0.72), ([0.60, 0.65], [0.70, 0.73], 0.73)],
                          ids=["NA larger", "NQ larger"])
 def test_hbt_peak_reads_both_diode_groups(na, nq, peak):
-    assert bench.hbt_peak_v({"v(xdut.na)": np.array(na), "v(xdut.xcore.nq)": np.array(nq)}) == pytest.approx(peak)
+    assert bench.hbt_peak_v({"v(xdut.na)": np.array(na), "v(xdut.xcore.nq)": np.array(nq)},
+                            "xdut.xcore.nq") == pytest.approx(peak)
+
+
+def test_core_probes_follow_the_netlist():
+    # The schematic's netlist keeps the core as a subcircuit; an extraction is flat
+    assert bench.core_node(".subckt bandgap VDD\nXCORE VREF bandgap_core\n.ends\n"
+                           ".SUBCKT bandgap_core VREF\n.ends\n", "NQ") == "xdut.xcore.nq"
+    assert bench.core_node(EXTRACTED, "NQ") == "xdut.xcore_nq"
 
 
 TABLE = " temp-sweep          v(vref)             v(xdut.na)         \n" \
@@ -505,26 +513,106 @@ def test_supply_step_fails_when_vref_has_not_settled_before_the_down_step(tmp_pa
     assert "before the down step" in run.stderr
 
 
+def bandgap(devices):
+    """Device lines inside the bandgap's subcircuit, as xschem writes it."""
+    return (".subckt bandgap VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBIAS1 IBIAS2\n"
+            "*.PININFO VDD:B VSS:B VREF:O TRIM0:I TRIM1:I TRIM2:I TRIM3:I TRIM4:I IBIAS1:O IBIAS2:O\n"
+            + devices + ".ends bandgap\n")
+
+
 INPUT_PAIR = """XMIA D1A NA TAIL TAIL sg13_hv_pmos w=20u l=2u ng=4
 XMIB D1B NB TAIL TAIL sg13_hv_pmos w=20u l=2u ng=4
 """
+INPUT_UNITS = "".join(f"XMIA_{unit} D1A NA TAIL TAIL sg13_hv_pmos w=10u l=8u ng=2 m=1\n" for unit in range(1, 5)) \
+    + "".join(f"XMIB_{unit} D1B NB TAIL TAIL sg13_hv_pmos w=10u l=8u ng=2 m=1\n" for unit in range(1, 5))
 
 
 def test_offset_source_lies_in_series_with_the_gate_on_na():
-    shifted = bench.with_offset(INPUT_PAIR, -6)
-    assert "XMIA D1A NAOFFSET TAIL TAIL sg13_hv_pmos w=20u l=2u ng=4\nVOFFSET NAOFFSET NA -6m\n" in shifted
-    assert "XMIB D1B NB TAIL TAIL" in shifted
+    assert bench.with_offset(bandgap(INPUT_PAIR), -6) == bandgap(
+        "XMIA D1A NAOFFSET1 TAIL TAIL sg13_hv_pmos w=20u l=2u ng=4\n"
+        "VOFFSET1 NAOFFSET1 NA -6m\n"
+        "XMIB D1B NB TAIL TAIL sg13_hv_pmos w=20u l=2u ng=4\n")
 
 
-def test_offset_needs_the_input_device():
-    with pytest.raises(bench.BenchError, match="XMIA"):
-        bench.with_offset(INPUT_PAIR.replace("XMIA D1A NA", "XMIA D1A NB"), 6)
+def test_offset_moves_every_unit_of_the_input_device_to_one_source():
+    shifted = bench.with_offset(bandgap(INPUT_UNITS), 6).splitlines()[2:-1]
+    moved = [f"XMIA_{unit} D1A NAOFFSET1 TAIL TAIL sg13_hv_pmos w=10u l=8u ng=2 m=1" for unit in range(1, 5)]
+    assert shifted == moved + ["VOFFSET1 NAOFFSET1 NA 6m"] + INPUT_UNITS.splitlines()[4:]
+
+
+def test_offset_joins_continuation_lines_and_ignores_case():
+    netlist = bandgap("xmia_1 d1a na tail tail\n+ SG13_HV_PMOS w=10u l=8u ng=2 m=1\n"
+                      "XMB3_1 VBP VBP VDD VDD sg13_hv_pmos w=2u\n+ l=4u ng=2 m=1\n")
+    assert bench.with_offset(netlist, 6).splitlines()[2:-1] == [
+        "xmia_1 d1a NAOFFSET1 tail tail SG13_HV_PMOS w=10u l=8u ng=2 m=1", "VOFFSET1 NAOFFSET1 na 6m",
+        "XMB3_1 VBP VBP VDD VDD sg13_hv_pmos w=2u", "+ l=4u ng=2 m=1"]
+
+
+# A flattened extraction of the bandgap in Magic's form, cut down to the input pair and the
+# second stage. Pieces of a net carry its name in any case, alone or with a suffix after "__".
+EXTRACTED = """* bandgap, extracted by Magic
+.subckt bandgap VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBIAS1 IBIAS2
+X0 net_72_42_109_53 net_90_42_96_6 VSS__label3xt127 rppd l=12.5u w=1u b=0 postsim=1
+X1 D1A__a_5200_8400t0 NA__a_5210_8420t2 tail__a_5200_8380t1 tail__a_5200_8380t1 sg13_hv_pmos ad=2.9p pd=10.58u as=1.7p ps=5.34u w=5u l=8u pre_layout=0
+X2 D1A__a_5200_8400t0 na__a_5210_8420t2 tail__a_5200_8380t4 tail__a_5200_8380t1 sg13_hv_pmos ad=1.7p pd=5.34u as=2.9p ps=10.58u w=5u l=8u pre_layout=0
+X3 d1a__a_6400_8400t0 NA tail__a_6400_8380t1 tail__a_6400_8380t1 sg13_hv_pmos ad=2.9p pd=10.58u as=1.7p ps=5.34u w=5u l=8u pre_layout=0
+X4 D1B__a_7600_8400t0 NB__a_7610_8420t2 tail__a_7600_8380t1 tail__a_7600_8380t1 sg13_hv_pmos ad=2.9p pd=10.58u as=1.7p ps=5.34u w=5u l=8u pre_layout=0
+X5 net_30_12_40_2 NA__a_5210_8420t5 tail__a_5200_8380t1 tail__a_5200_8380t1 sg13_hv_pmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=2u l=4u pre_layout=0
+X6 D1A__a_5200_8400t3 NA__a_5210_8420t2 VSS__label3xt40 VSS__label3xt40 sg13_hv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=20u pre_layout=0
+X7 gate__a_900_400t2 VREF__label0xt3 csd__a_900_380t0 VSS__label3xt5 sg13_hv_nmos ad=0.28p pd=1.56u as=0.5p ps=3u w=1u l=1u pre_layout=0
+X8 gate__a_900_400t2 vref__a_905_410t1 csd__a_900_380t3 VSS__label3xt5 sg13_hv_nmos ad=0.28p pd=1.56u as=0.5p ps=3u w=1u l=1u pre_layout=0
+X9 GATE GATE VDD__label1xt2 VDD__label1xt2 sg13_hv_pmos ad=1.1p pd=6.38u as=1.1p ps=6.38u w=2.5u l=4u pre_layout=0
+X10 VREF__a_1200_300t0 GATE__label7xt2 VDD__label1xt9 VDD__label1xt9 sg13_hv_pmos ad=8.5p pd=41.7u as=8.5p ps=41.7u w=20u l=4u pre_layout=0
+Rw0 NA NA__a_5210_8420t2 3.21
+Rw1 NA__a_5210_8420t2 NA__a_5210_8420t5 1.8
+Rw2 GATE gate__a_900_400t2 4.44
+Rw3 GATE GATE__label7xt2 2.01
+Cw0 NA__a_5210_8420t2 NB__a_7610_8420t2 1.06263e-15
+.ends bandgap
+"""
+
+
+def replaced(text, changes):
+    """The text with whole lines replaced, each of which must be there once."""
+    lines = text.splitlines()
+    for old, new in changes.items():
+        assert lines.count(old) == 1, old
+        lines[lines.index(old)] = new
+    return "\n".join(lines) + "\n"
+
+
+def test_offset_on_the_extracted_netlist_gets_a_source_for_each_piece_of_na():
+    devices = {line.split()[0]: line for line in EXTRACTED.splitlines()}
+    shifted = bench.with_offset(EXTRACTED, 6)
+    # X5 is a pmos on NA that does not drive D1A, X6 an nmos
+    expected = replaced(EXTRACTED, {
+        devices["X1"]: devices["X1"].replace(" NA__a_5210_8420t2 ", " NAOFFSET1 "),
+        devices["X2"]: devices["X2"].replace(" na__a_5210_8420t2 ", " NAOFFSET1 "),
+        devices["X3"]: devices["X3"].replace(" NA ", " NAOFFSET2 ") + "\nVOFFSET1 NAOFFSET1 NA__a_5210_8420t2 6m"
+                                                                    "\nVOFFSET2 NAOFFSET2 NA 6m"})
+    assert shifted == expected
+
+
+def test_offset_leaves_a_pmos_on_na_that_drives_another_node():
+    netlist = bandgap(INPUT_PAIR + "XMX NB NA TAIL TAIL sg13_hv_pmos w=2u l=4u ng=2 m=1\n")
+    assert bench.with_offset(netlist, 6).splitlines()[-2] == "XMX NB NA TAIL TAIL sg13_hv_pmos w=2u l=4u ng=2 m=1"
+
+
+@pytest.mark.parametrize("netlist, message", [
+    (bandgap(INPUT_PAIR.replace("XMIA D1A NA", "XMIA D1A NB")), "no input device"),
+    (bandgap(INPUT_PAIR.replace("sg13_hv_pmos", "sg13_hv_nmos")), "no input device"),
+    (".subckt bandgap_core VREF NA NB VSS\n" + INPUT_PAIR + ".ends bandgap_core\n", "no .subckt bandgap"),
+    (bandgap(INPUT_UNITS.replace("XMIA_2 D1A NA TAIL TAIL", "XMIA_2 D1A NA TAIL")), "four nets"),
+], ids=["gate elsewhere", "nmos", "other subcircuit", "garbled"])
+def test_offset_needs_the_input_device(netlist, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.with_offset(netlist, 6)
 
 
 def test_startup_offset_fails_on_a_netlist_without_the_input_device(tmp_path):
     run = command(tmp_path, "startup_offset", STUB, offset_mv="6")
     assert run.returncode == 1
-    assert "no input device XMIA" in run.stderr
+    assert "no input device" in run.stderr
 
 
 @pytest.mark.parametrize("offset_mv", [None, "", "6x", "nan"], ids=["missing", "empty", "garbled", "nan"])
@@ -680,31 +768,109 @@ XMCC GATE VREF CSD VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
 XMCL GATE GATE VDD VDD sg13_hv_pmos w=20u l=4u ng=1 m=1
 XMPASS VREF GATE VDD VDD sg13_hv_pmos w=40u l=4u ng=1 m=1
 """
+DRIVER_UNITS = """XMCS_1 CSD D1B VSS VSS sg13_hv_nmos w=8u l=2u ng=2 m=1
+XMCS_2 CSD D1B VSS VSS sg13_hv_nmos w=8u l=2u ng=2 m=1
+XMCC_1 GATE VREF CSD VSS sg13_hv_nmos w=2u l=1u ng=2 m=1
+XMCC_2 GATE VREF CSD VSS sg13_hv_nmos w=2u l=1u ng=2 m=1
+XMCL_1 GATE GATE VDD VDD sg13_hv_pmos w=2.5u l=4u ng=2 m=1
+XMPASS_1 VREF GATE VDD VDD sg13_hv_pmos w=5u l=4u ng=2 m=1
+"""
 
 
 def test_the_loop_opens_between_the_cascode_and_the_pass_device():
-    opened = bench.opened_loop(DRIVERS, 1, 0)
-    assert opened.splitlines() == [
-        "XMCS CSD D1B VSS VSS sg13_hv_nmos w=16u l=2u ng=1 m=1",
-        "XMCC GATEAMP VREF CSD VSS sg13_hv_nmos w=2u l=1u ng=1 m=1",
-        "VLOOP GATE GATEAMP dc 0 ac 1",
-        "ILOOP 0 GATE dc 0 ac 0",
-        "XMCL GATE GATE VDD VDD sg13_hv_pmos w=20u l=4u ng=1 m=1",
-        "XMPASS VREF GATE VDD VDD sg13_hv_pmos w=40u l=4u ng=1 m=1"]
+    opened, piece = bench.opened_loop(bandgap(DRIVERS), 1, 0)
+    assert piece == "GATE"
+    assert opened == bandgap("""XMCS CSD D1B VSS VSS sg13_hv_nmos w=16u l=2u ng=1 m=1
+XMCC GATEAMP VREF CSD VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
+VLOOP GATE GATEAMP dc 0 ac 1
+ILOOP 0 GATE dc 0 ac 0
+XMCL GATE GATE VDD VDD sg13_hv_pmos w=20u l=4u ng=1 m=1
+XMPASS VREF GATE VDD VDD sg13_hv_pmos w=40u l=4u ng=1 m=1
+""")
+    assert bench.loop_probes(piece)["gate_re"] == "real(v(xdut.gate))"
+
+
+def test_the_loop_opens_at_every_unit_of_the_cascode():
+    opened, piece = bench.opened_loop(bandgap(DRIVER_UNITS), 0, 1)
+    assert piece == "GATE"
+    assert opened.splitlines()[2:-1] == DRIVER_UNITS.splitlines()[:2] + [
+        "XMCC_1 GATEAMP VREF CSD VSS sg13_hv_nmos w=2u l=1u ng=2 m=1",
+        "XMCC_2 GATEAMP VREF CSD VSS sg13_hv_nmos w=2u l=1u ng=2 m=1",
+        "VLOOP GATE GATEAMP dc 0 ac 0", "ILOOP 0 GATE dc 0 ac 1"] + DRIVER_UNITS.splitlines()[4:]
+
+
+def test_the_loop_opens_at_the_piece_of_gate_on_the_extracted_drains():
+    devices = {line.split()[0]: line for line in EXTRACTED.splitlines()}
+    opened, piece = bench.opened_loop(EXTRACTED, 1, 0)
+    assert piece == "gate__a_900_400t2"
+    assert opened == replaced(EXTRACTED, {
+        devices["X7"]: devices["X7"].replace("X7 gate__a_900_400t2 ", "X7 GATEAMP "),
+        devices["X8"]: devices["X8"].replace("X8 gate__a_900_400t2 ", "X8 GATEAMP ")
+        + "\nVLOOP gate__a_900_400t2 GATEAMP dc 0 ac 1\nILOOP 0 gate__a_900_400t2 dc 0 ac 0"})
+    # The node named GATE lies beyond Rw2, so the probes read the piece itself
+    probes = bench.loop_probes(piece)
+    assert (probes["gate_re"], probes["gate_im"]) == ("real(v(xdut.gate__a_900_400t2))",
+                                                      "imag(v(xdut.gate__a_900_400t2))")
+
+
+def test_the_loop_opens_a_finger_whose_drain_is_named_its_source():
+    # Magic may write a finger's drain in the source's place
+    line = "X8 gate__a_900_400t2 vref__a_905_410t1 csd__a_900_380t3 VSS__label3xt5"
+    swapped = EXTRACTED.replace(line, "X8 csd__a_900_380t3 vref__a_905_410t1 gate__a_900_400t2 VSS__label3xt5")
+    opened, piece = bench.opened_loop(swapped, 1, 0)
+    assert piece == "gate__a_900_400t2"
+    assert "X8 csd__a_900_380t3 vref__a_905_410t1 GATEAMP VSS__label3xt5" in opened
+    assert "X7 GATEAMP VREF__label0xt3 csd__a_900_380t0" in opened
+
+
+def test_offset_moves_a_finger_whose_drain_is_named_its_source():
+    line = "X3 d1a__a_6400_8400t0 NA tail__a_6400_8380t1 tail__a_6400_8380t1"
+    swapped = EXTRACTED.replace(line, "X3 tail__a_6400_8380t1 NA d1a__a_6400_8400t0 tail__a_6400_8380t1")
+    assert "X3 tail__a_6400_8380t1 NAOFFSET2 d1a__a_6400_8400t0" in bench.with_offset(swapped, 6)
+
+
+def test_the_loop_refuses_drains_on_two_pieces_of_gate():
+    netlist = EXTRACTED.replace("X8 gate__a_900_400t2 ", "X8 GATE__a_960_400t0 ")
+    with pytest.raises(bench.BenchError, match=r"gate__a_900_400t2 \(X7\); GATE__a_960_400t0 \(X8\)"):
+        bench.opened_loop(netlist, 1, 0)
 
 
 @pytest.mark.parametrize("netlist, message", [
-    (DRIVERS.replace("XMCC GATE VREF", "XMCC VREF GATE"), "XMCC does not drive GATE"),
-    (DRIVERS.replace("XMCC GATE VREF CSD VSS sg13_hv_nmos w=2u l=1u ng=1 m=1\n", ""), "no XMCC"),
-    (DRIVERS + "XMCC GATE VREF CSD VSS sg13_hv_nmos w=2u l=1u ng=1 m=1\n", "two devices XMCC"),
-], ids=["wrong pin", "missing", "twice"])
-def test_the_loop_needs_its_driver_once_on_gate(netlist, message):
+    (bandgap(DRIVERS.replace("XMCC GATE VREF", "XMCC VREF GATE")), "no sg13_hv_nmos"),
+    (bandgap(DRIVERS.replace("XMCC GATE VREF CSD VSS sg13_hv_nmos w=2u l=1u ng=1 m=1\n", "")), "no sg13_hv_nmos"),
+    (bandgap(DRIVERS.replace("XMCC GATE VREF CSD VSS sg13_hv_nmos", "XMCC GATE VREF CSD VSS sg13_hv_pmos")),
+     "no sg13_hv_nmos"),
+    (bandgap(INPUT_UNITS), "no sg13_hv_nmos"),
+    (DRIVERS, "no .subckt bandgap"),
+    (bandgap(DRIVER_UNITS.replace("XMCC_2 GATE VREF CSD VSS", "XMCC_2 GATE VREF CSD")), "four nets"),
+    (bandgap(DRIVERS.replace("XMCC GATE VREF CSD VSS", "XMCC GATE VREF CSD w=2u")), "four nets"),
+], ids=["wrong pins", "missing", "pmos", "no driver at all", "no subcircuit", "garbled", "parameter for a net"])
+def test_the_loop_needs_its_driver_on_gate(netlist, message):
     with pytest.raises(bench.BenchError, match=message):
         bench.opened_loop(netlist, 1, 0)
 
 
-def test_loop_figures_of_the_stub_against_its_elements():
-    figures = simulate("loop", "--corner", "tt")["tt"]
+def stub_with_a_kit_driver(tmp_path, piece):
+    """The stand-in with its loop's driver under the kit nmos's name, its gate on a piece of VREF
+    and its drain on the given piece of GATE. The command's header holds no kit models, and the
+    piece of VREF stays apart from VREF, which keeps the loop apart from the rest."""
+    text = STUB.read_text()
+    for old, new in (("XMCC GATE FB VSS VSS loop_driver", "XMCC GATE FB VSS VSS sg13_hv_nmos"),
+                     (".subckt loop_driver ", ".subckt sg13_hv_nmos ")):
+        assert old in text
+        text = text.replace(old, new)
+    text = re.sub(r"\bGATE\b", piece, re.sub(r"\bFB\b", "VREF__fb", text))
+    path = tmp_path / "bandgap.spice"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("piece", ["GATE", "gate__a_346_2964t3"], ids=["schematic", "extracted"])
+def test_loop_figures_of_the_stub_against_its_elements(tmp_path, piece):
+    run = command(tmp_path, "loop", stub_with_a_kit_driver(tmp_path, piece))
+    assert run.returncode == 0, run.stderr
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M)}
+    assert f"real(v(xdut.{piece.lower()}))" in (tmp_path / "run" / "loop_voltage.sp").read_text()
     # The stub's loop: 100 uS into 1 MOhm and 1 pF beside 20 kOhm and 0.5 pF, 0.5 pF of load,
     # and poles at 5 MHz and 50 MHz; the same sum on a fine sweep
     fine = np.logspace(0, 9, 9 * 20000 + 1)

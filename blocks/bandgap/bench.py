@@ -8,6 +8,7 @@ import subprocess
 import sys
 import tempfile
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 from scipy.special import sici
@@ -46,10 +47,9 @@ SETTLED_V = 1e-3
 LOOP_FIRST_HZ = 1
 LOOP_LAST_HZ = 1e9
 LOOP_POINTS_PER_DECADE = 40
-LOOP_DRIVERS = ("XMCC",)
-LOOP_NODES = {"gate_re": "real(v(xdut.gate))", "gate_im": "imag(v(xdut.gate))",
-              "driver_re": "real(v(xdut.gateamp))", "driver_im": "imag(v(xdut.gateamp))",
-              "series_re": "real(i(v.xdut.vloop))", "series_im": "imag(i(v.xdut.vloop))"}
+
+# The benches find their devices among these by kind and connections
+KIT_MOSFETS = ("sg13_hv_nmos", "sg13_hv_pmos")
 
 # Start-up
 SETTLE_BAND = 0.005
@@ -67,8 +67,9 @@ TRIM_BITS = 5
 # or end on a false one (VREF near 0 V or 0.97 V) that a transient leaves at once, and so did
 # ngspice's last fallback, a transient from the supplies. A fallback transient of 100 us found the
 # right points. Its supplies start at full value: a ramp time would ramp every later transient too.
-# KLU found more points without it but failed some mismatch samples and slowed some start-up
-# transients fiftyfold.
+# On the schematic, KLU found more points without it but failed some mismatch samples and slowed
+# some start-up transients fiftyfold. The extraction runs with KLU, which its configuration sets,
+# because the default solver took minutes for one trim search on it.
 OPERATING_POINT = "optran 0 1 1 100n 100u 0"
 NGSPICE_ERROR = re.compile(r"^\s*error\b|aborted|interrupted|timestep too small|doanalyses", re.IGNORECASE)
 
@@ -296,7 +297,7 @@ def margins(frequencies, gains) -> dict:
 
 def injection_ratios(voltage_run: dict, current_run: dict):
     """Frequencies and the return ratios of the voltage and the current injection, from the tables
-    of the two AC runs (LOOP_NODES and frequency)."""
+    of the two AC runs (frequency and the vectors of loop_probes)."""
     frequencies = np.asarray(voltage_run["frequency"])
     if np.shape(current_run["frequency"]) != frequencies.shape or not np.allclose(
             current_run["frequency"], frequencies, rtol=1e-9, atol=0):
@@ -313,43 +314,170 @@ def injection_ratios(voltage_run: dict, current_run: dict):
     return frequencies, -driver / gate, -from_driver / into_load
 
 
-def opened_loop(netlist: str, voltage: float, current: float) -> str:
-    """The netlist with the loop opened at GATE for Middlebrook's double injection.
+def loop_probes(piece: str) -> dict:
+    """The vectors that the loop bench writes, as ngspice expressions, for the loop opened at a
+    piece of GATE.
 
-    The devices that drive GATE move to GATEAMP; a source in series from GATE to GATEAMP and a
-    current into GATE carry the AC injections, and both are zero at DC."""
-    lines = netlist.splitlines()
-    found = {}
+    The load side is read on the piece that the series source sits on. In an extracted netlist a
+    node named GATE, where there is one, lies beyond parasitic resistance from that piece."""
+    node = f"xdut.{piece.lower()}"
+    return {"gate_re": f"real(v({node}))", "gate_im": f"imag(v({node}))",
+            "driver_re": "real(v(xdut.gateamp))", "driver_im": "imag(v(xdut.gateamp))",
+            "series_re": "real(i(v.xdut.vloop))", "series_im": "imag(i(v.xdut.vloop))"}
+
+
+def _is_piece(node: str, net: str) -> bool:
+    """Whether a node is the net or, in an extracted netlist, one of its pieces, in any case."""
+    node, net = node.lower(), net.lower()
+    return node == net or node.startswith(net + "__")
+
+
+DRAIN_PIN, GATE_PIN, SOURCE_PIN = 0, 1, 2
+
+
+class Device(NamedTuple):
+    """A kit MOSFET's statement: the indexes of its lines, its words with continuations joined,
+    and the position of its model among them, which its four nets precede."""
+    lines: list
+    words: list
+    model: int
+
+    @property
+    def kind(self) -> str:
+        return self.words[self.model].lower()
+
+    def net(self, pin: int) -> str:
+        return self.words[self.model - 4 + pin]
+
+    def moved(self, pin: int, node: str) -> "Device":
+        words = list(self.words)
+        words[self.model - 4 + pin] = node
+        return self._replace(words=words)
+
+
+def _statements(lines):
+    """Each statement of the netlist as the indexes of its first line and of the + lines that continue it."""
+    statements = []
     for index, line in enumerate(lines):
-        words = line.split()
-        if words and words[0].upper() in LOOP_DRIVERS:
-            if words[0].upper() in found:
-                raise BenchError(f"two devices {words[0]} in the netlist")
-            if len(words) < 3 or words[1] != "GATE":
-                raise BenchError(f"{words[0]} does not drive GATE from its first pin: {line!r}")
-            found[words[0].upper()] = index
-            lines[index] = " ".join([words[0], "GATEAMP"] + words[2:])
-    missing = [name for name in LOOP_DRIVERS if name not in found]
-    if missing:
-        raise BenchError(f"no {', '.join(missing)} driving GATE in the netlist")
-    last = max(found.values())
-    lines[last + 1:last + 1] = [f"VLOOP GATE GATEAMP dc 0 ac {voltage:g}", f"ILOOP 0 GATE dc 0 ac {current:g}"]
-    return "\n".join(lines) + "\n"
+        text = line.strip()
+        if text.startswith("+") and statements:
+            statements[-1].append(index)
+        elif text and not text.startswith("*"):
+            statements.append([index])
+    return statements
 
 
-def hbt_peak_v(table: dict) -> float:
+def _bandgap_devices(lines) -> list:
+    """The kit MOSFETs that .subckt bandgap holds itself, outside any subcircuit nested in it."""
+    devices = []
+    depth = 0
+    inside = found = False
+    for statement in _statements(lines):
+        words = lines[statement[0]].split()
+        for index in statement[1:]:
+            words += lines[index].strip()[1:].split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            depth += 1
+            if depth == 1 and len(words) > 1 and words[1].lower() == "bandgap":
+                inside = found = True
+        elif keyword == ".ends":
+            depth = max(depth - 1, 0)
+            inside = inside and depth > 0
+        elif inside and depth == 1 and keyword[0] in "xm":
+            model = next((position for position, word in enumerate(words)
+                          if position and word.lower() in KIT_MOSFETS), None)
+            if model is None:
+                continue
+            # A unit skipped here would leave part of the loop closed or part of the pair without its offset
+            if model < 5 or any("=" in word for word in words[model - 4:model]):
+                raise BenchError(f"the device line {' '.join(words)!r} does not give four nets before its model")
+            devices.append(Device(statement, words, model))
+    if not found:
+        raise BenchError("the netlist has no .subckt bandgap")
+    return devices
+
+
+def _edited(lines, changed: list, added: list) -> str:
+    """The netlist with each changed device written on one line of its new words and the added
+    lines after the last changed device."""
+    firsts = {device.lines[0]: " ".join(device.words) for device in changed}
+    continuations = {index for device in changed for index in device.lines[1:]}
+    last = max(index for device in changed for index in device.lines)
+    output = []
+    for index, line in enumerate(lines):
+        if index in firsts:
+            output.append(firsts[index])
+        elif index not in continuations:
+            output.append(line)
+        if index == last:
+            output.extend(added)
+    return "\n".join(output) + "\n"
+
+
+def opened_loop(netlist: str, voltage: float, current: float):
+    """The netlist with the loop opened at GATE for Middlebrook's double injection, and the piece
+    of GATE where it opened.
+
+    The drivers are the nmos devices with the gate on VREF and the drain on GATE, the second
+    stage's cascode. Their drains move to GATEAMP; a source in series from the piece to GATEAMP
+    and a current into the piece carry the AC injections, and both are zero at DC."""
+    lines = netlist.splitlines()
+    # An extraction may name a finger's drain as its source
+    drivers = [(device, pin) for device in _bandgap_devices(lines) if device.kind == "sg13_hv_nmos"
+               and _is_piece(device.net(GATE_PIN), "VREF")
+               for pin in (DRAIN_PIN, SOURCE_PIN) if _is_piece(device.net(pin), "GATE")]
+    if not drivers:
+        raise BenchError("no sg13_hv_nmos in bandgap has its gate on VREF and its drain on GATE, "
+                         "so the loop has no driver to open at")
+    pieces = {}
+    for device, pin in drivers:
+        pieces.setdefault(device.net(pin).lower(), (device.net(pin), []))[1].append(device.words[0])
+    if len(pieces) > 1:
+        listed = "; ".join(f"{piece} ({', '.join(names)})" for piece, names in pieces.values())
+        raise BenchError(f"the drivers of GATE have their drains on {len(pieces)} pieces of it, {listed}; "
+                         "one source in series cannot open the loop there")
+    piece = drivers[0][0].net(drivers[0][1])
+    changed = [device.moved(pin, "GATEAMP") for device, pin in drivers]
+    added = [f"VLOOP {piece} GATEAMP dc 0 ac {voltage:g}", f"ILOOP 0 {piece} dc 0 ac {current:g}"]
+    return _edited(lines, changed, added), piece
+
+
+def core_node(netlist: str, net: str) -> str:
+    """The probe of a net inside bandgap_core: hierarchical in the schematic's netlist, and named
+    XCORE_<net> in an extraction, which is flat."""
+    if re.search(r"^\s*\.subckt\s+bandgap_core\b", netlist, re.IGNORECASE | re.MULTILINE):
+        return f"xdut.xcore.{net.lower()}"
+    return f"xdut.xcore_{net.lower()}"
+
+
+def hbt_peak_v(table: dict, nq: str) -> float:
     """Largest HBT voltage magnitude; every HBT is diode-connected with its emitter on VSS, ground here."""
-    return float(max(np.abs(table["v(xdut.na)"]).max(), np.abs(table["v(xdut.xcore.nq)"]).max()))
+    return float(max(np.abs(table["v(xdut.na)"]).max(), np.abs(table[f"v({nq})"]).max()))
 
 
 def with_offset(netlist: str, offset_mv: float) -> str:
-    """The netlist with a source in series with the gate of XMIA, so that the amplifier holds
-    V(NA) - V(NB) at minus the offset."""
-    line = re.search(r"^XMIA D1A NA TAIL TAIL .*$", netlist, re.M)
-    if line is None:
-        raise BenchError("no input device XMIA on NA in the netlist")
-    shifted = line.group(0).replace("XMIA D1A NA ", "XMIA D1A NAOFFSET ", 1)
-    return netlist.replace(line.group(0), f"{shifted}\nVOFFSET NAOFFSET NA {offset_mv:g}m")
+    """The netlist with a source in series with the gates of the input device on NA, so that the
+    amplifier holds V(NA) - V(NB) at minus the offset.
+
+    The input device is every pmos with the gate on NA and the drain on D1A. Each piece of NA
+    under their gates gets a source of its own."""
+    lines = netlist.splitlines()
+    # An extraction may name a finger's drain as its source
+    inputs = [device for device in _bandgap_devices(lines) if device.kind == "sg13_hv_pmos"
+              and _is_piece(device.net(GATE_PIN), "NA")
+              and any(_is_piece(device.net(pin), "D1A") for pin in (DRAIN_PIN, SOURCE_PIN))]
+    if not inputs:
+        raise BenchError("no input device in bandgap: no sg13_hv_pmos has its gate on NA and its drain on D1A")
+    pieces = {}
+    changed = []
+    for device in inputs:
+        number = pieces.setdefault(device.net(GATE_PIN).lower(), (device.net(GATE_PIN), len(pieces) + 1))[1]
+        changed.append(device.moved(GATE_PIN, f"NAOFFSET{number}"))
+    added = [f"VOFFSET{number} NAOFFSET{number} {piece} {offset_mv:g}m" for piece, number in pieces.values()]
+    return _edited(lines, changed, added)
 
 
 # ngspice runs
@@ -370,6 +498,7 @@ class Run:
     def __init__(self, bench: str):
         self.header = self._input("SIGNOFF_HEADER")
         self.netlist = self._input("SIGNOFF_NETLIST")
+        self.nq = core_node(self.netlist.read_text(), "NQ")
         if shutil.which("ngspice") is None:
             raise BenchError("ngspice is not on the path")
         if os.environ.get("SIGNOFF_DIR"):
@@ -497,14 +626,14 @@ let ibias1_ua = 1e6 * i(vibias1)
 let ibias2_ua = 1e6 * i(vibias2)
 print vref_v supply_ua ibias1_ua ibias2_ua
 {TEMPERATURE_SWEEP}
-wrdata dc_temp.txt v(vref) v(xdut.na) v(xdut.xcore.nq)
+wrdata dc_temp.txt v(vref) v(xdut.na) v({run.nq})
 {_repeat_at_trim(code)}
 """)
     _check_repeat(log, trimmed)
     figures = read(log, ["vref_v", "supply_ua", "ibias1_ua", "ibias2_ua"])
-    table = _temperature_table(run, "dc_temp.txt", ["v(vref)", "v(xdut.na)", "v(xdut.xcore.nq)"])
+    table = _temperature_table(run, "dc_temp.txt", ["v(vref)", "v(xdut.na)", f"v({run.nq})"])
     return {"code": code, "vref_v": figures["vref_v"], "supply_ua": figures["supply_ua"],
-            "hbt_v_max_v": hbt_peak_v(table), "ibias1_ua": figures["ibias1_ua"], "ibias2_ua": figures["ibias2_ua"]}
+            "hbt_v_max_v": hbt_peak_v(table, run.nq), "ibias1_ua": figures["ibias1_ua"], "ibias2_ua": figures["ibias2_ua"]}
 
 
 def bench_tc(run: Run) -> dict:
@@ -614,31 +743,33 @@ print vref_final_v
     # TRIM bits follow the ramped supply, as they would tied to VDD and VSS
     run.simulate("startup", code, f"""
 tran 10n {stop_us:g}u 0 {MAX_STEP_NS}n
-wrdata startup.txt v(vref) v(xdut.na) v(xdut.xcore.nq)
+wrdata startup.txt v(vref) v(xdut.na) v({run.nq})
 """, supply=f"dc {{vdd}} pwl(0 0 {ramp_us:g}u {{vdd}})")
-    table = run.table("startup.txt", ["time", "v(vref)", "v(xdut.na)", "v(xdut.xcore.nq)"])
+    table = run.table("startup.txt", ["time", "v(vref)", "v(xdut.na)", f"v({run.nq})"])
     if table["time"][-1] < stop_us * 1e-6 * (1 - 1e-6):
         raise BenchError(f"the transient stopped at {table['time'][-1] * 1e6:g} us of {stop_us:g} us")
     return {"code": code, "settle_us": settle_us(table["time"], table["v(vref)"], final, ramp_us * 1e-6),
-            "vref_peak_v": float(table["v(vref)"].max()), "hbt_v_peak_v": hbt_peak_v(table)}
+            "vref_peak_v": float(table["v(vref)"].max()), "hbt_v_peak_v": hbt_peak_v(table, run.nq)}
 
 
 def bench_loop(run: Run) -> dict:
     code, _, trimmed = search(run)
     original = run.netlist.read_text()
-    lets = "\n".join(f"let {vector} = {expression}" for vector, expression in LOOP_NODES.items())
     tables = []
     for name, voltage, current in (("loop_voltage", 1, 0), ("loop_current", 0, 1)):
+        opened, piece = opened_loop(original, voltage, current)
+        probes = loop_probes(piece)
+        lets = "\n".join(f"let {vector} = {expression}" for vector, expression in probes.items())
         run.netlist = run.folder / f"bandgap_{name}.spice"
-        run.netlist.write_text(opened_loop(original, voltage, current))
+        run.netlist.write_text(opened)
         log = run.simulate(name, code, f"""
 {_repeat_at_trim(code)}
 ac dec {LOOP_POINTS_PER_DECADE} {LOOP_FIRST_HZ} {LOOP_LAST_HZ:g}
 {lets}
-wrdata {name}.txt {' '.join(LOOP_NODES)}
+wrdata {name}.txt {' '.join(probes)}
 """, supply="dc {vdd}")
         _check_repeat(log, trimmed)
-        tables.append(run.table(f"{name}.txt", ["frequency"] + list(LOOP_NODES)))
+        tables.append(run.table(f"{name}.txt", ["frequency"] + list(probes)))
     frequencies, voltage_ratio, current_ratio = injection_ratios(*tables)
     return {"code": code, **margins(frequencies, loop_gain(voltage_ratio, current_ratio))}
 
