@@ -415,6 +415,12 @@ def tilt_ppm_per_k(sizes, hbt, rppd, offset_v: float, code=16, temp_c=27.0) -> f
 
 # Simulation of the same figures
 
+# On the schematic of units every fallback of the benches failed the operating point at 105 C
+# with -1 mV of offset; 1e13 ohm from every node to ground, a tenth of a picoampere a volt,
+# found it.
+RSHUNT = "option rshunt=1e13"
+
+
 def simulate(folder: Path, name: str, code=16, temp=27, models=("tt",), offset_mv=0.0, control=None, shunts=None):
     """Figures that ngspice prints for the schematic at a code, temperature, corner and offset.
 
@@ -437,7 +443,7 @@ def simulate(folder: Path, name: str, code=16, temp=27, models=("tt",), offset_m
     deck = "\n".join([f"Hand check {name}", *kit_models(*models), f".temp {temp}", netlist, "Vdd vdd 0 3.3",
                       trims, "Vbias1 bias1 0 1.0", "Vbias2 bias2 0 1.0",
                       "xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 bias1 bias2 bandgap",
-                      ".control", OPERATING_POINT, "set wr_singlescale", "set wr_vecnames", control, ".endc", ".end", ""])
+                      ".control", RSHUNT, OPERATING_POINT, "set wr_singlescale", "set wr_vecnames", control, ".endc", ".end", ""])
     run = folder / name
     run.mkdir()
     (run / ".spiceinit").write_text(spice_init())
