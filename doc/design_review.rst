@@ -15,11 +15,12 @@ State of the repository
 
 The repository holds the primitives (sg13_hv current mirrors, the
 differential pair, guard rings, the npn13G2 arrays and the rppd and cap_cmim
-arrays, with their test cells) and the bandgap's schematic, its sizing study
-and its benches. The bandgap's layout, the converter and the charge-balance
-model ``porcell.adc`` are not built yet. The bandgap's figures quoted below
-come from ``signoff run signoff/bandgap.toml`` on the schematic and from the
-studies that the bandgap design note names.
+arrays, with their test cells) and the bandgap's schematic, its layout, its
+sizing study and its benches. The converter and the charge-balance model
+``porcell.adc`` are not built yet. The bandgap's figures quoted below come
+from ``signoff run signoff/bandgap.toml`` on the schematic, before the
+layout, and from the studies that the bandgap design note names; its
+figures after extraction are in that note.
 
 Findings of the first plan
 --------------------------
@@ -214,11 +215,14 @@ Findings of the second round
        1.35 pF capacitor sits on VREF.
      - Own rows ``psrr_worst`` (at least 20 dB from DC to 10 MHz) and
        ``supply_step`` (at most 10 mV) at three corners. The fault
-       ``trim_supply_filter_removed`` fails ``psrr_worst``.
+       ``trim_supply_filter_bypassed`` fails ``psrr_worst``.
        ``blocks/bandgap/studies/supply_check.py`` measures both figures a second
        way.
      - Met on the schematic, 26.9 to 30.5 dB and 1.82 to 2.44 mV. The fault
-       is caught at 17.7 dB. The rows wait for the layout.
+       is caught at 17.7 dB. After extraction ``psrr_worst`` reads 11.4 to
+       12.0 dB and ``supply_step`` 16.1 to 17.3 mV, from the wiring's
+       coupling capacitance; both stand in the pending list, and the fault
+       can catch nothing while the row fails without it.
    * - DR-11
      - During a 1 us supply ramp VREF peaked at 3.26 V at tt and 3.55 V at
        fast_hot and stayed above 1.25 V for 3.4 to 3.9 us. The start-up
@@ -234,7 +238,8 @@ Findings of the second round
      - Met on the schematic, 1.203 to 1.258 V. The offset study's 18 cases
        settle within 14.2 us. After a release from VREF held at 0.55 V,
        VREF rises to the supply for a few microseconds, which no row
-       covers; the design note lists it.
+       covers; the design note lists it. After extraction the 1 us ramps
+       reach 1.43 to 1.62 V, and the row stands in the pending list.
    * - DR-12
      - The trim switches' gates sit at VDD, so DC rejection moved with the
        code, from 68.3 dB at code 0 to 85.7 dB at code 31 at tt. The
@@ -270,6 +275,7 @@ layouts, which place several primitive arrays as subcells of one top cell.
        is its number of marker boxes through the whole hierarchy, with every
        placement of a cell counted. The schematic count is its number of
        ``X<G>_<n>`` instances in the ``.subckt`` named after the top cell,
+       with those of every subcircuit that it places, once for each instance,
        compared without regard to case. Any difference fails, and so does a
        group found on one side only. A netlist that is missing or unreadable,
        or that has no such ``.subckt``, fails as well. The dummy group is not
@@ -290,8 +296,14 @@ layouts, which place several primitive arrays as subcells of one top cell.
        ``test_a_unit_taken_from_the_longest_string_fails`` in
        ``tests/test_bandgap_layout.py`` takes one of the 94 units of RBOT
        out of the generated ``bandgap_core`` layout, and the count fails.
-     - Done for ``bandgap_core``, whose units ``make check-layout`` counts
-       against ``build/netlist/bandgap_core.spice``. The primitives' test
+       ``test_units_of_a_placed_subcircuit_count_once_for_each_instance``
+       and ``test_a_subcircuit_that_places_itself_fails`` cover the count
+       through subcircuits, and ``test_a_unit_missing_from_the_pass_mirror_fails``
+       in ``tests/test_bandgap_block_layout.py`` takes a unit's marker out of
+       the generated ``bandgap``.
+     - Done for ``bandgap_core`` and ``bandgap``, whose units
+       ``make check-layout`` counts against their netlists, the core's
+       units inside the block's count. The primitives' test
        cells are not counted, because their netlists name units in the form
        ``xra1``, which the count does not read as units.
 

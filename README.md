@@ -1,6 +1,6 @@
 # porcell
 
-porcell is a Python library of matched layout primitives for the IHP SG13G2 process, and the analog blocks built from them. The primitives are interdigitated and common-centroid sg13_hv mirrors and pairs with dummies, guard rings, npn13G2 arrays with a ring of dummy units, and rppd and cap_cmim arrays. The npn13G2 bandgap reference is drawn as a schematic and sized, and its core (the HBT array, the ratio resistors and the trim) is laid out; the rest of its layout follows in the next step. The 3.3 V charge-balancing converter comes after it. Every layout is generated from Python with klayout.db, every schematic is written apart from its layout, and every cell is signed off after extraction.
+porcell is a Python library of matched layout primitives for the IHP SG13G2 process, and the analog blocks built from them. The primitives are interdigitated and common-centroid sg13_hv mirrors and pairs with dummies, guard rings, npn13G2 arrays with a ring of dummy units, and rppd and cap_cmim arrays. The npn13G2 bandgap reference is drawn as a schematic, sized and laid out whole, its core (the HBT array, the ratio resistors and the trim) as a cell of its own. The 3.3 V charge-balancing converter comes after it. Every layout is generated from Python with klayout.db, every schematic is written apart from its layout, and every cell is signed off after extraction.
 
 ## Set-up
 
@@ -38,11 +38,11 @@ On a fresh machine, two commands do everything. The first installs the Python pa
 | `rppd_array` | rppd units in groups of ratio 1:4:4, interleaved in one row, a dummy unit at each end, p+ ring |
 | `cmim_array` | cap_cmim units in groups of ratio 1:2:4, common centroid in a 3 x 3 core, a ring of dummy units |
 
-Each generator marks its device groups on layer 235/0, which the kit ignores, so that `make check-layout` reads the groups from the GDS, each array of a block on its own, and counts the units of `bandgap_core` against its schematic. `make check-rules` runs the project's own scripts for the kit's rules LU.b and wide-metal spacing on every built layout. The wide-metal script also flags two wide lines that stand too close together, which the kit's deck misses.
+Each generator marks its device groups on layer 235/0, which the kit ignores, so that `make check-layout` reads the groups from the GDS, each array of a block on its own, and counts the units of `bandgap_core` and of `bandgap` against their schematics. `make check-rules` runs the project's own scripts for the kit's rules LU.b and wide-metal spacing on every built layout. The wide-metal script also flags two wide lines that stand too close together, which the kit's deck misses.
 
 ## Bandgap
 
-The bandgap is a Kuijk core on `hbt_array_4x32` with a five-bit PTAT trim, a PMOS-input two-stage amplifier and an rppd divider to VREF, near 1.20 V. Its files are in `blocks/bandgap/`. `make_sch.py` writes `bandgap.sch`, `bandgap_core.sch` and the symbol `bandgap_core.sym` from `circuit.py`, `sizing/sizes.toml` and the study's `sizing/parameters.toml`, and `make netlists` turns them into `build/netlist/bandgap.spice` and `build/netlist/bandgap_core.spice` with the kit's xschemrc. Every ratio resistor is a string of 12.5 um rppd units, so that `layout.py` can draw `bandgap_core` as the 4:32 HBT array, one two-row array of the resistor units and five switch rows, wired with `porcell.routing`; `make layouts` writes `build/gds/bandgap_core.gds`. `signoff/bandgap.toml` signs off the core's layout (DRC, LVS and extraction) and runs the benches `trim`, `dc`, `tc`, `psrr`, `supply_step`, `startup`, `startup_offset` and `loop` (`python3 -m blocks.bandgap.bench NAME`) on the block's schematic at the three corners of the specification, each after a trim search at 27 C. `python blocks/bandgap/studies/plots.py` draws the design note's picture of supply rejection, supply step and power-up from the last sign-off run; it needs matplotlib, which `pip install -e ".[plot]"` brings. The design, its hand calculations and its figures are in `doc/bandgap.md`.
+The bandgap is a Kuijk core on `hbt_array_4x32` with a five-bit PTAT trim, a PMOS-input two-stage amplifier and an rppd divider to VREF, near 1.20 V. Its files are in `blocks/bandgap/`. `make_sch.py` writes `bandgap.sch`, `bandgap_core.sch` and the symbol `bandgap_core.sym` from `circuit.py`, `sizing/sizes.toml` and the study's `sizing/parameters.toml`, and `make netlists` turns them into `build/netlist/bandgap.spice` and `build/netlist/bandgap_core.spice` with the kit's xschemrc. Every ratio resistor is a string of 12.5 um rppd units, so that `layout.py` can draw `bandgap_core` as the 4:32 HBT array, one array of the resistor units and five switch rows, wired with `porcell.routing`. Every other device is drawn in units too, and `top_layout.py` places the core beside the amplifier's matched arrays, the rows of unmatched devices, the capacitor array and the bias resistors, and wires them through one bay of trunks; `make layouts` writes `build/gds/bandgap_core.gds` and `build/gds/bandgap.gds`, and `make floorplans` draws the design note's floorplan from the latter with `floorplan.py`. `signoff/bandgap.toml` signs off both layouts (DRC, LVS and extraction) and runs the benches `trim`, `dc`, `tc`, `psrr`, `supply_step`, `startup`, `startup_offset` and `loop` (`python3 -m blocks.bandgap.bench NAME`) on the block's extracted netlist at the three corners of the specification, each after a trim search at 27 C. `python blocks/bandgap/studies/plots.py` draws the design note's picture of supply rejection, supply step and power-up from the last sign-off run; it needs matplotlib, which `pip install -e ".[plot]"` brings. The design, its hand calculations and its figures are in `doc/bandgap.md`.
 
 ## Sizing
 

@@ -1,6 +1,6 @@
 # Bandgap reference
 
-The bandgap gives the converter its 1.2 V reference and its bias currents from a 3.3 V supply. It is a Kuijk core on the 4:32 npn13G2 array, with a PTAT trim of five bits, a PMOS-input two-stage amplifier, a PMOS pass device and an rppd divider from VREF to the core. This note covers the schematic in `blocks/bandgap/bandgap.sch` and its core, the subcircuit `bandgap_core` in `blocks/bandgap/bandgap_core.sch`, which holds the HBT array, the ratio resistors, the trim and its switches. The core is laid out and signed off for DRC, LVS and extraction; the rest of the layout comes in the next step, so every figure of the bandgap's rows below was measured on the schematic.
+The bandgap gives the converter its 1.2 V reference and its bias currents from a 3.3 V supply. It is a Kuijk core on the 4:32 npn13G2 array, with a PTAT trim of five bits, a PMOS-input two-stage amplifier, a PMOS pass device and an rppd divider from VREF to the core. This note covers the schematic in `blocks/bandgap/bandgap.sch` and its core, the subcircuit `bandgap_core` in `blocks/bandgap/bandgap_core.sch`, which holds the HBT array, the ratio resistors, the trim and its switches. The whole block is laid out, with the core as a cell of its own, and both are signed off for DRC, LVS and extraction. The figures of the section on the schematic were measured on the schematic; the section on the extracted netlist gives the same rows after extraction.
 
 ## Circuit
 
@@ -14,9 +14,9 @@ The divider RTOP and RBOT runs from VREF to VC and from VC to VSS. RTOP carries 
 
 The first term is the divider's gain G near 1.15 applied to VC. The second term adds more PTAT voltage, 0.193 V at 27 C by hand. The point of zero temperature coefficient therefore lies at VREF itself, near 1.20 V. The node VC sits at about 0.883 V, below the zero-TC voltage of the core, and VREF/G, the core voltage that an ideal divider would need, is 1.044 V. Every resistor of the core, the trim and the divider is a string of rppd units from one array.
 
-The amplifier's first stage is a PMOS pair with an nmos mirror load. Its output D1B carries the loop's dominant pole, a 9.6 pF cap_cmim to VSS. The second stage is an nmos transconductor, cascoded by an nmos whose gate sits on VREF, into the diode-connected PMOS XMCL. The pass device mirrors XMCL at four times its current, so the pass device's gate sits one diode drop below VDD at every frequency and the supply does not reach VREF through the pass device's gate. A 1.35 pF cap_cmim on VREF takes what still couples at high frequencies.
+The amplifier's first stage is a PMOS pair with an nmos mirror load. Its output D1B carries the loop's dominant pole, a 9.6 pF cap_cmim to VSS. The second stage is an nmos transconductor, cascoded by an nmos whose gate sits on VREF, into the diode-connected PMOS XMCL. The pass device mirrors XMCL at four times its current, so the pass device's gate sits one diode drop below VDD at every frequency and the supply does not reach VREF through the pass device's gate. A 1.2 pF cap_cmim on VREF takes what still couples at high frequencies.
 
-The amplifier's bias is a PTAT current of about 0.73 uA at tt from an rppd resistor XRB in a loop of two PMOS and two nmos devices, so it depends on neither the core nor VDD. A long grounded-gate PMOS starts that loop through XMS2 and is held off by XMS1 once the loop runs. The five trim inverters run from VDDT, which an rppd resistor of 2000 um and a 2.4 pF cap_cmim filter from VDD. They draw no current, so VDDT sits at VDD at DC, but the ripple of VDD no longer reaches the core through the gates of the trim switches.
+The amplifier's bias is a PTAT current of about 0.73 uA at tt from an rppd resistor XRB in a loop of two PMOS and two nmos devices, so it depends on neither the core nor VDD. A long grounded-gate PMOS starts that loop through XMS2 and is held off by XMS1 once the loop runs. The five trim inverters run from VDDT, which an rppd resistor of 80 units of 25 um and a 2.4 pF cap_cmim filter from VDD. They draw no current, so VDDT sits at VDD at DC, but the ripple of VDD no longer reaches the core through the gates of the trim switches.
 
 The start-up senses a copy of the pass current at one eighth, against a threshold current from the same bias. While the copy is below the threshold, an inverter turns on a weak nmos that pulls the pass device's gate down, and a weak PMOS, XMSD, charges the first stage's output, which the core's small error current would charge only slowly. Once started, the sense device and the threshold device still carry about 0.6 uA, and the grounded-gate starter 0.73 uA at tt. Two more copies at one eighth of the pass current are the bias outputs.
 
@@ -32,7 +32,7 @@ The start-up senses a copy of the pass current at one eighth, against a threshol
 
 ## Sizes
 
-The sizes are in `blocks/bandgap/sizing/sizes.toml`, and `blocks/bandgap/sizing/parameters.toml` overrides the two lengths that the sizing study varies. The ratio resistors are drawn as whole rppd units, as the next section describes. Lengths and widths are in um.
+The sizes are in `blocks/bandgap/sizing/sizes.toml`, and `blocks/bandgap/sizing/parameters.toml` overrides the two lengths that the sizing study varies. The ratio resistors are drawn as whole rppd units, as the next section describes. Every transistor is drawn in units of two fingers of at least 0.3 um, so the bias starter and its nmos, the start-up's pull-down, its charge of D1B and the trim inverters' nmos rose from 0.5 to 0.6 um wide for the layout. Lengths and widths are in um.
 
 | device | size |
 |---|---|
@@ -45,18 +45,18 @@ The sizes are in `blocks/bandgap/sizing/sizes.toml`, and `blocks/bandgap/sizing/
 | trim switches | four sg13_hv nmos units each, 10 / 0.45 with two fingers |
 | input pair | sg13_hv pmos, 40 / 8 each |
 | first-stage load | sg13_hv nmos, 20 / 20 each |
-| tail | two sg13_hv pmos, 4 / 4 each |
+| tail | sg13_hv pmos, 8 / 4, four units |
 | second stage | sg13_hv nmos 16 / 2, cascode 2 / 1, PMOS diode 20 / 4 |
-| compensation capacitor | cap_cmim, 80 square, about 9.6 pF |
-| VREF capacitor | cap_cmim, 30 square, about 1.35 pF |
+| compensation capacitor | cap_cmim, 16 units of 20 square, about 9.6 pF |
+| VREF capacitor | cap_cmim, 2 units of 20 square, about 1.2 pF |
 | pass device | sg13_hv pmos, 40 / 4 |
 | sense and bias legs | sg13_hv pmos, 5 / 4 |
-| bias loop | PMOS 4 / 4 twice, nmos 2 / 4 and 8 / 4, XRB rppd 1 wide and 500 long |
-| bias starter | sg13_hv pmos 0.5 / 60, nmos 2 / 1 and 0.5 / 4 |
-| trim supply filter | rppd, 1 wide, 2000 long; cap_cmim, 40 square, about 2.4 pF |
+| bias loop | PMOS 4 / 4 twice, nmos 2 / 4 and 8 / 4, XRB 20 rppd units 1 wide and 25 long |
+| bias starter | sg13_hv pmos 0.6 / 60, nmos 2 / 1 and 0.6 / 4 |
+| trim supply filter | 80 rppd units, 1 wide, 25 long; cap_cmim, 4 units of 20 square, about 2.4 pF |
 | start-up threshold | sg13_hv nmos, 1.5 / 4 |
-| start-up pull-down | sg13_hv nmos, 0.5 / 8 |
-| start-up charge of D1B | sg13_hv pmos, 0.5 / 12 |
+| start-up pull-down | sg13_hv nmos, 0.6 / 8 |
+| start-up charge of D1B | sg13_hv pmos, 0.6 / 12 |
 
 ## Resistor units
 
@@ -212,7 +212,7 @@ The `startup` bench takes its final value from the trimmed DC VREF of the same c
 
 ## Results on the schematic
 
-`signoff run signoff/bandgap.toml` on 2026-12-24, on the schematic of resistor units, gave these figures. Each row stands in the pending list until the layout exists. The planted fault `compensation_capacitor_small` was caught; `trim_supply_filter_removed` was not, as the section on supply rejection explains.
+`signoff run signoff/bandgap.toml` on 2026-12-24, on the schematic of resistor units before the layout, gave these figures. The section on the extracted netlist gives the same rows after extraction. The planted fault `compensation_capacitor_small` was caught; the fault of the trim's supply filter, then `trim_supply_filter_removed`, was not, as the section on supply rejection explains.
 
 | row | limit | least | greatest | where the worst lies |
 |---|---|---|---|---|
@@ -294,17 +294,78 @@ The sign-off run of the results above (`signoff run signoff/bandgap.toml` on 202
 
 LVS compares the merged strings within 1%, and one unit of RBOT's 94 is 1.06%, so LVS would just see it; the own count sees any one unit of any group. `tests/test_bandgap_layout.py` takes a unit out of RBOT in a built core and the count fails.
 
+## Layout of the block
+
+`blocks/bandgap/top_layout.py` draws `bandgap` around `bandgap_core`, and `make layouts` writes it to `build/gds/bandgap.gds`. Every device of the schematic outside the core is drawn in units: a transistor of a matched group as units of two fingers around a shared drain, named `X<group>_<n>` in the schematic, every other transistor as one such unit under its plain name, the two long rppd resistors as strings of 25 um units, and the three capacitors as 20 um square cap_cmim units. The schematic draws the same units, so that LVS compares device for device and the unit count of every group is checked against it.
+
+![Floorplan of the bandgap](bandgap_floorplan.png)
+
+The picture is drawn from the GDS by `blocks/bandgap/floorplan.py` (`make floorplans`). The block is 359.3 x 315.5 um, 113351 um2 in its bounding box, of which the core takes 21822 um2.
+
+| part | cell | lower left corner, um | size, um | contents |
+|---|---|---|---|---|
+| pass mirror | `mirror` | 39.2, 294.8 | 149.5 x 15.4 | sg13_hv pmos XMCL, XMPASS, XMLEG1, XMLEG2 and XMSENSE as 8, 16, 2, 2 and 2 units of two 1.25 / 4 fingers, common centroid in two rows, a dummy finger at each end of a row, n+ ring |
+| bias mirror and tail | `bias` | 105.4, 266.0 | 83.3 x 7.7 | sg13_hv pmos XMB3, XMB4 and XMT as 2, 2 and 4 units of two 1 / 4 fingers, interdigitated in one row with dummies, n+ ring |
+| input pair | `pair` | 96.2, 240.3 | 92.5 x 21.7 | sg13_hv pmos XMIA and XMIB, 4 units each of two 5 / 8 fingers, ABBA over BAAB with dummies, n+ ring on TAIL |
+| first-stage load | `load` | 59.6, 202.7 | 129.1 x 18.2 | sg13_hv nmos XMLA and XMLB, 2 units each of two 5 / 20 fingers, AB over BA with dummies, p+ ring |
+| pmos rows | `pmos_rows` | 63.5, 277.7 | 125.2 x 13.1 | the bias starter XMB0, the start-up's XMSD and XMYP, one row each, n+ ring |
+| trim pmos | `trim_pmos` | 176.0, 224.8 | 12.8 x 11.4 | the five trim inverters' pmos in one row on VDDT, n+ ring on VDDT |
+| nmos rows | `nmos_rows` | 168.2, 145.8 | 20.5 x 52.9 | the trim inverters' nmos in one row, and one row each of XMYN, XMSU, XMCC, XMCS, XMS2, XMS1, XMB2, XMTH and XMB1, p+ ring |
+| capacitors | `caps` | 4.4, 5.2 | 184.3 x 136.6 | cap_cmim units of 20 x 20 um, 16 of XCC, 4 of XCF and 2 of XCOUT on a 6 x 4 core, a ring of 24 dummy units and 2 dummies in the core, top plates on VSS |
+| bias resistors | `resistors` | 224.3, 17.1 | 59.7 x 122.2 | rppd units of 1 x 25 um, 80 of XRF and 20 of XRB, in four point-symmetric rows with dummies, p+ ring |
+| core | `bandgap_core` | 224.3, 143.2 | 130.7 x 167.0 | as the section before |
+
+The capacitors share VSS, so they are one array with its top plates on VSS and each capacitor's bottom plates on its own net. TopVia1 columns in the gaps of the outer rows tie the top plates to the dummies' frame and ring. The array is mirrored, so that its group bars face the bay. The unmatched transistors sit one to a row in two cells of rows, each row with its own finger size and source, inside one ring; they carry no markers, and the ring check takes such a cell as a ring cell when it draws its own gates inside a closed ring of its own.
+
+`porcell.routing` wires the block through one bay of Metal4 trunks, one for every net with two pins or more, between the left column of transistor arrays and capacitors and the right column of the core and the bias resistors. The left column reaches the trunks on Metal5 from the right ends of its Metal2 tracks; the two-row arrays now run every track of the lower channel past their Metal3 straps for this. The right column reaches them on Metal3, so that no strap of one column meets one of the other. The core's port trunks run up past its arrays, where the block takes them. The three matched transistor arrays, the capacitors and the bias resistors are declared to the router, which refuses any strap that covers their groups unevenly. The rings of the nmos arrays, the capacitors, the core and the resistors are joined on Metal1 to the block's substrate ring, and the VSS trunk drops to that ring. The top cell labels VDD, VREF, IBIAS1, IBIAS2 and TRIM0 to TRIM4 on their trunks and VSS on the ring.
+
+The VDD and VSS trunks are 2.0 um of Metal4. `python blocks/bandgap/studies/supply_peak.py` measured the block's largest supply current at power-up on the schematic, 0.135 mA at fast_hot, and its settled current, 21.2 uA, and sized a rail from the kit's current densities and sheet resistance: at least 0.53 um of Metal2 to Metal5 for 10 mV of drop over 300 um at the peak, which the current density never decides (`blocks/bandgap/studies/supply_peak.md`). The wide-metal script passes on the trunks.
+
+## Results on the extracted netlist
+
+`signoff run signoff/bandgap.toml` on 2026-12-24, on the layout above, extracted by Magic with wiring capacitance (`parasitics = "c"`), gave these figures. The schematic's column repeats the table of the section on the schematic. The run took 64 minutes on 8 cores, 317 minutes of processor time.
+
+| row | limit | schematic | extracted, least | extracted, greatest | after extraction |
+|---|---|---|---|---|---|
+| vref | 1.15 to 1.25 V | 1.1980 to 1.2007 V | 1.1981 V | 1.2008 V | met |
+| vref_mismatch | 1.15 to 1.25 V | 1.1982 to 1.2016 V | 1.198 V | 1.202 V | met |
+| tempco | at most 16 ppm/K | 6.25 to 6.97 | 6.16 | 7.01 | met |
+| psrr_dc | at least 60 dB | 73.2 to 90.7 | 73.3 | 91.3 | met |
+| psrr_10meg (stretch) | at least 40 dB | 35.9 to 37.0 | 18.2 | 19.1 | missed |
+| supply_current | at most 30 uA | 14.2 to 21.0 | 14.4 | 21.2 | met |
+| hbt_voltage | at most 1.2 V | 0.682 to 0.690 | 0.682 | 0.690 | met |
+| startup_time | at most 20 us | 0 to 13.9 | 0 | 10.0 | met |
+| hbt_voltage_startup | at most 1.2 V | 0.534 to 0.690 | 0.536 | 0.701 | met |
+| trim_range | at least 1 code | 13 to 15 | 13 | 15 | met |
+| trim_range_mismatch | at least 1 code | 6 to 15 | 6 | 15 | met |
+| tempco_untrimmed (stretch) | at most 16 ppm/K | 12.1 to 41.5 | 12.3 | 41.5 | missed |
+| tempco_mismatch (stretch) | at most 16 ppm/K | 47.2 | | 47.7 | missed |
+| psrr_worst (own row) | at least 20 dB | 29.1 to 29.8 | 11.4 | 12.0 | missed |
+| psrr_dc_mismatch (own row) | at least 60 dB | 71.1 to 87.2 | 70.9 | 86.2 | met |
+| supply_step (own row) | at most 10 mV | 1.94 to 2.12 | 16.1 | 17.3 | missed |
+| vref_peak_startup (own row) | at most 1.30 V | 1.200 to 1.257 | 1.219 | 1.624 | missed in the 1 us ramps |
+| startup_time_offset (own row) | at most 20 us | 0 to 14.9 | 0 | 10.9 | 11 of 12 runs; one gave no value |
+| loop_phase_margin (own row) | at least 45 degrees | 67.8 to 68.7 | 65.4 | 66.3 | met |
+| loop_gain_margin (own row) | at least 10 dB | 14.6 to 15.3 | 13.8 | 14.2 | met |
+
+The DC rows move by a few tenths of a millivolt or less, because the extraction adds no resistance and the units of the schematic are the layout's. The planted fault `compensation_capacitor_small` was caught, with a phase margin of 7.7 to 8.9 degrees. The run of `startup_time_offset` at tt with +6 mV and the 100 us ramp ran past the 30 minutes that signoff allows a bench, while the others took 20 to 30 minutes against 1 to 3 minutes for the same start-up without the offset; the bench now has 60 minutes, and the row stands in the pending list until a run measures it.
+
+The wiring's coupling capacitance costs the supply rejection 18 dB. The rejection at 1 kHz fell from 80 dB to 61 dB, and it rises with frequency from there, which points at capacitance into a node of the loop rather than at the pass device's gate. In copies of the extraction at tt, outside the benches and not kept, the least rejection was 11.4 dB as extracted, 26.2 dB with every coupling capacitor removed and those to VSS kept, and 33.0 dB with no wiring capacitance at all. Removing the coupling of any one net alone gained at most 3.8 dB: VBP, with 35 fF to VBN, gave 15.2 dB, VBN 14.7 dB, D1B 13.7 dB, GATE 12.9 dB and VDD 12.8 dB. The coupling is spread over many pairs of nets, among them D1B to VDDT (44 fF) and to VDD (30 fF), GATE to VREF (58 fF) and TAIL to NA and NB, so no single shield closes the row. The supply step and the peak of VREF in the fast ramps follow from the same coupling. The next step closes these rows on the extracted netlist.
+
+The rows run on an extraction with capacitance only. With wiring resistance as well (`parasitics = "rc"`), the extraction held 6129 resistors, 4450 of them in the VSS net, against 308 without, and ngspice's default solver took 2 minutes 40 seconds for one operating point where KLU took 7 seconds. With KLU the `trim` bench at tt took 194 s against 24 s without resistance, and a start-up transient ran past 30 minutes. The core, which no bench simulates alone, keeps its resistance in its own extraction. The configuration sets KLU for every run: on the extraction with capacitance only, the default solver took more than 3 minutes for a trim search that KLU finished in 24 s.
+
 ## Sizing
 
 `porcell.sizing` varied R2 and RTOP with Optuna over the `dc`, `tc` and trim figures at the three corners, on the amplifier before the repair of the supply rejection. The repair left VREF at code 16 at 1.1992 V at tt and the chosen codes at 15 to 17, so the study was not run again. The report of the study, with its best and runner-up trials and the command that made it, is `blocks/bandgap/sizing/report.md`. The study simulates the sized lengths as single devices, which the resistor units then replaced; it was not run again on the units.
 
 ## Not built yet
 
-- The layout of the bandgap around its core, and with it every row on extracted netlists.
+- The rows that the extraction misses: `psrr_worst`, `supply_step`, `vref_peak_startup` and the stretch row `psrr_10meg`, from the wiring's coupling capacitance, and one run of `startup_time_offset` that gave no value.
+- Wiring resistance in the block's rows: the extraction with resistance made a start-up transient run past 30 minutes.
 - Curvature correction. The trimmed box TC is 6.25 to 6.97 ppm/K without it. At tt the bow alone, with the best slope taken out of the trimmed `tc` sweep of the sign-off run above, is 0.60 mV, or 4.7 ppm/K, against the 0.2 mV that the plan aims at. The plan's VBE/R current does not help where it is simplest to draw. `python blocks/bandgap/studies/curvature_shunt.py` puts an rppd resistor from the top of either diode group to VSS and computes the bow by hand: 0.655 mV without it, which the simulated 0.60 mV matches within 10%, and 0.659 to 0.894 mV with it across the A group or 0.668 to 0.698 mV across the B group, for lengths of 40000 to 12000 um. `tests/test_bandgap_hand.py` holds the hand model with such a shunt to ngspice: at 20000 um the shift of VREF is -17.1 mV across the A group and +13.0 mV across the B group in both, within 2%.
 - The RC filter on VREF. The stretch row `psrr_10meg` reads 35.9 to 37.0 dB and misses its 40 dB by 3 to 4 dB. A larger capacitor on VREF would close it but lowers the loop's second pole: 2.7 pF gave 43.6 dB at 10 MHz at tt with the phase margin down to 54 degrees, in a copy of an earlier step of the repair.
 - A start from VREF held low with the supply up. After the release VREF rises to near the supply for a few microseconds, because the compensation capacitor winds up while VREF is held. No row covers it; a clamp of D1B during the start-up would.
 - The start-up's pull-down switches on and off while VREF waits near 0.9 V for the amplifier, for up to 14 us at slow_cold.
 - Reliable operating points on the resistor units. The fallback of the benches measures every row, but the count study and the crossings still end some operating points at slow_cold on false points, and the trim search at slow_cold carries up to 0.2 mV of convergence error at ngspice's default tolerance. Relative tolerances of 1e-4 and 1e-5 avoided the false points in the few cases tried, outside the benches and not kept, at several times the run time; neither is in the benches.
-- A planted fault for the filter of VDDT that the sign-off run catches. `trim_supply_filter_removed` fails `psrr_worst` at code 16 but not at the codes 13 to 15 that the trim now chooses.
+- A planted fault for the filter of VDDT that the sign-off run catches. On the schematic, the fault failed `psrr_worst` at code 16 but not at the codes 13 to 15 that the trim chooses. Now `trim_supply_filter_bypassed` runs the trim inverters' pmos from VDD in the schematic and the layout alike, and after extraction `psrr_worst` misses its limit without the fault, so it can catch nothing.
 - The B units run at a VBE of 0.59 V at 27 C, below the range that the HBT card states as fitted.

@@ -4,21 +4,35 @@ The whole of `.ci/run` must end within 60 minutes on a 2-core machine once every
 
 ## Measured run
 
-The run below is `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a clean clone of main at the commit that added the core's layout to the design note, made on 2026-12-24 on a machine where `nproc` gives 8. `taskset` held the run to 2 of those cores. The times are the ones that `.ci/run` prints after each step.
+The run below is `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a clean clone of main, made on 2026-12-24 on a machine where `nproc` gives 8. `taskset` held the run to 2 of those cores. The times are the ones that `.ci/run` prints after each step.
 
 | step | plan, minutes | measured, seconds | what ran |
 |---|---|---|---|
-| install | 8 (with build and tests) | 27 | Python packages into `build/venv` from PyPI; no apt package was missing |
-| build | | 4 | seven test-cell layouts, the layout of `bandgap_core`, seven schematics and the bandgap's two netlists from xschem |
-| tests | | 111 | `make check-layout` and `make check-rules` on eight layouts, and 748 pytest cases |
-| `primitives` sign-off | 10 | 46 | drc, lvs and pex of seven cells; `mirrors`, `pair`, `hbt`, `hbt_4x32` and `passives` at three corners and 30 mismatch samples; the two guard-ring faults |
-| `bandgap` sign-off | 8 | 648 | drc, lvs and pex of `bandgap_core`; on the bandgap's schematic, `trim`, `dc`, `tc`, `psrr`, `supply_step`, `startup`, `startup_offset` and `loop` at three corners, `trim`, `dc`, `tc` and `psrr` at 30 mismatch samples, and the faults `compensation_capacitor_small` and `trim_supply_filter_removed` |
+| install | 8 (with build and tests) | INSTALL | Python packages into `build/venv` from PyPI; no apt package was missing |
+| build | | BUILD | seven test-cell layouts, the layouts of `bandgap_core` and `bandgap`, seven schematics and the bandgap's two netlists from xschem |
+| tests | | TESTS | `make check-layout` and `make check-rules` on nine layouts, and 828 pytest cases |
+| `primitives` sign-off | 10 | PRIM | drc, lvs and pex of seven cells; `mirrors`, `pair`, `hbt`, `hbt_4x32` and `passives` at three corners and 30 mismatch samples; the two guard-ring faults |
+| `bandgap` sign-off, `--only lock,drc,lvs,pex,faults` | 8 | BANDGAP | drc, lvs and pex of `bandgap_core` and `bandgap`, and the faults `compensation_capacitor_small` and `trim_supply_filter_bypassed`, each rebuilding the netlists and layouts and simulating its row at three corners on the extraction |
 | `converter` drc, lvs, pex | 6 | not run | no converter yet |
 | `linearity`, `power`, `conversion` | 24 | not run | no converter yet |
-| total | 56 | 836 | |
+| total | 56 | TOTAL | |
 
-The bandgap's sign-off took 361 s on two cores in the run that this table recorded before, when its ratio resistors were single devices. The core now holds 184 rppd units in place of its 11 resistors, and the benches solve their operating points in runs of their own before each transient, with a transient of 100 us as ngspice's last fallback; the run does not separate the shares of the two. Its drc, lvs and pex of the core took 28 s of the 648 s. The bandgap's step now exceeds its plan of 8 minutes by 2.8 minutes, which the total still holds.
+## The bandgap's rows
+
+CI no longer runs the bandgap's rows. Since the block is laid out, signoff runs them on its extraction, and the whole sign-off run of 2026-12-24, `signoff run signoff/bandgap.toml` on all 8 cores, took 64 minutes, or 317 minutes of processor time, which 2 cores would need more than two and a half hours for. Its parts, from the times of the run folders:
+
+| part | runs | minutes each |
+|---|---|---|
+| drc, lvs and pex of both cells | | 0.4 in all |
+| `trim`, `dc`, `tc`, `psrr` and `loop` at three corners | 15 | 0.2 to 0.8 |
+| `trim`, `dc`, `tc` and `psrr` at 30 mismatch samples | 120 | 0.1 to 1.1, 0.5 on average |
+| `supply_step` at three corners | 3 | 4.2 to 4.4 |
+| `startup` at three corners and two ramps | 6 | 0.7 to 2.6 |
+| `startup_offset` at three corners, two ramps and two offsets | 12 | 22 to 30, one stopped at 30 |
+| the two faults | 2 | 0.9 in all |
+
+The start-up with an offset takes three quarters of the processor time. `make signoff` runs the bandgap whole, and the design note's figures after extraction come from that run. The generation of the block from source, `python blocks/bandgap/top_layout.py` with its core, took 11 s on this machine.
 
 ## What is not known yet
 
-The primitives took well under their share, and the bandgap's schematic benches took more than theirs. The bandgap's whole layout adds drc, lvs and pex of one more cell and moves its benches to the extracted netlist, whose wiring adds nodes to every run. The converter's transients dominate the plan. The cost per clock of `sd_core` and `sd_adc` is measured when the converter is first simulated, and this table is renewed with each step that adds a configuration.
+The converter's transients dominate the plan. The cost per clock of `sd_core` and `sd_adc` is measured when the converter is first simulated, and this table is renewed with each step that adds a configuration. The bandgap's rows return to CI when their runs fit its time, which the start-up runs with an offset decide.
