@@ -257,7 +257,6 @@ def build(path=f"build/gds/{CELL}.gds"):
             outer = ring[0] if side == "left" else ring[2] - RING_WIDTH
             end = Pin("VSS", "Metal1", (outer, y - 0.3, outer + RING_WIDTH, y + 0.3))
             router.strap(start, end, "Metal1", RING_STRAP_WIDTH)
-    canvas.text("Metal1.text", "VSS", (ring[0] + ring[2]) / 2, ring[1] + RING_WIDTH / 2)
     return canvas.write(path)
 
 

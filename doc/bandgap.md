@@ -317,7 +317,15 @@ The picture is drawn from the GDS by `blocks/bandgap/floorplan.py` (`make floorp
 
 The capacitors share VSS, so they are one array with its top plates on VSS and each capacitor's bottom plates on its own net. TopVia1 columns in the gaps of the outer rows tie the top plates to the dummies' frame and ring. The array is mirrored, so that its group bars face the bay. The unmatched transistors sit one to a row in two cells of rows, each row with its own finger size and source, inside one ring; they carry no markers, and the ring check takes such a cell as a ring cell when it draws its own gates inside a closed ring of its own.
 
-`porcell.routing` wires the block through one bay of Metal4 trunks, one for every net with two pins or more, between the left column of transistor arrays and capacitors and the right column of the core and the bias resistors. The left column reaches the trunks on Metal5 from the right ends of its Metal2 tracks; the two-row arrays now run every track of the lower channel past their Metal3 straps for this. The right column reaches them on Metal3, so that no strap of one column meets one of the other. The core's port trunks run up past its arrays, where the block takes them. The three matched transistor arrays, the capacitors and the bias resistors are declared to the router, which refuses any strap that covers their groups unevenly. The rings of the nmos arrays, the capacitors, the core and the resistors are joined on Metal1 to the block's substrate ring, and the VSS trunk drops to that ring. The top cell labels VDD, VREF, IBIAS1, IBIAS2 and TRIM0 to TRIM4 on their trunks and VSS on the ring.
+`porcell.routing` wires the block through one bay of Metal4 trunks, one for every net with two pins or more, between the left column of transistor arrays and capacitors and the right column of the core and the bias resistors. The left column reaches the trunks on Metal5 from the right ends of its Metal2 tracks; the two-row arrays now run every track of the lower channel past their Metal3 straps for this. The right column reaches them on Metal3, so that no strap of one column meets one of the other. The core's port trunks run up past its arrays, where the block takes them. The three matched transistor arrays, the capacitors and the bias resistors are declared to the router, which refuses any strap that covers their groups unevenly. The rings of the nmos arrays, the capacitors, the core and the resistors are joined on Metal1 to the block's substrate ring, and the VSS trunk drops to that ring. The top cell labels the ports inside the block, at the upper ends of their trunks and on the ring:
+
+| port | metal | label from the block's lower left corner, um |
+|---|---|---|
+| VDD | Metal4, 2 um trunk | 191.6, 300.8 |
+| VSS | Metal1, substrate ring | 179.7, 1.0 |
+| VREF | Metal4 | 217.4, 310.8 |
+| IBIAS1, IBIAS2 | Metal4 | 198.4, 301.7 and 199.4, 302.3 |
+| TRIM0 to TRIM4 | Metal4 | 204.4, 232.8 to 208.4, 235.2 |
 
 The VDD and VSS trunks are 2.0 um of Metal4. `python blocks/bandgap/studies/supply_peak.py` measured the block's largest supply current at power-up on the schematic, 0.135 mA at fast_hot, and its settled current, 21.2 uA, and sized a rail from the kit's current densities and sheet resistance: at least 0.53 um of Metal2 to Metal5 for 10 mV of drop over 300 um at the peak, which the current density never decides (`blocks/bandgap/studies/supply_peak.md`). The wide-metal script passes on the trunks.
 
