@@ -12,14 +12,14 @@ The run below is `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a cl
 | build | | BUILD | seven test-cell layouts, the layouts of `bandgap_core` and `bandgap`, seven schematics and the bandgap's two netlists from xschem |
 | tests | | TESTS | `make check-layout` and `make check-rules` on nine layouts, and 828 pytest cases |
 | `primitives` sign-off | 10 | PRIM | drc, lvs and pex of seven cells; `mirrors`, `pair`, `hbt`, `hbt_4x32` and `passives` at three corners and 30 mismatch samples; the two guard-ring faults |
-| `bandgap` sign-off, `--only lock,drc,lvs,pex,faults` | 8 | BANDGAP | drc, lvs and pex of `bandgap_core` and `bandgap`, and the faults `compensation_capacitor_small` and `trim_supply_filter_bypassed`, each rebuilding the netlists and layouts and simulating its row at three corners on the extraction |
+| `bandgap` sign-off, `--only lock,drc,lvs,pex` | 8 | BANDGAP | the lock, and drc, lvs and pex of `bandgap_core` and `bandgap` |
 | `converter` drc, lvs, pex | 6 | not run | no converter yet |
 | `linearity`, `power`, `conversion` | 24 | not run | no converter yet |
 | total | 56 | TOTAL | |
 
 ## The bandgap's rows
 
-CI no longer runs the bandgap's rows. Since the block is laid out, signoff runs them on its extraction, and the whole sign-off run of 2026-12-24, `signoff run signoff/bandgap.toml` on all 8 cores, took 64 minutes, or 317 minutes of processor time, which 2 cores would need more than two and a half hours for. Its parts, from the times of the run folders:
+CI no longer runs the bandgap's rows or its faults. Since the block is laid out, signoff runs the rows on its extraction, and the faults check first runs every row without a fault when the same run has not, one run at a time. A CI run that asked for the faults alone had spent more than 12 minutes on that clean run when it was stopped. The whole sign-off run, `signoff run signoff/bandgap.toml` on all 8 cores on 2026-12-24, took 64 minutes, or 317 minutes of processor time, which 2 cores would need more than two and a half hours for. Its parts, from the times of the run folders:
 
 | part | runs | minutes each |
 |---|---|---|
