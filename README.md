@@ -11,7 +11,7 @@ On a fresh machine, two commands do everything. The first installs the Python pa
     make signoff
     make test
 
-`bash .ci/run` does both, as CI does, and prints `signoff/pending` last.
+`bash .ci/run` does both, as CI does, and prints `signoff/pending` last. For the bandgap it runs only the lock, DRC, LVS and extraction: its rows and faults run on the extracted netlist for more than two hours of a 2-core machine, beyond CI's hour, and `make signoff` runs them.
 
 ## Layout
 

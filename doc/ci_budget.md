@@ -4,18 +4,18 @@ The whole of `.ci/run` must end within 60 minutes on a 2-core machine once every
 
 ## Measured run
 
-The run below is `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a clean clone of main, made on 2026-12-24 on a machine where `nproc` gives 8. `taskset` held the run to 2 of those cores. The times are the ones that `.ci/run` prints after each step.
+The run below is `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a clean clone of main at the commit that limited CI to the bandgap's layouts, made on 2026-12-24 on a machine where `nproc` gives 8. `taskset` held the run to 2 of those cores. The times are the ones that `.ci/run` prints after each step.
 
 | step | plan, minutes | measured, seconds | what ran |
 |---|---|---|---|
-| install | 8 (with build and tests) | INSTALL | Python packages into `build/venv` from PyPI; no apt package was missing |
-| build | | BUILD | seven test-cell layouts, the layouts of `bandgap_core` and `bandgap`, seven schematics and the bandgap's two netlists from xschem |
-| tests | | TESTS | `make check-layout` and `make check-rules` on nine layouts, and 828 pytest cases |
-| `primitives` sign-off | 10 | PRIM | drc, lvs and pex of seven cells; `mirrors`, `pair`, `hbt`, `hbt_4x32` and `passives` at three corners and 30 mismatch samples; the two guard-ring faults |
-| `bandgap` sign-off, `--only lock,drc,lvs,pex` | 8 | BANDGAP | the lock, and drc, lvs and pex of `bandgap_core` and `bandgap` |
+| install | 8 (with build and tests) | 30 | Python packages into `build/venv` from PyPI; no apt package was missing |
+| build | | 16 | seven test-cell layouts, the layouts of `bandgap_core` and `bandgap`, seven schematics and the bandgap's two netlists from xschem |
+| tests | | 131 | `make check-layout` and `make check-rules` on nine layouts, and 828 pytest cases |
+| `primitives` sign-off | 10 | 37 | drc, lvs and pex of seven cells; `mirrors`, `pair`, `hbt`, `hbt_4x32` and `passives` at three corners and 30 mismatch samples; the two guard-ring faults |
+| `bandgap` sign-off, `--only lock,drc,lvs,pex` | 8 | 19 | the lock, and drc, lvs and pex of `bandgap_core` and `bandgap` |
 | `converter` drc, lvs, pex | 6 | not run | no converter yet |
 | `linearity`, `power`, `conversion` | 24 | not run | no converter yet |
-| total | 56 | TOTAL | |
+| total | 56 | 233 | |
 
 ## The bandgap's rows
 
