@@ -99,22 +99,7 @@ def mos_array(name, device, pattern, finger_w, finger_l, source, gates, drains, 
         elif net != ring_net:
             raise DeviceError(f"port {net} is on no track of {name}")
 
-    # Guard ring, thick oxide and well
-    content = canvas.bbox()
-    inner = (content.left - RING_CLEARANCE, content.bottom - RING_CLEARANCE,
-             content.right + RING_CLEARANCE, content.top + RING_CLEARANCE)
-    outer = guard_ring(canvas, inner, "n" if device == "pmos" else "p", ring_net)
-    if ring_net in tracks[0]:
-        y = tracks[0][ring_net]
-        canvas.box("Metal2", outer[0], y - TRACK_WIDTH / 2, -0.3, y + TRACK_WIDTH / 2)
-        x = outer[0] + RING_WIDTH / 2
-        canvas.box("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-    if device == "pmos":
-        grow = max(rule("NW.e1"), rule("NW.c1"))
-        canvas.box("NWell", outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
-    else:
-        grow = rule("TGO.a")
-    canvas.box("ThickGateOx", outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
+    _enclose(canvas, device, ring_net, [tracks[0][ring_net]] if ring_net in tracks[0] else [])
 
     groups = {}
     for row in rows:
@@ -139,11 +124,10 @@ def mos_rows(name, device, rows, ring_net, ports):
     labelled = set()
     ring_tracks = []
     y = 0.0
-    left = -0.3
     for row in rows:
         nets = row.nets()
         canvas.transform = db.DCplxTrans(db.DVector(0, y))
-        tracks = draw_mos_row(canvas, row, nets, {net: (left, row.width + 0.3) for net in nets}, marked=False)
+        tracks = draw_mos_row(canvas, row, nets, {net: (-0.3, row.width + 0.3) for net in nets}, marked=False)
         canvas.transform = db.DCplxTrans()
         for net, track in tracks.items():
             if net in ports:
@@ -156,22 +140,27 @@ def mos_rows(name, device, rows, ring_net, ports):
     if missing:
         raise DeviceError(f"ports {missing} are on no track of {name}")
 
-    # Guard ring, each row's ring-net track joined to it
+    _enclose(canvas, device, ring_net, ring_tracks)
+    return Cell(canvas, list(ports), {})
+
+
+def _enclose(canvas, device, ring_net, ring_tracks) -> None:
+    """Guard ring, thick oxide and well around what the canvas holds, and each track of the
+    ring net, which starts at x = -0.3, joined to the ring's left side."""
     content = canvas.bbox()
     inner = (content.left - RING_CLEARANCE, content.bottom - RING_CLEARANCE,
              content.right + RING_CLEARANCE, content.top + RING_CLEARANCE)
     outer = guard_ring(canvas, inner, "n" if device == "pmos" else "p", ring_net)
-    for track in ring_tracks:
-        canvas.box("Metal2", outer[0], track - TRACK_WIDTH / 2, left, track + TRACK_WIDTH / 2)
+    for y in ring_tracks:
+        canvas.box("Metal2", outer[0], y - TRACK_WIDTH / 2, -0.3, y + TRACK_WIDTH / 2)
         x = outer[0] + RING_WIDTH / 2
-        canvas.box("Via1", x - VIA / 2, track - VIA / 2, x + VIA / 2, track + VIA / 2)
+        canvas.box("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
     if device == "pmos":
         grow = max(rule("NW.e1"), rule("NW.c1"))
         canvas.box("NWell", outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
     else:
         grow = rule("TGO.a")
     canvas.box("ThickGateOx", outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
-    return Cell(canvas, list(ports), {})
 
 
 def current_mirror(name, device, ratio, pattern, finger_w, finger_l, rail="VSS"):

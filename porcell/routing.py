@@ -297,6 +297,24 @@ class Router:
         self._draw(plan, [start, end])
         return wire
 
+    def trunk(self, net, x, low, high, layer, width) -> Pin:
+        """A straight wire along y at x from low to high, returned as a pin of its drawn box."""
+        tech.check_finite(x, "trunk x", RoutingError)
+        half = _check_width(layer, width) / 2
+        ends = [Pin(net, layer, (x - half, value - 0.3, x + half, value + 0.3)) for value in (low, high)]
+        box = self.strap(ends[0], ends[1], layer, width)[0]
+        return Pin(net, layer, box)
+
+    def reach(self, pin, target, layer, width) -> list:
+        """A strap on the given metal from a pin to a target pin, with a via stack first where the
+        pin lies on another metal. The stack comes first because a strap knows its net's shapes
+        only through its pins on its own metal, and two straps of one net may meet."""
+        _level(layer)
+        if isinstance(pin, Pin) and pin.layer != layer:
+            stacked = self.via_stack(*pin.centre, *sorted((pin.layer, layer), key=METALS.index), pins=[pin])
+            pin = Pin(pin.net, layer, stacked[layer])
+        return self.strap(pin, target, layer, width)
+
     def bus(self, pins, layer, width, x=None, y=None) -> list:
         """A trunk along y at x, or along x at y, across all pins, and a straight branch from
         each pin's centre to it. Returns the trunk's box, then the branches'."""

@@ -38,3 +38,22 @@ def groups_in(path):
     for shape in layout.top_cell().shapes(layout.layer(*tech.MARKER)).each(db.Shapes.STexts):
         found[shape.text_string] = found.get(shape.text_string, 0) + 1
     return found
+
+
+def without_one_unit(source, target, cell, group, instance=False):
+    """The layout with one marked unit of a group taken out of a cell: its marker box and text,
+    and with instance, the unit's instance under the box as well."""
+    layout = db.Layout()
+    layout.read(str(source))
+    array = layout.cell(cell)
+    marker = layout.layer(*tech.MARKER)
+    texts = [shape for shape in array.shapes(marker).each(db.Shapes.STexts) if shape.text_string == group]
+    label = texts[len(texts) // 2]
+    box = next(shape for shape in array.shapes(marker).each(db.Shapes.SBoxes)
+               if shape.box.contains(label.text.position()))
+    if instance:
+        next(item for item in array.each_inst() if item.bbox().contains(box.box.center())).delete()
+    array.shapes(marker).erase(box)
+    array.shapes(marker).erase(label)
+    layout.write(str(target))
+    return target

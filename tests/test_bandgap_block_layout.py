@@ -6,7 +6,7 @@ import pytest
 from blocks.bandgap import top_layout
 from porcell import patterns, tech
 from porcell.checks import centroid, ring
-from support import ROOT
+from support import ROOT, without_one_unit
 
 NETLIST = ROOT / "build" / "netlist" / "bandgap.spice"
 
@@ -16,21 +16,6 @@ def block(tmp_path_factory):
     run = subprocess.run(["make", "-s", "build/netlist/bandgap.spice"], cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     return top_layout.build(tmp_path_factory.mktemp("block") / "bandgap.gds")
-
-
-def without_one_unit(source, target, cell, group):
-    """The layout with one marked unit of a group taken out of a cell: its marker only, as if a
-    finger pair had been left undrawn and unmarked."""
-    layout = db.Layout()
-    layout.read(str(source))
-    array = layout.cell(cell)
-    marker = layout.layer(*tech.MARKER)
-    label = next(shape for shape in array.shapes(marker).each(db.Shapes.STexts) if shape.text_string == group)
-    box = next(shape for shape in array.shapes(marker).each(db.Shapes.SBoxes) if shape.box.contains(label.text.position()))
-    array.shapes(marker).erase(box)
-    array.shapes(marker).erase(label)
-    layout.write(str(target))
-    return target
 
 
 def test_block_units_match_the_schematic_core_included(block):

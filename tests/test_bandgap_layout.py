@@ -6,7 +6,7 @@ import pytest
 from blocks.bandgap import layout as core_layout
 from porcell import tech
 from porcell.checks import centroid
-from support import ROOT
+from support import ROOT, without_one_unit
 
 NETLIST = ROOT / "build" / "netlist" / "bandgap_core.spice"
 
@@ -18,23 +18,6 @@ def core(tmp_path_factory):
     return core_layout.build(tmp_path_factory.mktemp("core") / "bandgap_core.gds")
 
 
-def without_one_unit(source, target, group):
-    """The layout with one unit of a group taken out: its rppd instance and its marker."""
-    layout = db.Layout()
-    layout.read(str(source))
-    array = layout.cell("rppd_core")
-    marker = layout.layer(*tech.MARKER)
-    texts = [shape for shape in array.shapes(marker).each(db.Shapes.STexts) if shape.text_string == group]
-    label = texts[len(texts) // 2]
-    box = next(shape for shape in array.shapes(marker).each(db.Shapes.SBoxes) if shape.box.contains(label.text.position()))
-    unit = next(instance for instance in array.each_inst() if instance.bbox().contains(box.box.center()))
-    unit.delete()
-    array.shapes(marker).erase(box)
-    array.shapes(marker).erase(label)
-    layout.write(str(target))
-    return target
-
-
 def test_core_units_match_the_schematic(core):
     report = centroid.check(core, schematic=NETLIST)
     assert report.passed, "\n".join(report.lines())
@@ -43,7 +26,7 @@ def test_core_units_match_the_schematic(core):
 def test_a_unit_taken_from_the_longest_string_fails(core, tmp_path):
     # LVS merges the 94 units of RBOT and compares them within 1%, which 93 only just misses;
     # the count fails on any one unit (DR-16).
-    cut = without_one_unit(core, tmp_path / "cut.gds", "RBOT")
+    cut = without_one_unit(core, tmp_path / "cut.gds", "rppd_core", "RBOT", instance=True)
     report = centroid.check(cut, schematic=NETLIST)
     assert not report.passed
     assert any(line.startswith("bandgap_core RBOT units layout 93 schematic 94 FAIL") for line in report.lines())

@@ -634,3 +634,25 @@ def test_written_block_keeps_the_space_between_nets(tmp_path):
     box = metal4.bbox()
     near = kdb.Box(box.left, box.top + tech.to_dbu(rule("Mn.b")) - 5, box.left + 1000, box.top + 1000)
     assert not (metal4 + kdb.Region(near)).isolated_check(tech.to_dbu(rule("Mn.b"))).is_empty()
+
+
+def test_trunk_returns_the_box_it_draws():
+    block = Canvas("block")
+    trunk = Router(block).trunk("N", 5.0, 1.0, 9.0, "Metal4", 0.3)
+    assert trunk == Pin("N", "Metal4", (4.85, 0.85, 5.15, 9.15))
+    assert [box.to_s() for box in boxes_of(block, "Metal4")] == [kdb.Box(4850, 850, 5150, 9150).to_s()]
+
+
+def test_reach_stacks_up_from_a_pin_on_another_metal_first():
+    block, left, right = two_pads(layer="Metal2")
+    router = Router(block)
+    target = router.trunk("N", 10.5, -2.0, 3.0, "Metal4", 0.3)
+    router.reach(left, target, "Metal5", 0.38)
+    # Via2 to Via4 over the pad, Via4 again at the trunk
+    assert [region(block, via).count() for via in ("Via2", "Via3", "Via4")] == [1, 1, 2]
+
+
+def test_reach_refuses_a_metal_that_is_no_routing_metal():
+    block, left, right = two_pads()
+    with pytest.raises(RoutingError, match="no routing metal"):
+        Router(block).reach(left, right, "TopMetal1", 2.0)

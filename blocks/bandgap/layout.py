@@ -9,7 +9,7 @@ from porcell import patterns, tech
 from porcell.canvas import Canvas
 from porcell.passives import Resistor, rppd_rows
 from porcell.primitives import RING_WIDTH, Cell, hbt_array, mos_array
-from porcell.routing import METALS, Pin, Router, place
+from porcell.routing import Pin, Router, place
 
 CELL = "bandgap_core"
 SWITCH_L = 0.45
@@ -168,19 +168,10 @@ def draw() -> Cell:
         low, high = min(ys) - 1.0, max(ys) + 1.0
         if net in PORT_LABELS:
             high = top
-        x = trunk_x[net]
-        ends = [Pin(net, "Metal4", (x - TRUNK_WIDTH / 2, value - 0.3, x + TRUNK_WIDTH / 2, value + 0.3))
-                for value in (low, high)]
-        router.strap(ends[0], ends[1], "Metal4", TRUNK_WIDTH)
-        trunks[net] = Pin(net, "Metal4", (x - TRUNK_WIDTH / 2, low - 0.3, x + TRUNK_WIDTH / 2, high + 0.3))
-    # The stack comes first, so that the strap starts on a pin of its own metal: a strap knows
-    # its net's shapes only through its pins on that metal, and two straps of one net may meet.
+        trunks[net] = router.trunk(net, trunk_x[net], low, high, "Metal4", TRUNK_WIDTH)
     for net, found in reaches.items():
         for pin, layer in found:
-            if pin.layer != layer:
-                stacked = router.via_stack(*pin.centre, *sorted((pin.layer, layer), key=METALS.index), pins=[pin])
-                pin = Pin(net, layer, stacked[layer])
-            router.strap(pin, trunks[net], layer, STRAP_WIDTH)
+            router.reach(pin, trunks[net], layer, STRAP_WIDTH)
 
     # Trim gates out to the left edge
     for bit, placed in enumerate(placed_switches):

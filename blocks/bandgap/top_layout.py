@@ -4,14 +4,14 @@ devices and the capacitors, wired through one bay of Metal4 trunks inside a subs
 import sys
 
 from blocks.bandgap import layout as core_layout
-from blocks.bandgap.circuit import MOS_UNITS, TRIM_BITS
+from blocks.bandgap.circuit import MOS_UNITS, TRIM_BITS, devices
 from blocks.bandgap.make_sch import sizes as design_sizes
 from porcell import patterns, tech
 from porcell.canvas import Canvas
 from porcell.devices import MosRow
 from porcell.passives import Resistor, cmim_array, ringed, rppd_rows
 from porcell.primitives import RING_WIDTH, guard_ring, mos_array, mos_rows
-from porcell.routing import METALS, Pin, Router, place
+from porcell.routing import Pin, Router, place
 
 CELL = "bandgap"
 GAP = 4.0                   # between the rings of two primitives, above NW.b1 between their wells
@@ -42,9 +42,19 @@ def finger(width, units):
     return value
 
 
-def single(device, width, length, source, gate, drain):
-    """A row of one unmatched unit of two fingers."""
-    return MosRow(device, finger(width, 1), length, "A", source, {"A": gate}, {"A": drain})
+def unit_row(transistors, names):
+    """One row of the named transistors of the schematic, one unit of two fingers each and
+    lettered in order, with the sizes, source and bulk that the schematic gives them all."""
+    found = [transistors[name] for name in names]
+    kinds = {kind for kind, _, _ in found}
+    shared = {(parameters["w"], parameters["l"], pins["S"], pins["B"]) for _, parameters, pins in found}
+    if len(kinds) != 1 or len(shared) != 1:
+        raise ValueError(f"transistors {names} differ in kind, size, source or bulk and share no row")
+    width, length, source, _ = shared.pop()
+    letters = patterns.GROUP_LETTERS[:len(names)]
+    return MosRow(kinds.pop(), finger(float(width.rstrip("u")), 1), float(length.rstrip("u")), "".join(letters),
+                  source, {letter: pins["G"] for letter, (_, _, pins) in zip(letters, found)},
+                  {letter: pins["D"] for letter, (_, _, pins) in zip(letters, found)})
 
 
 def cells(chosen) -> dict:
@@ -84,32 +94,23 @@ def cells(chosen) -> dict:
                               chosen["l_load"], "VSS", {"A": "D1A", "B": "D1A"}, {"A": "D1A", "B": "D1B"}, "VSS",
                               ["VSS", "D1A", "D1B"], names={"A": "MLA", "B": "MLB"})
 
-    # Start-up and bias pmos on VDD
-    found["pmos_rows"] = mos_rows("pmos_rows", "pmos", [
-        single("pmos", chosen["w_bias"], chosen["l_bias"], "VDD", "VSS", "BS"),
-        single("pmos", chosen["w_kick"], chosen["l_kick"], "VDD", "X", "D1B"),
-        single("pmos", 1.0, 0.45, "VDD", "X", "Y")], "VDD", ["VDD", "VSS", "BS", "X", "D1B", "Y"])
+    # Unmatched transistors, one row each but the trim inverters' five a row, sized as the schematic
+    transistors = {name: (kind, parameters, pins) for kind, name, parameters, pins in devices(chosen)
+                   if kind in ("nmos", "pmos")}
+    trim_nets = [f"TRIM{bit}" for bit in range(TRIM_BITS)] + [f"TRIMB{bit}" for bit in range(TRIM_BITS)]
 
-    # Trim inverters, their pmos on the filtered VDDT
-    letters = patterns.GROUP_LETTERS[:TRIM_BITS]
-    gates = {letter: f"TRIM{bit}" for bit, letter in enumerate(letters)}
-    drains = {letter: f"TRIMB{bit}" for bit, letter in enumerate(letters)}
-    trim_nets = list(gates.values()) + list(drains.values())
-    found["trim_pmos"] = mos_rows("trim_pmos", "pmos", [MosRow("pmos", finger(1.0, 1), 0.45, "".join(letters),
-                                                               "VDDT", gates, drains)], "VDDT", ["VDDT"] + trim_nets)
+    def rows(*groups):
+        return [unit_row(transistors, group) for group in groups]
 
-    # Bias, start-up, second stage and trim nmos
-    found["nmos_rows"] = mos_rows("nmos_rows", "nmos", [
-        MosRow("nmos", finger(0.6, 1), 0.45, "".join(letters), "VSS", gates, drains),
-        single("nmos", 0.6, 0.45, "VSS", "X", "Y"),
-        single("nmos", chosen["w_startup"], chosen["l_startup"], "VSS", "Y", "GATE"),
-        single("nmos", chosen["w_cc"], chosen["l_cc"], "CSD", "VREF", "GATE"),
-        single("nmos", chosen["w_cs"], chosen["l_cs"], "VSS", "D1B", "CSD"),
-        single("nmos", 0.6, 4.0, "VSS", "BS", "VBP"),
-        single("nmos", 2.0, 1.0, "VSS", "VBN", "BS"),
-        single("nmos", chosen["w_bnk"], chosen["l_bn"], "NRB", "VBN", "VBP"),
-        single("nmos", chosen["w_th"], chosen["l_bn"], "VSS", "VBN", "X"),
-        single("nmos", chosen["w_bn"], chosen["l_bn"], "VSS", "VBN", "VBN")], "VSS",
+    found["pmos_rows"] = mos_rows("pmos_rows", "pmos", rows(["XMB0"], ["XMSD"], ["XMYP"]), "VDD",
+                                  ["VDD", "VSS", "BS", "X", "D1B", "Y"])
+    # The trim inverters' pmos sit in a well of their own, on the filtered VDDT
+    well = transistors["XMTP0"][2]["B"]
+    found["trim_pmos"] = mos_rows("trim_pmos", "pmos", rows([f"XMTP{bit}" for bit in range(TRIM_BITS)]), well,
+                                  [well] + trim_nets)
+    found["nmos_rows"] = mos_rows("nmos_rows", "nmos", rows(
+        [f"XMTN{bit}" for bit in range(TRIM_BITS)], ["XMYN"], ["XMSU"], ["XMCC"], ["XMCS"], ["XMS2"], ["XMS1"],
+        ["XMB2"], ["XMTH"], ["XMB1"]), "VSS",
         ["VSS"] + trim_nets + ["X", "Y", "GATE", "CSD", "VREF", "D1B", "VBP", "BS", "VBN", "NRB"])
 
     # Capacitors with their top plates on VSS
@@ -221,16 +222,10 @@ def build(path=f"build/gds/{CELL}.gds"):
     for net, found in reaches.items():
         ys = [pin.centre[1] for pin, _ in found]
         low, high = min(ys) - 1.0, max(ys) + 1.0
-        x, half = trunk_x[net], widths[net] / 2
-        ends = [Pin(net, "Metal4", (x - half, value - 0.3, x + half, value + 0.3)) for value in (low, high)]
-        router.strap(ends[0], ends[1], "Metal4", widths[net])
-        trunks[net] = Pin(net, "Metal4", (x - half, low - half, x + half, high + half))
+        trunks[net] = router.trunk(net, trunk_x[net], low, high, "Metal4", widths[net])
     for net, found in reaches.items():
         for pin, layer in found:
-            if pin.layer != layer:
-                stacked = router.via_stack(*pin.centre, *sorted((pin.layer, layer), key=METALS.index), pins=[pin])
-                pin = Pin(net, layer, stacked[layer])
-            router.strap(pin, trunks[net], layer, STRAP_WIDTH)
+            router.reach(pin, trunks[net], layer, STRAP_WIDTH)
 
     # Port labels on their trunks
     for net in PORT_TRUNKS + ("VDD",):

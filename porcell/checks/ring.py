@@ -252,11 +252,11 @@ def check(path) -> RingReport:
 
     # Cells of unmatched devices that draw their own gates inside a ring of their own
     if cells != [top]:
-        below = set()
+        below = {cell.cell_index() for cell in cells}
         for cell in cells:
             below |= set(cell.called_cells())
         for cell in sorted((layout.cell(number) for number in top.called_cells()), key=lambda cell: cell.name):
-            if cell in cells or cell.cell_index() in below or own_gates(layout, cell).is_empty():
+            if cell.cell_index() in below or own_gates(layout, cell).is_empty():
                 continue
             report, ring = check_ring(layout, cell)
             if ring is not None:
