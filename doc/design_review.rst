@@ -219,7 +219,8 @@ Findings of the second round
        ``blocks/bandgap/studies/supply_check.py`` measures both figures a second
        way.
      - Met on the schematic, 26.9 to 30.5 dB and 1.82 to 2.44 mV. The fault
-       is caught at 17.7 dB. After extraction ``psrr_worst`` reads 11.4 to
+       is caught at 17.7 dB. After extraction, in the sign-off run of
+       2026-12-24 on the layout, ``psrr_worst`` reads 11.4 to
        12.0 dB and ``supply_step`` 16.1 to 17.3 mV, from the wiring's
        coupling capacitance; both stand in the pending list, and the fault
        can catch nothing while the row fails without it.
@@ -238,8 +239,8 @@ Findings of the second round
      - Met on the schematic, 1.203 to 1.258 V. The offset study's 18 cases
        settle within 14.2 us. After a release from VREF held at 0.55 V,
        VREF rises to the supply for a few microseconds, which no row
-       covers; the design note lists it. After extraction the 1 us ramps
-       reach 1.43 to 1.62 V, and the row stands in the pending list.
+       covers; the design note lists it. After extraction, in the same
+       run, the 1 us ramps reach 1.43 to 1.62 V, and the row stands in the pending list.
    * - DR-12
      - The trim switches' gates sit at VDD, so DC rejection moved with the
        code, from 68.3 dB at code 0 to 85.7 dB at code 31 at tt. The

@@ -327,7 +327,7 @@ The capacitors share VSS, so they are one array with its top plates on VSS and e
 | IBIAS1, IBIAS2 | Metal4 | 198.4, 301.7 and 199.4, 302.3 |
 | TRIM0 to TRIM4 | Metal4 | 204.4, 232.8 to 208.4, 235.2 |
 
-The VDD and VSS trunks are 2.0 um of Metal4. `python blocks/bandgap/studies/supply_peak.py` measured the block's largest supply current at power-up on the schematic, 0.135 mA at fast_hot, and its settled current, 21.2 uA, and sized a rail from the kit's current densities and sheet resistance: at least 0.53 um of Metal2 to Metal5 for 10 mV of drop over 300 um at the peak, which the current density never decides (`blocks/bandgap/studies/supply_peak.md`). The wide-metal script passes on the trunks.
+The VDD and VSS trunks are 2.0 um of Metal4. `python blocks/bandgap/studies/supply_peak.py` measured the block's largest supply current at power-up on the schematic, 0.135 mA at fast_hot, and its settled current, 21.2 uA, and sized a rail from the kit's current densities and sheet resistance: at least 0.53 um of Metal2 to Metal5 for 10 mV of drop over 300 um at the peak, which the current density never decides (`blocks/bandgap/studies/supply_peak.md`). `make check-layout` and `make check-rules` on the block pass: every group of the 13 array cells within 0.00 nm of its array's centre, 34 unit groups each as many units as the schematic names, the core's included, 16 ring cells closed with no device outside them, every N+ area within 9.63 um of a substrate tie, and no wide-metal violation.
 
 ## Results on the extracted netlist
 
