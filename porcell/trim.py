@@ -56,3 +56,30 @@ def margin(code: int) -> int:
     if not 0 <= code < CODES:
         raise TrimError(f"code {code} is outside 0 to {CODES - 1}")
     return min(code, CODES - 1 - code)
+
+
+def searched_code(values: dict, target: float) -> int:
+    """The code nearest the target from a search that evaluated only some codes.
+
+    The codes must run without a gap and VREF must move one way over them, so that the nearest
+    of them is the nearest of all codes once both its neighbours were evaluated or it lies at an
+    end of the range. Ties go as in nearest_code.
+    """
+    if not values:
+        raise TrimError("the search evaluated no code")
+    codes = sorted(values)
+    for code in codes:
+        if not (isinstance(code, int) and 0 <= code < CODES):
+            raise TrimError(f"the search evaluated code {code!r}, outside 0 to {CODES - 1}")
+        if not math.isfinite(values[code]):
+            raise TrimError(f"VREF at code {code} is {values[code]}")
+    if codes != list(range(codes[0], codes[-1] + 1)):
+        raise TrimError(f"the searched codes {codes} leave a gap")
+    steps = [values[code + 1] - values[code] for code in codes[:-1]]
+    if not (all(step > 0 for step in steps) or all(step < 0 for step in steps)):
+        raise TrimError(f"VREF does not move one way over codes {codes[0]} to {codes[-1]}")
+    chosen = min(codes, key=lambda code: (abs(values[code] - target), abs(code - CENTRE), code))
+    for neighbour in (chosen - 1, chosen + 1):
+        if 0 <= neighbour < CODES and neighbour not in values:
+            raise TrimError(f"code {chosen} lies nearest the target, but the search did not evaluate code {neighbour}")
+    return chosen

@@ -26,11 +26,20 @@ def stub_vref(code, temp, vdd):
 
 
 def stub_box_ppm(code, vdd):
-    # Slope from the trim, bow about 52.5 C; the extremes are the vertex and the sweep's ends
-    slope = 1.1e-3 * (code - 18) / 300.15
+    # The bench's sweep in steps of 5 C, with VREF at 27 C between the points at 25 and 30 C
+    temps = np.arange(bench.SWEEP_FIRST_C, bench.SWEEP_LAST_C + 1, bench.SWEEP_STEP_C)
+    values = np.array([stub_vref(code, temp, vdd) for temp in temps])
+    reference = np.interp(27, temps, values)
+    return (values.max() - values.min()) / reference / 105 * 1e6
+
+
+def test_the_box_on_5_c_steps_lies_near_the_true_box():
+    # The stub's bow peaks near 52.5 C, between points; the true extremes are the vertex and the ends
+    slope = 1.1e-3 * (18 - 18) / 300.15
     vertex = min(max(52.5 + slope / 0.4e-6, 0), 105)
-    values = [stub_vref(code, temp, vdd) for temp in (0, vertex, 105)]
-    return (max(values) - min(values)) / stub_vref(code, 27, vdd) / 105 * 1e6
+    values = [stub_vref(18, temp, 3.3) for temp in (0, vertex, 105)]
+    true = (max(values) - min(values)) / stub_vref(18, 27, 3.3) / 105 * 1e6
+    assert stub_box_ppm(18, 3.3) == pytest.approx(true, rel=3e-3)
 
 
 # Plain computations
@@ -281,10 +290,11 @@ def test_read_table_rejects_broken_output(text):
         bench.read_table(text, ["temp-sweep", "v(vref)"])
 
 
-def test_a_repeat_that_moves_vref_by_a_tenth_of_a_step_fails():
-    bench._check_repeat("vref_trim_v = 1.20009\n", 1.2)
-    with pytest.raises(bench.BenchError, match="same circuit"):
-        bench._check_repeat("vref_trim_v = 1.20011\n", 1.2)
+@pytest.mark.parametrize("sign", [1, -1], ids=["above", "below"])
+def test_a_repeat_that_moves_vref_by_a_tenth_of_a_step_fails(sign):
+    bench._check_at_trim("the repeat", 1.2 + sign * 0.09e-3, 14, {14: 1.2})
+    with pytest.raises(bench.BenchError, match="in the trim search"):
+        bench._check_at_trim("the repeat", 1.2 + sign * 0.11e-3, 14, {14: 1.2})
 
 
 # Step response from a frequency response
@@ -354,7 +364,7 @@ CORNERS = {"tt": (27, 3.3), "slow_cold": (0, 3.0), "fast_hot": (105, 3.6)}
 
 
 def test_trim_picks_the_stub_code_at_27_c():
-    found = simulate("trim")
+    found = simulate("trimmed")
     for corner in CORNERS:
         assert found[corner]["code"] == 18
         assert found[corner]["margin_codes"] == 13
@@ -362,18 +372,28 @@ def test_trim_picks_the_stub_code_at_27_c():
     assert abs(stub_vref(19, 0, 3.0) - 1.2) < abs(stub_vref(18, 0, 3.0) - 1.2)
 
 
-def test_dc_figures_at_each_corner():
-    found = simulate("dc")
+def test_trimmed_figures_at_each_corner():
+    found = simulate("trimmed")
     for corner, (temp, vdd) in CORNERS.items():
         figures = found[corner]
         bias_ua = (temp + 273.15) / 300.15
-        assert figures["code"] == 18
         assert figures["vref_v"] == pytest.approx(stub_vref(18, temp, vdd), abs=1e-4)
         assert figures["supply_ua"] == pytest.approx(vdd / 330e3 * 1e6 + 2 * bias_ua, rel=1e-3)
         assert figures["ibias1_ua"] == pytest.approx(bias_ua, rel=1e-3)
         assert figures["ibias2_ua"] == pytest.approx(bias_ua, rel=1e-3)
         # The A unit at 0 C
         assert figures["hbt_v_max_v"] == pytest.approx(0.734, abs=1e-4)
+        assert figures["box_ppm"] == pytest.approx(stub_box_ppm(18, vdd), rel=1e-3)
+        assert figures["untrimmed_box_ppm"] == pytest.approx(stub_box_ppm(16, vdd), rel=1e-3)
+    # 1 mV/V through 200 kOhm and 10 pF, with 1 fF from VDD to VREF
+    figures = found["tt"]
+    omega = 2 * math.pi * 10e6
+    gain = abs((1e-3 + 1j * omega * 200e3 * 1e-15) / (1 + 1j * omega * 200e3 * (10e-12 + 1e-15)))
+    assert figures["psrr_dc_db"] == pytest.approx(60, abs=0.01)
+    assert figures["psrr_10meg_db"] == pytest.approx(-20 * math.log10(gain), abs=0.01)
+    # The stand-in's gain falls with frequency, so its least rejection is at DC
+    assert figures["psrr_worst_db"] == pytest.approx(60, abs=0.01)
+    assert figures["psrr_worst_hz"] == pytest.approx(1.0)
 
 
 def test_startup_figures_at_tt():
@@ -387,24 +407,6 @@ def test_startup_figures_at_tt():
     slow = found["tt ramp_us=100"]
     assert slow["settle_us"] == 0
     assert slow["hbt_v_peak_v"] == pytest.approx(0.68, abs=1e-4)
-
-
-def test_tc_figures_at_tt():
-    figures = simulate("tc", "--corner", "tt")["tt"]
-    assert figures["box_ppm"] == pytest.approx(stub_box_ppm(18, 3.3), rel=1e-3)
-    assert figures["untrimmed_box_ppm"] == pytest.approx(stub_box_ppm(16, 3.3), rel=1e-3)
-
-
-def test_psrr_figures_at_tt():
-    figures = simulate("psrr", "--corner", "tt")["tt"]
-    # 1 mV/V through 200 kOhm and 10 pF, with 1 fF from VDD to VREF
-    omega = 2 * math.pi * 10e6
-    gain = abs((1e-3 + 1j * omega * 200e3 * 1e-15) / (1 + 1j * omega * 200e3 * (10e-12 + 1e-15)))
-    assert figures["dc_db"] == pytest.approx(60, abs=0.01)
-    assert figures["at_10meg_db"] == pytest.approx(-20 * math.log10(gain), abs=0.01)
-    # The stand-in's gain falls with frequency, so its least rejection is at DC
-    assert figures["worst_db"] == pytest.approx(60, abs=0.01)
-    assert figures["worst_hz"] == pytest.approx(1.0)
 
 
 def test_supply_step_figures_at_each_corner():
@@ -422,11 +424,14 @@ def test_supply_step_figures_at_each_corner():
 
 # The command alone, on broken circuits
 
-def command(tmp_path, name, netlist, ramp_us="1", offset_mv=None, vdd="3.3"):
+def command(tmp_path, name, netlist, ramp_us="1", offset_mv=None, vdd="3.3", seed=""):
     header = tmp_path / "header.spice"
     header.write_text(".temp 27\n.param vdd=3.3\n")
     environment = {**os.environ, "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
-                   "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_RAMP_US": ramp_us, "SIGNOFF_VDD": vdd}
+                   "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_RAMP_US": ramp_us, "SIGNOFF_VDD": vdd,
+                   "SIGNOFF_TEMP": "27", "SIGNOFF_SEED": seed}
+    if seed is None:
+        del environment["SIGNOFF_SEED"]
     if offset_mv is not None:
         environment["SIGNOFF_OFFSET_MV"] = offset_mv
     if netlist is None:
@@ -444,16 +449,16 @@ def variant(tmp_path, old, new):
 
 
 def test_the_command_prints_figures_only(tmp_path):
-    run = command(tmp_path, "dc", STUB)
+    run = command(tmp_path, "trimmed", STUB)
     assert run.returncode == 0, run.stderr
     lines = run.stdout.splitlines()
     assert lines and all(FIGURE_LINE.match(line) for line in lines), run.stdout
 
 
 def test_startup_fails_when_the_transient_sticks_away_from_the_dc_point(tmp_path):
-    # At time zero, so in every DC analysis, the core is whole; in the transient it sticks at half
+    # In every DC analysis the source is at 0 V and the core whole; in the transient it sticks at half
     netlist = variant(tmp_path, "Bcore core VSS v = v(enable, VSS) *",
-                      "Bcore core VSS v = (time > 0 ? 0.5 : 1) * v(enable, VSS) *")
+                      "Vstick stick VSS dc 0 pwl(0 0 1n 1)\nBcore core VSS v = (1 - 0.5 * v(stick, VSS)) * v(enable, VSS) *")
     run = command(tmp_path, "startup", netlist)
     assert run.returncode == 1
     assert "outside 0.5% of its DC value" in run.stderr
@@ -467,13 +472,17 @@ def test_startup_fails_when_the_dc_vref_is_out_of_its_window(tmp_path):
 
 
 def test_startup_peak_just_past_1_30_v(tmp_path):
-    # The core steps up by 100.5 mV from 20 us to 40 us, ten time constants of the filter
+    # The core steps up by 102 mV from 2 us to 14 us, six time constants of the filter, and VREF
+    # is back within its band by the end at 26 us. The source is at 0 V in every DC analysis.
     netlist = variant(tmp_path, "Bcore core VSS v = v(enable, VSS) * (1.2",
-                      "Bcore core VSS v = v(enable, VSS) * (1.2 + ((time > 20u) && (time < 40u) ? 0.1005 : 0)")
+                      "Vbump bump VSS dc 0 pwl(0 0 2u 0 2.001u 1 14u 1 14.001u 0)\n"
+                      "Bcore core VSS v = v(enable, VSS) * (1.2 + 0.102 * v(bump, VSS)")
     run = command(tmp_path, "startup", netlist)
     assert run.returncode == 0, run.stderr
     peak = float(re.search(r"^vref_peak_v = (\S+)$", run.stdout, re.M).group(1))
-    assert peak == pytest.approx(stub_vref(18, 27, 3.3) + 0.1005 * (1 - math.exp(-10)), abs=1e-4)
+    # The filter has charged towards 1.2 V since the supply passed 2.0 V, at 0.606 us
+    expected = stub_vref(18, 27, 3.3) * (1 - math.exp(-(14 - 2.0 / 3.3) / 2)) + 0.102 * (1 - math.exp(-6))
+    assert peak == pytest.approx(expected, abs=1e-4)
     assert peak > 1.30
 
 
@@ -530,21 +539,21 @@ INPUT_UNITS = "".join(f"XMIA_{unit} D1A NA TAIL TAIL sg13_hv_pmos w=10u l=8u ng=
 def test_offset_source_lies_in_series_with_the_gate_on_na():
     assert bench.with_offset(bandgap(INPUT_PAIR), -6) == bandgap(
         "XMIA D1A NAOFFSET1 TAIL TAIL sg13_hv_pmos w=20u l=2u ng=4\n"
-        "VOFFSET1 NAOFFSET1 NA -6m\n"
+        "VOFFSETA1 NAOFFSET1 NA -6m\n"
         "XMIB D1B NB TAIL TAIL sg13_hv_pmos w=20u l=2u ng=4\n")
 
 
 def test_offset_moves_every_unit_of_the_input_device_to_one_source():
     shifted = bench.with_offset(bandgap(INPUT_UNITS), 6).splitlines()[2:-1]
     moved = [f"XMIA_{unit} D1A NAOFFSET1 TAIL TAIL sg13_hv_pmos w=10u l=8u ng=2 m=1" for unit in range(1, 5)]
-    assert shifted == moved + ["VOFFSET1 NAOFFSET1 NA 6m"] + INPUT_UNITS.splitlines()[4:]
+    assert shifted == moved + ["VOFFSETA1 NAOFFSET1 NA 6m"] + INPUT_UNITS.splitlines()[4:]
 
 
 def test_offset_joins_continuation_lines_and_ignores_case():
     netlist = bandgap("xmia_1 d1a na tail tail\n+ SG13_HV_PMOS w=10u l=8u ng=2 m=1\n"
                       "XMB3_1 VBP VBP VDD VDD sg13_hv_pmos w=2u\n+ l=4u ng=2 m=1\n")
     assert bench.with_offset(netlist, 6).splitlines()[2:-1] == [
-        "xmia_1 d1a NAOFFSET1 tail tail SG13_HV_PMOS w=10u l=8u ng=2 m=1", "VOFFSET1 NAOFFSET1 na 6m",
+        "xmia_1 d1a NAOFFSET1 tail tail SG13_HV_PMOS w=10u l=8u ng=2 m=1", "VOFFSETA1 NAOFFSET1 na 6m",
         "XMB3_1 VBP VBP VDD VDD sg13_hv_pmos w=2u", "+ l=4u ng=2 m=1"]
 
 
@@ -588,8 +597,8 @@ def test_offset_on_the_extracted_netlist_gets_a_source_for_each_piece_of_na():
     expected = replaced(EXTRACTED, {
         devices["X1"]: devices["X1"].replace(" NA__a_5210_8420t2 ", " NAOFFSET1 "),
         devices["X2"]: devices["X2"].replace(" na__a_5210_8420t2 ", " NAOFFSET1 "),
-        devices["X3"]: devices["X3"].replace(" NA ", " NAOFFSET2 ") + "\nVOFFSET1 NAOFFSET1 NA__a_5210_8420t2 6m"
-                                                                    "\nVOFFSET2 NAOFFSET2 NA 6m"})
+        devices["X3"]: devices["X3"].replace(" NA ", " NAOFFSET2 ") + "\nVOFFSETA1 NAOFFSET1 NA__a_5210_8420t2 6m"
+                                                                    "\nVOFFSETA2 NAOFFSET2 NA 6m"})
     assert shifted == expected
 
 
@@ -624,13 +633,13 @@ def test_startup_offset_fails_without_a_number_for_its_offset(tmp_path, offset_m
 
 def test_a_failed_simulation_fails_the_command(tmp_path):
     netlist = variant(tmp_path, ".subckt bandgap ", ".subckt other ")
-    run = command(tmp_path, "dc", netlist)
+    run = command(tmp_path, "trimmed", netlist)
     assert run.returncode == 1
     assert "ngspice failed" in run.stderr
 
 
 def test_the_command_fails_without_a_netlist(tmp_path):
-    run = command(tmp_path, "trim", None)
+    run = command(tmp_path, "trimmed", None)
     assert run.returncode == 1
     assert "SIGNOFF_NETLIST" in run.stderr
 
@@ -870,7 +879,7 @@ def test_loop_figures_of_the_stub_against_its_elements(tmp_path, piece):
     run = command(tmp_path, "loop", stub_with_a_kit_driver(tmp_path, piece))
     assert run.returncode == 0, run.stderr
     figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M)}
-    assert f"real(v(xdut.{piece.lower()}))" in (tmp_path / "run" / "loop_voltage.sp").read_text()
+    assert f"real(v(xdut.{piece.lower()}))" in (tmp_path / "run" / "loop.sp").read_text()
     # The stub's loop: 100 uS into 1 MOhm and 1 pF beside 20 kOhm and 0.5 pF, 0.5 pF of load,
     # and poles at 5 MHz and 50 MHz; the same sum on a fine sweep
     fine = np.logspace(0, 9, 9 * 20000 + 1)
@@ -886,3 +895,212 @@ def test_loop_figures_of_the_stub_against_its_elements(tmp_path, piece):
     assert figures["unity_hz"] == pytest.approx(fine[unity], rel=2e-3)
     assert figures["phase_margin_deg"] == pytest.approx(180 + phase[unity], abs=0.2)
     assert figures["gain_margin_db"] == pytest.approx(-magnitude[turn], abs=0.1)
+
+
+# The trimmed bench: one session a corner or sample
+
+def figures_of(run):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M)}
+
+
+def test_a_sample_prints_no_untrimmed_figure_and_a_corner_does(tmp_path):
+    for folder in ("corner", "sample"):
+        (tmp_path / folder).mkdir()
+    corner = command(tmp_path / "corner", "trimmed", STUB)
+    sample = command(tmp_path / "sample", "trimmed", STUB, seed="7")
+    assert corner.returncode == 0 and sample.returncode == 0, corner.stderr + sample.stderr
+    assert "untrimmed_box_ppm" in figures_of(corner)
+    assert "untrimmed_box_ppm" not in figures_of(sample)
+    assert "trimmed_centre" not in (tmp_path / "sample" / "run" / "trimmed.sp").read_text()
+    assert {name: value for name, value in figures_of(corner).items() if name != "untrimmed_box_ppm"} \
+        == figures_of(sample)
+
+
+@pytest.mark.parametrize("seed, message", [(None, "SIGNOFF_SEED is not set"), ("7x", "not a sample's number")],
+                         ids=["missing", "garbled"])
+def test_trimmed_needs_to_know_a_sample_from_a_corner(tmp_path, seed, message):
+    run = command(tmp_path, "trimmed", STUB, seed=seed)
+    assert run.returncode == 1
+    assert message in run.stderr
+
+
+@pytest.mark.parametrize("trim_term, code, windows", [
+    # Bent above code 19, so that the chord of codes 8 and 24 guesses 11: the windows run from 9 to 13,
+    # 13 to 17 and 17 to 21, where code 18 lies inside
+    ("(1.1m * (v(code, VSS) - 18) + 10m * max(v(code, VSS) - 19, 0))", 18, 3),
+    ("1.1m * (v(code, VSS) - 40)", 31, 1),
+    ("1.1m * (v(code, VSS) + 10)", 0, 1),
+    ("-1.1m * (v(code, VSS) - 5)", 5, 1),
+], ids=["guess misses", "top of the range", "bottom of the range", "falling with code"])
+def test_the_trim_search_finds_the_nearest_code(tmp_path, trim_term, code, windows):
+    netlist = variant(tmp_path, "1.1m * (v(code, VSS) - 18)", trim_term)
+    run = command(tmp_path, "trimmed", netlist)
+    assert run.returncode == 0, run.stderr
+    assert figures_of(run)["code"] == code
+    assert figures_of(run)["margin_codes"] == min(code, 31 - code)
+    assert len(list((tmp_path / "run").glob("trim_window*.txt"))) == windows
+
+
+def test_the_trim_search_fails_where_vref_turns_back(tmp_path):
+    netlist = variant(tmp_path, "1.1m * (v(code, VSS) - 18)", "1.1m * abs(v(code, VSS) - 17.6)")
+    run = command(tmp_path, "trimmed", netlist)
+    assert run.returncode == 1
+    assert "one way" in run.stderr
+
+
+def window(folder, number, codes, values):
+    rows = [f" {code:.12e}  {value:.12e} " for code, value in zip(codes, values)]
+    (folder / f"trim_window{number}.txt").write_text("\n".join([" v-sweep             v(vref)            "] + rows) + "\n")
+
+
+def test_searched_reads_every_window(tmp_path):
+    window(tmp_path, 1, range(19, 24), [1.2 + 0.004 * (code - 18) for code in range(19, 24)])
+    window(tmp_path, 2, range(15, 20), [1.2 + 0.004 * (code - 18) for code in range(15, 20)])
+    code, values = bench.searched(tmp_path, "chosen_code = 18\n")
+    assert code == 18
+    assert sorted(values) == list(range(15, 24))
+
+
+@pytest.mark.parametrize("setup, log, message", [
+    (lambda folder: None, "chosen_code = 18\n", "wrote no window"),
+    (lambda folder: window(folder, 1, range(16, 21), [1.192, 1.196, 1.2, 1.204, 1.208]), "chosen_code = 17\n",
+     "ngspice chose code 17"),
+    (lambda folder: window(folder, 1, [16, 17, 18.5, 19, 20], [1.192, 1.196, 1.2, 1.204, 1.208]), "chosen_code = 18\n",
+     "ran at code 18.5"),
+    (lambda folder: (window(folder, 1, range(16, 21), [1.192, 1.196, 1.2, 1.204, 1.208]),
+                     window(folder, 2, range(20, 25), [1.2082, 1.212, 1.216, 1.22, 1.224])), "chosen_code = 18\n",
+     "in one window"),
+    (lambda folder: (folder / "trim_window1.txt").write_text(" v-sweep v(vref)\n 16 1.19x\n"), "chosen_code = 18\n",
+     "not numbers"),
+], ids=["no window", "other code", "between codes", "windows disagree", "garbled"])
+def test_searched_refuses_what_it_cannot_trust(tmp_path, setup, log, message):
+    setup(tmp_path)
+    with pytest.raises(bench.BenchError, match=message):
+        bench.searched(tmp_path, log)
+
+
+def test_searched_needs_the_sessions_choice(tmp_path):
+    window(tmp_path, 1, range(16, 21), [1.192, 1.196, 1.2, 1.204, 1.208])
+    with pytest.raises(bench.FigureError):
+        bench.searched(tmp_path, "")
+
+
+# The offset as a threshold shift
+
+def test_offset_control_adds_to_the_threshold_of_the_input_device():
+    assert bench.offset_control(bandgap(INPUT_PAIR), -6).splitlines() == [
+        "let offset1 = @n.xdut.xmia.nsg13_hv_pmos[delvto] - 0.006",
+        "alter @n.xdut.xmia.nsg13_hv_pmos[delvto] = $&offset1"]
+
+
+def test_offset_control_shifts_every_unit_and_no_other_device():
+    lines = bench.offset_control(bandgap(INPUT_UNITS + "XMX NB NA TAIL TAIL sg13_hv_pmos w=2u l=4u\n"), 6).splitlines()
+    assert lines[::2] == [f"let offset{unit} = @n.xdut.xmia_{unit}.nsg13_hv_pmos[delvto] + 0.006" for unit in range(1, 5)]
+
+
+def test_offset_control_on_the_extracted_netlist():
+    line = "X3 d1a__a_6400_8400t0 NA tail__a_6400_8380t1 tail__a_6400_8380t1"
+    swapped = EXTRACTED.replace(line, "X3 tail__a_6400_8380t1 NA d1a__a_6400_8400t0 tail__a_6400_8380t1")
+    lines = bench.offset_control(swapped, 6).splitlines()
+    assert [line.split()[1] for line in lines[1::2]] == [f"@n.xdut.{name}.nsg13_hv_pmos[delvto]" for name in ("x1", "x2", "x3")]
+
+
+@pytest.mark.parametrize("netlist, message", [
+    (bandgap(INPUT_PAIR.replace("XMIA D1A NA", "MMIA D1A NA")), "not a subcircuit call"),
+    (bandgap(INPUT_PAIR.replace("XMIA D1A NA", "XMIA D1A NB")), "no input device"),
+], ids=["device line", "no input device"])
+def test_offset_control_needs_kit_input_units(netlist, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.offset_control(netlist, 6)
+
+
+@pytest.mark.parametrize("offset_mv", [6, -6], ids=["positive", "negative"])
+def test_the_threshold_shift_acts_as_the_gate_moved_by_the_offset(tmp_path, offset_mv):
+    """One kit pmos as the input device: the offset as a threshold shift against its gate moved
+    by the same offset, the other way of inserting it."""
+    from porcell.sizing import kit_models, spice_init
+    netlist = ".subckt bandgap D1A NA TAIL\nXMIA D1A NA TAIL TAIL sg13_hv_pmos w=5u l=8u ng=1 m=1\n.ends bandgap\n"
+
+    def drain_current(control, gate_v):
+        deck = "\n".join(["Threshold shift against gate", *kit_models("tt"), ".temp 27", netlist,
+                          f"Vna na 0 {gate_v}", "Vtail tail 0 3.3", "Vd1a d1a 0 0",
+                          "xdut d1a na tail bandgap", ".control", control, "op", "print i(vd1a)",
+                          ".endc", ".end", ""])
+        (tmp_path / ".spiceinit").write_text(spice_init())
+        (tmp_path / "deck.sp").write_text(deck)
+        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+        return float(re.search(r"^i\(vd1a\) = (\S+)", run.stdout, re.M).group(1))
+
+    base = drain_current("", 2.3)
+    shifted = drain_current(bench.offset_control(netlist, offset_mv), 2.3)
+    moved = drain_current("", 2.3 + offset_mv / 1000)
+    # A positive offset raises the gate, so less current flows into D1A
+    assert base > 0
+    assert (shifted - base) * offset_mv < 0
+    assert shifted - base == pytest.approx(moved - base, rel=0.02)
+
+
+def test_startup_offset_shifts_the_threshold_before_the_trim_search(tmp_path):
+    netlist = variant(tmp_path, "XCORE enable VSS bandgap_core",
+                      "XCORE enable VSS bandgap_core\nXMIA D1A NA TAIL TAIL sg13_hv_pmos w=5u l=8u")
+    netlist.write_text(netlist.read_text() + ".subckt sg13_hv_pmos d g s b w=1u l=1u\n"
+                       "Rstand d s 1G\n.ends sg13_hv_pmos\n")
+    run = command(tmp_path, "startup_offset", netlist, offset_mv="6")
+    # The stand-in holds no PSP instance, so ngspice cannot set its threshold, and the run stops
+    # after its first session
+    assert run.returncode == 1
+    assert "ngspice failed" in run.stderr
+    for deck in (tmp_path / "run").glob("*.sp"):
+        control = deck.read_text().split(".control", 1)[1]
+        analysis = re.search(r"^\s*(dc|tran|op|ac)\b", control, re.M)
+        assert control.index("alter @n.xdut.xmia.nsg13_hv_pmos[delvto]") < analysis.start(), deck.name
+
+
+# Cases from mutants of the bench that the cases above let live
+
+def test_a_net_that_only_begins_with_na_is_not_a_piece_of_it():
+    assert bench._is_piece("NA__a_5210_8420t2", "NA")
+    assert bench._is_piece("na", "NA")
+    assert not bench._is_piece("NAX", "NA")
+    netlist = bandgap(INPUT_PAIR.replace("XMIA D1A NA", "XMIA D1A NAX"))
+    with pytest.raises(bench.BenchError, match="no input device"):
+        bench.with_offset(netlist, 6)
+
+
+def test_a_device_of_a_subcircuit_nested_in_the_bandgap_is_not_its_own():
+    nested = ".subckt inner D1A NA TAIL\nXMIN D1A NA TAIL TAIL sg13_hv_pmos w=5u l=8u\n.ends inner\n"
+    netlist = bandgap(nested + INPUT_PAIR)
+    assert [line.split()[1] for line in bench.offset_control(netlist, 6).splitlines()[1::2]] == [
+        "@n.xdut.xmia.nsg13_hv_pmos[delvto]"]
+    with pytest.raises(bench.BenchError, match="no input device"):
+        bench.offset_control(bandgap(nested), 6)
+
+
+def test_the_first_point_after_the_up_step_counts():
+    times, vref = stepped(0, 0)
+    # The step at a sample's time, so that the sample is the first after it
+    at_step = 1000
+    vref[at_step] = 1.2001 + 4e-3
+    assert bench.step_excursions(times, vref, times[at_step], 40e-6, 1.2, 1.2001)["up_mv"] == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("kick, larger", [("max", "up_mv"), ("min", "down_mv")], ids=["up larger", "down larger"])
+def test_the_supply_step_reports_the_larger_excursion(tmp_path, kick, larger):
+    # A one-way coupling of 0.3 pF kicks VREF by 3 mV on one edge only; what is left of the kick
+    # after the 10 us hold, five time constants of the filter, adds to the other excursion
+    netlist = variant(tmp_path, "Ccouple VDD VREF 1f",
+                      f"Ccouple VDD VREF 1f\nBkick VSS VREF i = 0.3p * {kick}(ddt(v(VDD, VSS)), 0)")
+    run = command(tmp_path, "supply_step", netlist)
+    assert run.returncode == 0, run.stderr
+    figures = figures_of(run)
+    smaller = "down_mv" if larger == "up_mv" else "up_mv"
+    assert figures[larger] == pytest.approx(2.9, abs=0.1)
+    assert figures[smaller] == pytest.approx(0.1, abs=0.03)
+    assert figures["excursion_mv"] == figures[larger]
+
+
+def test_an_offset_on_side_b_moves_the_gates_on_nb():
+    assert bench.with_offset(bandgap(INPUT_PAIR), 0, side="B") == bandgap(
+        "XMIA D1A NA TAIL TAIL sg13_hv_pmos w=20u l=2u ng=4\n"
+        "XMIB D1B NBOFFSET1 TAIL TAIL sg13_hv_pmos w=20u l=2u ng=4\n"
+        "VOFFSETB1 NBOFFSET1 NB 0m\n")

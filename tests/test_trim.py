@@ -97,3 +97,45 @@ def test_read_sweep():
 def test_read_sweep_rejects_broken_output(text):
     with pytest.raises(trim.TrimError):
         trim.read_sweep(text)
+
+
+def window_of(first, last, step=0.004):
+    return {code: 1.2 + step * (code - 18) for code in range(first, last + 1)}
+
+
+def test_searched_code_inside_its_window():
+    assert trim.searched_code(window_of(16, 20), 1.2) == 18
+    # 1.6 mV above code 18 and 2.4 mV below code 19: 18; just past the midpoint: 19
+    assert trim.searched_code(window_of(16, 20), 1.2016) == 18
+    assert trim.searched_code(window_of(16, 20), 1.2021) == 19
+
+
+def test_searched_code_with_vref_falling_with_code():
+    assert trim.searched_code(window_of(16, 20, step=-0.004), 1.2021) == 17
+
+
+def test_searched_code_at_the_ends_of_the_range():
+    assert trim.searched_code(window_of(0, 4), 0.5) == 0
+    assert trim.searched_code(window_of(27, 31), 2.0) == 31
+
+
+@pytest.mark.parametrize("values, target, message", [
+    (window_of(16, 20), 1.2081, "did not evaluate code 21"),
+    (window_of(16, 20), 1.1919, "did not evaluate code 15"),
+    ({**window_of(16, 17), **window_of(19, 20)}, 1.2, "gap"),
+    ({**window_of(16, 20), 18: 1.21}, 1.2, "one way"),
+    ({}, 1.2, "no code"),
+    ({**window_of(16, 20), 18: float("nan")}, 1.2, "is nan"),
+    ({16: 1.2, 32: 1.3}, 1.2, "outside 0 to 31"),
+], ids=["nearest at the top of its window", "nearest at the bottom", "gap", "turns back", "empty", "nan",
+        "past the range"])
+def test_searched_code_refuses_a_search_it_cannot_trust(values, target, message):
+    with pytest.raises(trim.TrimError, match=message):
+        trim.searched_code(values, target)
+
+
+def test_searched_code_breaks_a_tie_as_nearest_code_does():
+    quarters = {code: 0.25 * code for code in range(8, 13)}
+    assert trim.searched_code(quarters, 0.25 * 9.5) == 10
+    quarters = {code: 0.25 * code for code in range(19, 24)}
+    assert trim.searched_code(quarters, 0.25 * 20.5) == 20

@@ -1,4 +1,4 @@
-"""Bandgap benches run by signoff as commands: trim, dc, tc, psrr, supply_step, startup, startup_offset and loop."""
+"""Bandgap benches run by signoff as commands: trimmed, supply_step, startup, startup_offset and loop."""
 
 import math
 import os
@@ -25,7 +25,8 @@ TARGET_VREF_V = 1.200
 TRIM_TEMP_C = 27
 SWEEP_FIRST_C = 0
 SWEEP_LAST_C = 105
-SWEEP_STEP_C = 1
+# VREF bows by under a millivolt over the range, so steps of 5 C find its box within 0.3%
+SWEEP_STEP_C = 5
 TEMPERATURE_SWEEP = f"dc temp {SWEEP_FIRST_C} {SWEEP_LAST_C} {SWEEP_STEP_C}"
 
 # Supply rejection
@@ -38,8 +39,11 @@ HIGH_FREQUENCY_HZ = 10e6
 STEP_V = 0.1
 STEP_EDGE_NS = 10
 SUPPLY_MAX_V = 3.6
-STEP_UP_US = 5
-STEP_HOLD_US = 30
+# After extraction VREF settles within 1 mV of its new value 2.7 us after a step and within
+# 0.1 mV after 6 us, so a hold of 10 us shows it settled. Steps of up to 5 ns cost fewer Newton
+# iterations than longer ones, which ngspice cut and retried.
+STEP_UP_US = 1
+STEP_HOLD_US = 10
 STEP_MAX_STEP_NS = 5
 SETTLED_V = 1e-3
 
@@ -54,13 +58,23 @@ KIT_MOSFETS = ("sg13_hv_nmos", "sg13_hv_pmos")
 # Start-up
 SETTLE_BAND = 0.005
 FINAL_VREF_V = (1.15, 1.25)
-AFTER_RAMP_US = 60
+# The rows allow 20 us to settle; 5 us more, two periods of the loop's slowest ringing, show VREF
+# staying in its band
+AFTER_RAMP_US = 25
+# Time steps of at most a thousandth of the ramp, and of at most 20 ns in a fast ramp, gave the
+# figures of steps of 20 ns throughout within 0.2 mV and 0.02 us
 MAX_STEP_NS = 20
+MAX_STEP_OF_RAMP = 1e-3
 
-# The trim search and the measurement are two ngspice runs, which draw the same mismatch only
-# because signoff gives both the same seed; the measurement run must therefore find the search's
-# VREF at the chosen code again, within a tenth of a step.
+# Every analysis at the chosen code must find the search's VREF again, within a tenth of a step
 REPEAT_TOLERANCE_V = 0.1e-3
+
+# The trim search: two codes give the step in VREF, then windows of codes about the guess. A DC
+# point costs more where the trim switches change than where the temperature does, so the search
+# evaluates about seven codes where a sweep of the range took 32.
+SLOPE_CODES = (8, 24)
+WINDOW_CODES = 5
+WINDOWS_MAX = 8
 
 TRIM_BITS = 5
 # On the strings of rppd units, Newton, gmin and source stepping often fail on an operating point
@@ -458,25 +472,54 @@ def hbt_peak_v(table: dict, nq: str) -> float:
     return float(max(np.abs(table["v(xdut.na)"]).max(), np.abs(table[f"v({nq})"]).max()))
 
 
-def with_offset(netlist: str, offset_mv: float) -> str:
+def _input_devices(lines, side: str = "A") -> list:
+    """An input device, on side A or B: every pmos with the gate on NA and the drain on D1A, or
+    on NB and D1B."""
+    gate, drain = f"N{side}", f"D1{side}"
+    # An extraction may name a finger's drain as its source
+    inputs = [device for device in _bandgap_devices(lines) if device.kind == "sg13_hv_pmos"
+              and _is_piece(device.net(GATE_PIN), gate)
+              and any(_is_piece(device.net(pin), drain) for pin in (DRAIN_PIN, SOURCE_PIN))]
+    if not inputs:
+        raise BenchError(f"no input device in bandgap: no sg13_hv_pmos has its gate on {gate} and its drain on {drain}")
+    return inputs
+
+
+def offset_control(netlist: str, offset_mv: float) -> str:
+    """Control lines that raise the threshold of every unit of the input device on NA by the
+    offset, so that the amplifier holds V(NA) - V(NB) at minus the offset, as a source in series
+    with its gates would. They change no net.
+
+    The kit's sg13_hv_pmos holds one PSP instance, N<model>, whose delvto also carries a mismatch
+    sample's own threshold shift; the offset is added to it. A source in series with the gates
+    (with_offset) made every transient point of the extraction cost about 25 Newton iterations
+    instead of 4 (the bandgap's design note, "Start-up with an offset")."""
+    lines = []
+    for number, device in enumerate(_input_devices(netlist.splitlines()), start=1):
+        name = device.words[0].lower()
+        if not name.startswith("x"):
+            raise BenchError(f"the input unit {device.words[0]} is not a subcircuit call, so it holds no kit PSP instance")
+        parameter = f"@n.xdut.{name}.n{device.kind}[delvto]"
+        sign = "-" if offset_mv < 0 else "+"
+        lines += [f"let offset{number} = {parameter} {sign} {abs(offset_mv) / 1000:.9g}",
+                  f"alter {parameter} = $&offset{number}"]
+    return "\n".join(lines)
+
+
+def with_offset(netlist: str, offset_mv: float, side: str = "A") -> str:
     """The netlist with a source in series with the gates of the input device on NA, so that the
-    amplifier holds V(NA) - V(NB) at minus the offset.
+    amplifier holds V(NA) - V(NB) at minus the offset; on side B, in series with those on NB.
 
     The input device is every pmos with the gate on NA and the drain on D1A. Each piece of NA
     under their gates gets a source of its own."""
     lines = netlist.splitlines()
-    # An extraction may name a finger's drain as its source
-    inputs = [device for device in _bandgap_devices(lines) if device.kind == "sg13_hv_pmos"
-              and _is_piece(device.net(GATE_PIN), "NA")
-              and any(_is_piece(device.net(pin), "D1A") for pin in (DRAIN_PIN, SOURCE_PIN))]
-    if not inputs:
-        raise BenchError("no input device in bandgap: no sg13_hv_pmos has its gate on NA and its drain on D1A")
+    inputs = _input_devices(lines, side)
     pieces = {}
     changed = []
     for device in inputs:
         number = pieces.setdefault(device.net(GATE_PIN).lower(), (device.net(GATE_PIN), len(pieces) + 1))[1]
-        changed.append(device.moved(GATE_PIN, f"NAOFFSET{number}"))
-    added = [f"VOFFSET{number} NAOFFSET{number} {piece} {offset_mv:g}m" for piece, number in pieces.values()]
+        changed.append(device.moved(GATE_PIN, f"N{side}OFFSET{number}"))
+    added = [f"VOFFSET{side}{number} N{side}OFFSET{number} {piece} {offset_mv:g}m" for piece, number in pieces.values()]
     return _edited(lines, changed, added)
 
 
@@ -507,6 +550,8 @@ class Run:
         else:
             (ROOT / "build" / "bandgap").mkdir(parents=True, exist_ok=True)
             self.folder = Path(tempfile.mkdtemp(prefix=f"{bench}_", dir=ROOT / "build" / "bandgap"))
+        # Control lines that every session runs before its own, such as an offset
+        self.preamble = ""
         self._write_spiceinit()
 
     @staticmethod
@@ -549,6 +594,7 @@ xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 ibias1 ibias2 bandgap
 
 .control
 {OPERATING_POINT}
+{self.preamble.strip()}
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
@@ -569,28 +615,23 @@ set wr_vecnames
         return text
 
     def table(self, name: str, names) -> dict:
-        path = self.folder / name
-        if not path.is_file():
-            raise BenchError(f"ngspice wrote no {path}")
-        try:
-            return read_table(path.read_text(), names)
-        except BenchError as error:
-            raise BenchError(f"{path}: {error}") from None
+        return table_in(self.folder, name, names)
 
 
-def _repeat_at_trim(code: int) -> str:
-    return f"dc vcode {code} {code} 1 temp {TRIM_TEMP_C} {TRIM_TEMP_C} 1\nlet vref_trim_v = v(vref)\nprint vref_trim_v"
-
-
-def _check_repeat(log: str, trimmed: float):
-    repeated = read(log, ["vref_trim_v"])["vref_trim_v"]
-    if abs(repeated - trimmed) > REPEAT_TOLERANCE_V:
-        raise BenchError(f"VREF at the chosen code and {TRIM_TEMP_C} C is {repeated:.6f} V here but was "
-                         f"{trimmed:.6f} V in the trim search; the runs do not simulate the same circuit")
+def table_in(folder: Path, name: str, names) -> dict:
+    """The named columns of a table that ngspice wrote in the folder."""
+    path = folder / name
+    if not path.is_file():
+        raise BenchError(f"ngspice wrote no {path}")
+    try:
+        return read_table(path.read_text(), names)
+    except BenchError as error:
+        raise BenchError(f"{path}: {error}") from None
 
 
 def search(run: Run):
-    """The chosen code, VREF at every code at 27 C, and VREF at the chosen code."""
+    """The chosen code, VREF at every code at 27 C from a sweep of the range, and VREF at the
+    chosen code. The studies use it; the benches search in windows (search_control)."""
     run.simulate("trim", trim.CENTRE, f"dc vcode 0 {trim.CODES - 1} 1 temp {TRIM_TEMP_C} {TRIM_TEMP_C} 1\n"
                                       "wrdata trim.txt v(vref)")
     path = run.folder / "trim.txt"
@@ -599,6 +640,119 @@ def search(run: Run):
     values = trim.read_sweep(path.read_text())
     code = trim.nearest_code(values, TARGET_VREF_V)
     return code, values, values[code]
+
+
+def search_control() -> str:
+    """Control lines that trim the bandgap at 27 C and leave Vcode at the chosen code.
+
+    Each window shares its end code with the last, and the search moves on while the nearest code
+    lies at a window's end inside the range. The loop's vectors are made before the first analysis,
+    so that they live in the constant plot and keep their values across analyses."""
+    first, second = SLOPE_CODES
+    last_first = trim.CODES - WINDOW_CODES
+    return f"""
+let window = 0
+let searching = 1
+let step = 0
+let first = 0
+let last = 0
+let nearest = 0
+let candidate = 0
+let chosen = 0
+dc vcode {first} {second} {second - first} temp {TRIM_TEMP_C} {TRIM_TEMP_C} 1
+wrdata trim_slope.txt v(vref)
+let step = (v(vref)[1] - v(vref)[0]) / {second - first}
+if step = 0
+  let first = {trim.CENTRE - WINDOW_CODES // 2}
+else
+  let first = floor({first} + ({TARGET_VREF_V} - v(vref)[0]) / step + 0.5) - {WINDOW_CODES // 2}
+end
+while searching > 0
+  if first < 0
+    let first = 0
+  end
+  if first > {last_first}
+    let first = {last_first}
+  end
+  let window = window + 1
+  let last = first + {WINDOW_CODES - 1}
+  set from = "$&first"
+  set to = "$&last"
+  set number = "$&window"
+  dc vcode $from $to 1 temp {TRIM_TEMP_C} {TRIM_TEMP_C} 1
+  wrdata trim_window{{$number}}.txt v(vref)
+  let distance = abs(v(vref) - {TARGET_VREF_V})
+  let nearest = 0
+  let candidate = 1
+  while candidate < {WINDOW_CODES}
+    if distance[candidate] < distance[nearest]
+      let nearest = candidate
+    else
+      if distance[candidate] = distance[nearest]
+        if abs(first + candidate - {trim.CENTRE}) < abs(first + nearest - {trim.CENTRE})
+          let nearest = candidate
+        end
+      end
+    end
+    let candidate = candidate + 1
+  end
+  let chosen = first + nearest
+  let searching = 0
+  if nearest = 0
+    if first > 0
+      let searching = 1
+      let first = first - {WINDOW_CODES - 1}
+    end
+  end
+  if nearest = {WINDOW_CODES - 1}
+    if last < {trim.CODES - 1}
+      let searching = 1
+      let first = last
+    end
+  end
+  if window >= {WINDOWS_MAX}
+    let searching = 0
+  end
+end
+set chosen = "$&chosen"
+echo "chosen_code = $chosen"
+alter vcode dc = $chosen
+"""
+
+
+def searched(folder: Path, log: str):
+    """The code that a session chose, checked against the VREF that it found at each code, and
+    VREF at every code it evaluated."""
+    values = {}
+    numbered = {}
+    for path in folder.glob("trim_window*"):
+        match = re.fullmatch(r"trim_window(\d+)\.txt", path.name)
+        if match:
+            numbered[int(match.group(1))] = path
+    windows = [numbered[number] for number in sorted(numbered)]
+    if not windows:
+        raise BenchError(f"the trim search wrote no window in {folder}")
+    for path in windows:
+        table = table_in(folder, path.name, ["v-sweep", "v(vref)"])
+        for code, vref in zip(table["v-sweep"], table["v(vref)"]):
+            whole = int(round(code))
+            if abs(code - whole) > 1e-6:
+                raise BenchError(f"{path.name}: the search ran at code {code}")
+            if whole in values and abs(values[whole] - vref) > REPEAT_TOLERANCE_V:
+                raise BenchError(f"VREF at code {whole} is {values[whole]:.6f} V in one window and "
+                                 f"{vref:.6f} V in the next")
+            values[whole] = float(vref)
+    code = trim.searched_code(values, TARGET_VREF_V)
+    chosen = read(log, ["chosen_code"])["chosen_code"]
+    if chosen != code:
+        raise BenchError(f"ngspice chose code {chosen:g} but the nearest searched code is {code}")
+    return code, values
+
+
+def _check_at_trim(what: str, value: float, code: int, values: dict):
+    if abs(value - values[code]) > REPEAT_TOLERANCE_V:
+        raise BenchError(f"VREF at code {code} and {TRIM_TEMP_C} C is {value:.6f} V in {what} but was "
+                         f"{values[code]:.6f} V in the trim search")
 
 
 def _temperature_table(run, name, names):
@@ -611,68 +765,74 @@ def _temperature_table(run, name, names):
 
 # Benches
 
-def bench_trim(run: Run) -> dict:
-    code, values, _ = search(run)
-    return {"code": code, "margin_codes": trim.margin(code), "vref_centre_v": values[trim.CENTRE]}
+def _is_sample() -> bool:
+    """Whether this run is a mismatch sample: signoff gives a sample its seed and a corner none."""
+    if "SIGNOFF_SEED" not in os.environ:
+        raise BenchError("SIGNOFF_SEED is not set; signoff sets it, empty at a corner")
+    seed = os.environ["SIGNOFF_SEED"].strip()
+    if not seed:
+        return False
+    if not seed.isdigit():
+        raise BenchError(f"SIGNOFF_SEED is not a sample's number: {seed!r}")
+    return True
 
 
-def bench_dc(run: Run) -> dict:
-    code, _, trimmed = search(run)
-    log = run.simulate("dc", code, f"""
+def trimmed_control(nq: str, sample: bool) -> str:
+    """The control lines of the one session that trims the bandgap at 27 C and measures it at the
+    chosen code: operating point, supply rejection and the temperature sweep. At a corner the same
+    sweep follows at the centre code; a sample skips it, so that a false operating point there
+    cannot void the sample's binding rows."""
+    untrimmed = "" if sample else f"""
+alter vcode dc = {trim.CENTRE}
+{TEMPERATURE_SWEEP}
+wrdata trimmed_centre.txt v(vref)
+"""
+    return f"""{search_control()}
 op
 let vref_v = v(vref)
 let supply_ua = -1e6 * i(vdd)
 let ibias1_ua = 1e6 * i(vibias1)
 let ibias2_ua = 1e6 * i(vibias2)
 print vref_v supply_ua ibias1_ua ibias2_ua
-{TEMPERATURE_SWEEP}
-wrdata dc_temp.txt v(vref) v(xdut.na) v({run.nq})
-{_repeat_at_trim(code)}
-""")
-    _check_repeat(log, trimmed)
-    figures = read(log, ["vref_v", "supply_ua", "ibias1_ua", "ibias2_ua"])
-    table = _temperature_table(run, "dc_temp.txt", ["v(vref)", "v(xdut.na)", f"v({run.nq})"])
-    return {"code": code, "vref_v": figures["vref_v"], "supply_ua": figures["supply_ua"],
-            "hbt_v_max_v": hbt_peak_v(table, run.nq), "ibias1_ua": figures["ibias1_ua"], "ibias2_ua": figures["ibias2_ua"]}
-
-
-def bench_tc(run: Run) -> dict:
-    code, _, trimmed = search(run)
-    log = run.simulate("tc", code, f"""
-{TEMPERATURE_SWEEP}
-wrdata tc_trimmed.txt v(vref)
-alter vcode dc = {trim.CENTRE}
-{TEMPERATURE_SWEEP}
-wrdata tc_centre.txt v(vref)
-{_repeat_at_trim(code)}
-""")
-    _check_repeat(log, trimmed)
-    trimmed_sweep = _temperature_table(run, "tc_trimmed.txt", ["v(vref)"])
-    centre_sweep = _temperature_table(run, "tc_centre.txt", ["v(vref)"])
-    return {"code": code,
-            "box_ppm": box_ppm(trimmed_sweep["temp-sweep"], trimmed_sweep["v(vref)"]),
-            "untrimmed_box_ppm": box_ppm(centre_sweep["temp-sweep"], centre_sweep["v(vref)"])}
-
-
-def bench_psrr(run: Run) -> dict:
-    code, _, trimmed = search(run)
-    log = run.simulate("psrr", code, f"""
 ac dec {AC_POINTS_PER_DECADE} {AC_FIRST_HZ} {AC_LAST_HZ:g}
 let gain = mag(v(vref) / v(vdd))
-wrdata psrr.txt gain
-{_repeat_at_trim(code)}
-""")
-    _check_repeat(log, trimmed)
-    table = run.table("psrr.txt", ["frequency", "gain"])
-    frequencies, gains = table["frequency"], table["gain"]
+wrdata trimmed_psrr.txt gain
+{TEMPERATURE_SWEEP}
+wrdata trimmed_temp.txt v(vref) v(xdut.na) v({nq})
+{untrimmed}"""
+
+
+def bench_trimmed(run: Run) -> dict:
+    sample = _is_sample()
+    log = run.simulate("trimmed", trim.CENTRE, trimmed_control(run.nq, sample))
+    code, values = searched(run.folder, log)
+    figures = read(log, ["vref_v", "supply_ua", "ibias1_ua", "ibias2_ua"])
+    temperature = _temperature_table(run, "trimmed_temp.txt", ["v(vref)", "v(xdut.na)", f"v({run.nq})"])
+    _check_at_trim("the temperature sweep", float(np.interp(TRIM_TEMP_C, temperature["temp-sweep"],
+                                                            temperature["v(vref)"])), code, values)
+    # The operating point lies at the corner's own temperature, on the sweep
+    swept = float(np.interp(_parameter("temp"), temperature["temp-sweep"], temperature["v(vref)"]))
+    if abs(figures["vref_v"] - swept) > REPEAT_TOLERANCE_V:
+        raise BenchError(f"VREF is {figures['vref_v']:.6f} V in the operating point but {swept:.6f} V at the "
+                         "same temperature in the sweep")
+    rejection = run.table("trimmed_psrr.txt", ["frequency", "gain"])
+    frequencies, gains = rejection["frequency"], rejection["gain"]
     worst_db, worst_hz = worst_rejection(frequencies, gains)
-    return {"code": code, "dc_db": rejection_db(frequencies, gains, frequencies[0]),
-            "at_10meg_db": rejection_db(frequencies, gains, HIGH_FREQUENCY_HZ),
-            "worst_db": worst_db, "worst_hz": worst_hz}
+    result = {"code": code, "margin_codes": trim.margin(code),
+              "vref_v": figures["vref_v"], "supply_ua": figures["supply_ua"],
+              "ibias1_ua": figures["ibias1_ua"], "ibias2_ua": figures["ibias2_ua"],
+              "hbt_v_max_v": hbt_peak_v(temperature, run.nq),
+              "box_ppm": box_ppm(temperature["temp-sweep"], temperature["v(vref)"]),
+              "psrr_dc_db": rejection_db(frequencies, gains, frequencies[0]),
+              "psrr_10meg_db": rejection_db(frequencies, gains, HIGH_FREQUENCY_HZ),
+              "psrr_worst_db": worst_db, "psrr_worst_hz": worst_hz}
+    if not sample:
+        centre = _temperature_table(run, "trimmed_centre.txt", ["v(vref)"])
+        result["untrimmed_box_ppm"] = box_ppm(centre["temp-sweep"], centre["v(vref)"])
+    return result
 
 
 def bench_supply_step(run: Run) -> dict:
-    code, _, trimmed = search(run)
     low, high = step_levels(_parameter("vdd"))
     up_s, down_s = STEP_UP_US * 1e-6, (STEP_UP_US + STEP_HOLD_US) * 1e-6
     edge_s = STEP_EDGE_NS * 1e-9
@@ -680,8 +840,7 @@ def bench_supply_step(run: Run) -> dict:
     supply = (f"dc {low:g} pwl(0 {low:g} {up_s:g} {low:g} {up_s + edge_s:g} {high:g} "
               f"{down_s:g} {high:g} {down_s + edge_s:g} {low:g})")
     # The operating points run on a DC supply, apart from the transient: see bench_startup
-    log = run.simulate("supply_step_dc", code, f"""
-{_repeat_at_trim(code)}
+    log = run.simulate("supply_step_dc", trim.CENTRE, f"""{search_control()}
 alter vdd dc = {low:g}
 op
 let vref_low_v = v(vref)
@@ -691,7 +850,7 @@ op
 let vref_high_v = v(vref)
 print vref_high_v
 """, supply="dc {vdd}")
-    _check_repeat(log, trimmed)
+    code, _ = searched(run.folder, log)
     run.simulate("supply_step", code, f"""
 tran 1n {stop_s:g} 0 {STEP_MAX_STEP_NS}n
 wrdata supply_step.txt v(vref) v(vdd)
@@ -725,24 +884,30 @@ def bench_startup(run: Run) -> dict:
     if ramp_us <= 0:
         raise BenchError(f"SIGNOFF_RAMP_US is {ramp_us:g}")
     stop_us = ramp_us + AFTER_RAMP_US
-    code, _, trimmed = search(run)
     # The operating points run on a DC supply, in a run of their own. Where ngspice falls back on
     # a transient to find one, it takes a ramped supply at 0 V and ends with every current off.
-    log = run.simulate("startup_dc", code, f"""
-op
-let vref_final_v = v(vref)
-print vref_final_v
-{_repeat_at_trim(code)}
+    # VREF at 27 C repeats the search's; at the corner's temperature it is the value to settle to
+    temp = _parameter("temp")
+    if temp == TRIM_TEMP_C:
+        repeat = f"dc temp {TRIM_TEMP_C} {TRIM_TEMP_C} 1\nlet vref_trim_v = v(vref)\nlet vref_final_v = v(vref)"
+    else:
+        repeat = (f"dc temp {TRIM_TEMP_C} {temp:g} {temp - TRIM_TEMP_C:g}\nlet vref_trim_v = v(vref)[0]\n"
+                  "let vref_final_v = v(vref)[1]")
+    log = run.simulate("startup_dc", trim.CENTRE, f"""{search_control()}
+{repeat}
+print vref_trim_v vref_final_v
 """, supply="dc {vdd}")
-    _check_repeat(log, trimmed)
-    final = read(log, ["vref_final_v"])["vref_final_v"]
+    code, values = searched(run.folder, log)
+    settled = read(log, ["vref_trim_v", "vref_final_v"])
+    _check_at_trim("the repeat", settled["vref_trim_v"], code, values)
+    final = settled["vref_final_v"]
     low, high = FINAL_VREF_V
     if not low <= final <= high:
         raise BenchError(f"the trimmed DC VREF is {final:.6g} V, outside {low} to {high} V, so start-up has no "
                          "operating point to settle to")
     # TRIM bits follow the ramped supply, as they would tied to VDD and VSS
     run.simulate("startup", code, f"""
-tran 10n {stop_us:g}u 0 {MAX_STEP_NS}n
+tran 10n {stop_us:g}u 0 {max(MAX_STEP_NS, MAX_STEP_OF_RAMP * ramp_us * 1e3):g}n
 wrdata startup.txt v(vref) v(xdut.na) v({run.nq})
 """, supply=f"dc {{vdd}} pwl(0 0 {ramp_us:g}u {{vdd}})")
     table = run.table("startup.txt", ["time", "v(vref)", "v(xdut.na)", f"v({run.nq})"])
@@ -753,23 +918,26 @@ wrdata startup.txt v(vref) v(xdut.na) v({run.nq})
 
 
 def bench_loop(run: Run) -> dict:
-    code, _, trimmed = search(run)
-    original = run.netlist.read_text()
-    tables = []
-    for name, voltage, current in (("loop_voltage", 1, 0), ("loop_current", 0, 1)):
-        opened, piece = opened_loop(original, voltage, current)
-        probes = loop_probes(piece)
-        lets = "\n".join(f"let {vector} = {expression}" for vector, expression in probes.items())
-        run.netlist = run.folder / f"bandgap_{name}.spice"
-        run.netlist.write_text(opened)
-        log = run.simulate(name, code, f"""
-{_repeat_at_trim(code)}
-ac dec {LOOP_POINTS_PER_DECADE} {LOOP_FIRST_HZ} {LOOP_LAST_HZ:g}
+    # Both injections sit in one netlist, each switched on by its AC magnitude in turn
+    opened, piece = opened_loop(run.netlist.read_text(), 0, 0)
+    probes = loop_probes(piece)
+    lets = "\n".join(f"let {vector} = {expression}" for vector, expression in probes.items())
+    run.netlist = run.folder / "bandgap_loop.spice"
+    run.netlist.write_text(opened)
+    sweep = f"ac dec {LOOP_POINTS_PER_DECADE} {LOOP_FIRST_HZ} {LOOP_LAST_HZ:g}"
+    log = run.simulate("loop", trim.CENTRE, f"""{search_control()}
+alter @v.xdut.vloop[acmag] = 1
+{sweep}
 {lets}
-wrdata {name}.txt {' '.join(probes)}
+wrdata loop_voltage.txt {' '.join(probes)}
+alter @v.xdut.vloop[acmag] = 0
+alter @i.xdut.iloop[acmag] = 1
+{sweep}
+{lets}
+wrdata loop_current.txt {' '.join(probes)}
 """, supply="dc {vdd}")
-        _check_repeat(log, trimmed)
-        tables.append(run.table(f"{name}.txt", ["frequency"] + list(probes)))
+    code, _ = searched(run.folder, log)
+    tables = [run.table(name, ["frequency"] + list(probes)) for name in ("loop_voltage.txt", "loop_current.txt")]
     frequencies, voltage_ratio, current_ratio = injection_ratios(*tables)
     return {"code": code, **margins(frequencies, loop_gain(voltage_ratio, current_ratio))}
 
@@ -777,14 +945,11 @@ wrdata {name}.txt {' '.join(probes)}
 def bench_startup_offset(run: Run) -> dict:
     # The trim search runs with the offset in place, as a 27 C trim of the part would
     offset_mv = _parameter("offset_mv")
-    shifted = run.folder / "bandgap_offset.spice"
-    shifted.write_text(with_offset(run.netlist.read_text(), offset_mv))
-    run.netlist = shifted
+    run.preamble = offset_control(run.netlist.read_text(), offset_mv)
     return bench_startup(run)
 
 
-BENCHES = {"trim": bench_trim, "dc": bench_dc, "tc": bench_tc, "psrr": bench_psrr, "supply_step": bench_supply_step,
-           "startup": bench_startup,
+BENCHES = {"trimmed": bench_trimmed, "supply_step": bench_supply_step, "startup": bench_startup,
            "startup_offset": bench_startup_offset, "loop": bench_loop}
 
 

@@ -1,5 +1,5 @@
-"""Even counts of rppd units for R1, R2, RTOP and RBOT against the sized lengths, on the trim, dc
-and tc benches at the three corners of the sign-off run.
+"""Even counts of rppd units for R1, R2, RTOP and RBOT against the sized lengths, on the trimmed
+bench and a sweep of every trim code at the three corners of the sign-off run.
 
 Runs outside CI: python blocks/bandgap/sizing/units.py [--workers N]. The table goes to units.md
 beside this file.
@@ -88,13 +88,15 @@ def simulate(job):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text("\n".join([f"* {corner}", *kit_models(*models), f".option seed={SEED}",
                                                     f".temp {temp}", f".param vdd={vdd}"]) + "\n")
+    # An empty seed marks a corner, where the trimmed bench also sweeps the centre code
     os.environ.update(SIGNOFF_HEADER=str(folder / "header.spice"),
-                      SIGNOFF_NETLIST=str(RUNS / name(candidate) / "bandgap.spice"), SIGNOFF_DIR=str(folder))
+                      SIGNOFF_NETLIST=str(RUNS / name(candidate) / "bandgap.spice"), SIGNOFF_DIR=str(folder),
+                      SIGNOFF_SEED="", SIGNOFF_TEMP=str(temp))
     errors = (bench.BenchError, bench.trim.TrimError, ValueError, OSError)
     try:
-        figures = bench.bench_trim(bench.Run("trim"))
-        figures.update(bench.bench_dc(bench.Run("dc")))
-        figures.update(bench.bench_tc(bench.Run("tc")))
+        figures = bench.bench_trimmed(bench.Run("trimmed"))
+        _, values, _ = bench.search(bench.Run("search"))
+        figures["vref_centre_v"] = values[bench.trim.CENTRE]
     except errors as error:
         return candidate, corner, str(error)
     try:

@@ -1,4 +1,4 @@
-"""The bandgap's trim, dc and tc benches where the passives and the HBTs sit at opposite corners.
+"""The bandgap's trimmed bench where the passives and the HBTs sit at opposite corners.
 
 The specification's corners move rppd and npn13G2 together; DR-2 names the two crossings as the
 worst tilt. Runs outside CI on the schematic: python blocks/bandgap/studies/crossings.py
@@ -44,17 +44,18 @@ def main() -> int:
             os.environ["SIGNOFF_HEADER"] = str(header(folder, process, passives, hbt, vdd, temp))
             os.environ["SIGNOFF_NETLIST"] = str(NETLIST)
             os.environ["SIGNOFF_DIR"] = str(folder)
+            # An empty seed marks a corner, where the trimmed bench also sweeps the centre code
+            os.environ.update(SIGNOFF_SEED="", SIGNOFF_TEMP=str(temp))
             try:
-                dc = bench.bench_dc(bench.Run("dc"))
-                tc = bench.bench_tc(bench.Run("tc"))
-            except (bench.BenchError, ValueError) as error:
+                figures = bench.bench_trimmed(bench.Run("trimmed"))
+            except (bench.BenchError, bench.trim.TrimError, ValueError) as error:
                 failed += 1
                 print(f"| {condition} | {crossing} | failed: {error} | | | | |")
                 continue
-            margin = bench.trim.margin(dc["code"])
-            failed += margin < 1 or tc["box_ppm"] > TEMPCO_LIMIT_PPM
-            print(f"| {condition}, {vdd} V, {temp} C | {crossing} | {dc['code']} | {margin} | {dc['vref_v']:.4f} |"
-                  f" {tc['box_ppm']:.2f} | {tc['untrimmed_box_ppm']:.2f} |")
+            margin = figures["margin_codes"]
+            failed += margin < 1 or figures["box_ppm"] > TEMPCO_LIMIT_PPM
+            print(f"| {condition}, {vdd} V, {temp} C | {crossing} | {figures['code']} | {margin} |"
+                  f" {figures['vref_v']:.4f} | {figures['box_ppm']:.2f} | {figures['untrimmed_box_ppm']:.2f} |")
     total = len(CONDITIONS) * len(CROSSINGS)
     print(f"{failed} of {total} crossings failed to run, ran out of trim or passed {TEMPCO_LIMIT_PPM} ppm/K")
     return 1 if failed else 0

@@ -1,6 +1,6 @@
 """Plots of the bandgap's supply rejection, supply step and power-up for its design note.
 
-Reads the tables that the `psrr`, `supply_step` and `startup` benches leave in the folder of
+Reads the tables that the `trimmed`, `supply_step` and `startup` benches leave in the folder of
 the last `signoff run signoff/bandgap.toml`, and writes doc/bandgap_supply.png.
 Needs matplotlib: python blocks/bandgap/studies/plots.py
 """
@@ -32,7 +32,7 @@ def table(path, names):
 def main() -> int:
     figure, (rejection, step, startup) = plt.subplots(1, 3, figsize=(13, 3.8))
     for corner in CORNERS:
-        psrr = table(RUN / "psrr" / corner / "psrr.txt", ["frequency", "gain"])
+        psrr = table(RUN / "trimmed" / corner / "trimmed_psrr.txt", ["frequency", "gain"])
         rejection.semilogx(psrr["frequency"], -20 * np.log10(psrr["gain"]), label=corner)
         wave = table(RUN / "supply_step" / corner / "supply_step.txt", ["time", "v(vref)"])
         times = wave["time"] * 1e6 - STEP_UP_US

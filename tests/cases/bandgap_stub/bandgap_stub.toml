@@ -32,24 +32,9 @@ layout = ""
 schematic = "tests/cases/bandgap_stub/{cell}.spice"
 
 [[bench]]
-name = "trim"
+name = "trimmed"
 cell = "bandgap"
-command = "python3 -m blocks.bandgap.bench trim"
-
-[[bench]]
-name = "dc"
-cell = "bandgap"
-command = "python3 -m blocks.bandgap.bench dc"
-
-[[bench]]
-name = "tc"
-cell = "bandgap"
-command = "python3 -m blocks.bandgap.bench tc"
-
-[[bench]]
-name = "psrr"
-cell = "bandgap"
-command = "python3 -m blocks.bandgap.bench psrr"
+command = "python3 -m blocks.bandgap.bench trimmed"
 
 [[bench]]
 name = "supply_step"
