@@ -3,7 +3,8 @@ Design review findings
 
 This page is the project's own table of the findings of the design review of
 the first plan ("Design review of the first plan", DR-1 to DR-9, and its
-second round, DR-10 to DR-12, and DR-16 of the block layouts), of the cases of the second review of the plan
+second round, DR-10 to DR-12, DR-16 of the block layouts, and DR-18, DR-21 and DR-22 of its third
+round), of the cases of the second review of the plan
 ("Cases from a second review of the plan") and of a review of the bandgap's
 schematic and the primitives (RV-1 to RV-9). For each finding it gives the failing case, the fix that the
 plan adopted and the test or run that covers it. For each case it gives the
@@ -307,6 +308,68 @@ layouts, which place several primitive arrays as subcells of one top cell.
        units inside the block's count. The primitives' test
        cells are not counted, because their netlists name units in the form
        ``xra1``, which the count does not read as units.
+
+Findings of the third round
+---------------------------
+
+These findings of the "Design review of the first plan" concern what the
+bandgap's sign-off costs, now that its rows run on the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 24 22 14
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - DR-18
+     - The bandgap's start-ups did not fit its 40 processor minutes. A
+       start-up with an offset took 1408 s at tt against 53 s without it,
+       because the source in series with the input pair's gates made each
+       time point cost about 25 Newton iterations instead of 4, and the
+       transients ran 60 us past the ramp.
+     - serious
+     - ``startup_offset`` adds the offset to the threshold (``delvto``) of
+       each unit of the input device on NA, which changes no net. The
+       start-ups end 25 us after the ramp, with steps of at most 20 ns or a
+       thousandth of the ramp. ``supply_step`` holds each level for 10 us
+       in place of 30 us. The trim search evaluates about seven codes in
+       windows about a guess, in place of all 32.
+     - ``blocks/bandgap/studies/offset_cost.py`` measures the iterations
+       of each way of inserting the offset and compares the start-up's
+       figures with the source and with the threshold at +6 and -6 mV.
+       ``test_the_threshold_shift_acts_as_the_gate_moved_by_the_offset``
+       compares the two ways on a kit pmos. The CI time plan gives each
+       bench's processor time a run and its count of runs from the CI run
+       that it names.
+     - RUN18
+   * - DR-21
+     - The merged bench's sweep at code 16 feeds only the stretch row
+       ``tempco_untrimmed``, read at the corners. In a sample it would cost
+       time, and a false operating point in it would void the sample's
+       ``vref_mismatch`` and ``trim_range_mismatch``.
+     - moderate
+     - ``trimmed`` runs the sweep at code 16 only where ``SIGNOFF_SEED``
+       is empty, which signoff gives the corners.
+     - ``test_a_sample_prints_no_untrimmed_figure_and_a_corner_does`` and
+       ``test_trimmed_needs_to_know_a_sample_from_a_corner`` in
+       ``tests/test_bandgap_bench.py``.
+     - Done. RUN21
+   * - DR-22
+     - The locked pending list held ``bandgap:faults:*``, which covered
+       ``compensation_capacitor_small``, caught at 7.7 to 8.9 degrees. Had
+       the layout lost the catch, signoff would have reported OPEN and CI
+       passed.
+     - moderate
+     - The locked list names only
+       ``bandgap:faults:trim_supply_filter_bypassed``, and so does
+       ``signoff/pending``.
+     - ``signoff lock``, which fails on a pending row for any other
+       bandgap fault, and the fault check of every whole sign-off run.
+     - Done. RUN22
 
 Findings of the review of the bandgap schematic and the primitives
 --------------------------------------------------------------------

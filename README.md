@@ -11,7 +11,7 @@ On a fresh machine, two commands do everything. The first installs the Python pa
     make signoff
     make test
 
-`bash .ci/run` does both, as CI does, and prints `signoff/pending` last. For the bandgap it runs only the lock, DRC, LVS and extraction: its rows and faults run on the extracted netlist for more than two hours of a 2-core machine, beyond CI's hour, and `make signoff` runs them.
+`bash .ci/run` does both, as CI does: it runs `signoff run` on every configuration whole, its rows and faults included, and prints `signoff/pending` last.
 
 ## Layout
 
@@ -42,7 +42,7 @@ Each generator marks its device groups on layer 235/0, which the kit ignores, so
 
 ## Bandgap
 
-The bandgap is a Kuijk core on `hbt_array_4x32` with a five-bit PTAT trim, a PMOS-input two-stage amplifier and an rppd divider to VREF, near 1.20 V. Its files are in `blocks/bandgap/`. `make_sch.py` writes `bandgap.sch`, `bandgap_core.sch` and the symbol `bandgap_core.sym` from `circuit.py`, `sizing/sizes.toml` and the study's `sizing/parameters.toml`, and `make netlists` turns them into `build/netlist/bandgap.spice` and `build/netlist/bandgap_core.spice` with the kit's xschemrc. Every ratio resistor is a string of 12.5 um rppd units, so that `layout.py` can draw `bandgap_core` as the 4:32 HBT array, one array of the resistor units and five switch rows, wired with `porcell.routing`. Every other device is drawn in units too, and `top_layout.py` places the core beside the amplifier's matched arrays, the rows of unmatched devices, the capacitor array and the bias resistors, and wires them through one bay of trunks; `make layouts` writes `build/gds/bandgap_core.gds` and `build/gds/bandgap.gds`, and `make floorplans` draws the design note's floorplan from the latter with `floorplan.py`. `signoff/bandgap.toml` signs off both layouts (DRC, LVS and extraction) and runs the benches `trim`, `dc`, `tc`, `psrr`, `supply_step`, `startup`, `startup_offset` and `loop` (`python3 -m blocks.bandgap.bench NAME`) on the block's extracted netlist at the three corners of the specification, each after a trim search at 27 C. `python blocks/bandgap/studies/plots.py` draws the design note's picture of supply rejection, supply step and power-up from the last sign-off run; it needs matplotlib, which `pip install -e ".[plot]"` brings. The design, its hand calculations and its figures are in `doc/bandgap.md`.
+The bandgap is a Kuijk core on `hbt_array_4x32` with a five-bit PTAT trim, a PMOS-input two-stage amplifier and an rppd divider to VREF, near 1.20 V. Its files are in `blocks/bandgap/`. `make_sch.py` writes `bandgap.sch`, `bandgap_core.sch` and the symbol `bandgap_core.sym` from `circuit.py`, `sizing/sizes.toml` and the study's `sizing/parameters.toml`, and `make netlists` turns them into `build/netlist/bandgap.spice` and `build/netlist/bandgap_core.spice` with the kit's xschemrc. Every ratio resistor is a string of 12.5 um rppd units, so that `layout.py` can draw `bandgap_core` as the 4:32 HBT array, one array of the resistor units and five switch rows, wired with `porcell.routing`. Every other device is drawn in units too, and `top_layout.py` places the core beside the amplifier's matched arrays, the rows of unmatched devices, the capacitor array and the bias resistors, and wires them through one bay of trunks; `make layouts` writes `build/gds/bandgap_core.gds` and `build/gds/bandgap.gds`, and `make floorplans` draws the design note's floorplan from the latter with `floorplan.py`. `signoff/bandgap.toml` signs off both layouts (DRC, LVS and extraction) and runs the benches `trimmed`, `supply_step`, `startup`, `startup_offset` and `loop` (`python3 -m blocks.bandgap.bench NAME`) on the block's extracted netlist at the three corners of the specification, each after a trim search at 27 C. Every row with mismatch samples reads `trimmed` alone, so that a sample costs one run. `python blocks/bandgap/studies/plots.py` draws the design note's picture of supply rejection, supply step and power-up from the last sign-off run; it needs matplotlib, which `pip install -e ".[plot]"` brings. The design, its hand calculations and its figures are in `doc/bandgap.md`.
 
 ## Sizing
 

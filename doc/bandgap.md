@@ -28,7 +28,7 @@ The start-up senses a copy of the pass current at one eighth, against a threshol
 | VSS | supply | ground |
 | VREF | output | reference, about 1.20 V after the trim, no load |
 | TRIM0 to TRIM4 | input | trim code with TRIM4 the most significant bit, centre at code 16 |
-| IBIAS1, IBIAS2 | output | bias currents, 0.89 uA each into 1.0 V at tt, 27 C and code 14 (`dc` bench of the sign-off run below) |
+| IBIAS1, IBIAS2 | output | bias currents, 0.89 uA each into 1.0 V at tt, 27 C and code 14 (`trimmed` bench of the sign-off run below) |
 
 ## Sizes
 
@@ -86,7 +86,7 @@ The fixed part RC0 of the common resistor was a sixth of a unit and rounds to no
 
 R1 stays at 8 units, which sets the branch current and, against the fixed LSB, the trim step. Two figures then decide the other counts. The divider's gain G = 1 + RTOP/RBOT multiplies VBE as well as the PTAT voltage, so an error e of G leaves a slope after the trim that the PTAT trim cannot take out, e G (dVBE/dT - VBE/T) / VREF by hand, about 0.4 ppm/K for e = 1e-4. The PTAT weight W = G (R2 + 2 Rc)/R1 + 2 RTOP/R1, with Rc the trim resistance at code 16, only moves the code that the trim chooses. Rounding each length to the nearest even count gives 8, 32, 12 and 80 units, which moves G by 1.0e-3 and W by 7 codes. No even counts hold both G and W with R1 at 8: holding G within about 1e-4 leaves W two codes off in one direction or the other, and R2/R1 falls from 3.72 to 3.25 while RTOP takes up the PTAT weight that RC0 and the longer R2 carried.
 
-`python blocks/bandgap/sizing/units.py --workers 6` runs the `trim`, `dc` and `tc` benches of the sign-off run at the three corners for the sized lengths and five sets of counts. Its report is `blocks/bandgap/sizing/units.md`. The box TC without the trim's step mixes the sweeps at the two codes about the target so that VREF sits on 1.200 V at 27 C, which shows what the counts leave once the trim's quantization is taken out. The table gives the hand metric, from `blocks.bandgap.hand`, and that run's figures.
+`python blocks/bandgap/sizing/units.py --workers 6` ran the `trim`, `dc` and `tc` benches that the sign-off run then had at the three corners for the sized lengths and five sets of counts. Its report is `blocks/bandgap/sizing/units.md`. The box TC without the trim's step mixes the sweeps at the two codes about the target so that VREF sits on 1.200 V at 27 C, which shows what the counts leave once the trim's quantization is taken out. The table gives the hand metric, from `blocks.bandgap.hand`, and that run's figures.
 
 | R1, R2, RTOP, RBOT | G against the sized G | W, codes | code at tt, slow_cold, fast_hot | VREF at code 16 and tt | box TC without the trim's step |
 |---|---|---|---|---|---|
@@ -166,7 +166,7 @@ The repair takes away each path from VDD to VREF in turn.
 
 Each row above was found on the way, in copies of the netlist at earlier steps of the repair, by putting an ideal element in place of the real one: an ideal current for the bias and a DC source for VDDT. Those copies are not kept. At such a step, the same circuit without the cascode reached 22.4 dB at tt against 27.0 dB with it. On the circuit before the resistor units, without the capacitor on VREF the least rejection was 22.5 dB at 10 MHz and the supply step 11.4 mV at tt, and without the filter of VDDT the least rejection was 17.7 dB at code 16, which the planted fault `trim_supply_filter_removed` kept. The filter's effect depends on the code, because only a switch that is on, with its gate at VDDT, couples the ripple into the core. With the units the trim chooses code 14 at tt, where two switches are on against four at code 16, and the same fault gives 22.0 dB at tt, 22.8 dB at slow_cold and 24.6 dB at fast_hot in the fault run of the sign-off run below, so `psrr_worst` no longer catches it. A run of the `psrr` bench's sweep at fixed codes on the faulted netlist at tt, outside the benches and not kept, gave 18.3 dB at code 16 and 20.1 dB at codes 17 and 18.
 
-The own row `psrr_worst` takes the least rejection from 1 Hz to 10 MHz of the `psrr` bench's sweep, at 20 points a decade. The own row `supply_step` steps VDD by 100 mV in 10 ns, up and, 30 us later, down again, and reads VREF's largest distance from its DC value at the new supply after each step. The step runs from the corner's VDD up to VDD + 0.1 V, or from VDD - 0.1 V up to VDD at fast_hot, so that it stays inside the specified 3.0 to 3.6 V. VREF must lie within 1 mV of its DC value before each step and at the end, or the bench fails. The own row `psrr_dc_mismatch` runs the `psrr` bench over the 30 mismatch samples, each at the code its own trim search chose.
+The own row `psrr_worst` takes the least rejection from 1 Hz to 10 MHz of the `trimmed` bench's sweep, at 20 points a decade. The own row `supply_step` steps VDD by 100 mV in 10 ns, up and, 10 us later, down again, and reads VREF's largest distance from its DC value at the new supply after each step. The step runs from the corner's VDD up to VDD + 0.1 V, or from VDD - 0.1 V up to VDD at fast_hot, so that it stays inside the specified 3.0 to 3.6 V. VREF must lie within 1 mV of its DC value before each step and at the end, or the bench fails. The own row `psrr_dc_mismatch` reads the `trimmed` bench over the 30 mismatch samples, each at the code its own trim search chose. After extraction VREF settled within 1 mV of its new value 2.7 us after a step at tt and within 0.1 mV after 6 us, which the 10 us hold leaves room for; the first sign-off runs held each level for 30 us.
 
 ![Supply rejection, supply step and power-up of the bandgap at three corners](bandgap_supply.png)
 
@@ -206,9 +206,25 @@ The threshold lies above what the divider alone draws at VC = 0.7 V and below th
 
 During a supply ramp the diode holds the pass device's gate near VDD, so the pass device carries only what the second stage or the start-up asks for. The own row `vref_peak_startup` takes the highest VREF of the `startup` bench over both ramps. The first schematic reached 3.26 V at tt and 3.55 V at fast_hot in the 1 us ramp and 1.74 to 1.83 V in the 100 us ramp; the present one stays at 1.200 to 1.257 V in the sign-off run below. The highest, at fast_hot in the 100 us ramp, comes at 41 us, as VDD passes about 1.5 V and the loop first takes hold. While the start-up acts, VREF sits near 0.9 V with the start-up's pull-down switching on and off, until XMSD has charged D1B and the amplifier takes over; at slow_cold that lasts until about 14 us in the 1 us ramp. On the sized design a stronger XMSD (0.5 / 8) shortened it from 12.5 to 10.9 us but raised the peak of the 100 us ramp at fast_hot to 1.283 V, so the weaker one stays.
 
-The `startup` bench takes its final value from the trimmed DC VREF of the same corner, which must lie within 1.15 to 1.25 V, and fails when the transient does not end within 0.5% of it (case 3 of the second review). The project's own row `startup_time_offset` runs the same bench with +6 mV and -6 mV in series with the amplifier input, after a 27 C trim with the offset in place, with ramps of 1 us and 100 us at the three corners. At 6 mV the trim runs to code 0 for +6 mV and to code 31 for -6 mV, and VREF stays within 1.15 to 1.25 V.
+The `startup` bench takes its final value from the trimmed DC VREF of the same corner, which must lie within 1.15 to 1.25 V, and fails when the transient does not end within 0.5% of it (case 3 of the second review). The project's own row `startup_time_offset` runs the same bench with an offset of +6 mV and -6 mV at the amplifier input, after a 27 C trim with the offset in place, with ramps of 1 us and 100 us at the three corners. The bench adds the offset to the threshold of the input device on NA, as the next section explains. At 6 mV the trim runs to code 0 for +6 mV and to code 31 for -6 mV, and VREF stays within 1.15 to 1.25 V.
 
 `python blocks/bandgap/studies/startup_offset.py` runs the corner study's start-up cases at code 16, without the trim: ramps of 1 us and 100 us, and a start with the supply up from VREF held at 0.55 V by a switch that opens at 1 us, each at +6 and -6 mV and at the three corners. The DC value of each corner and offset comes from a deck of its own on a DC supply, for the reason that the section on the simulation of the units gives. All 18 cases settled to the upper operating point, within 14.6 us of the end of the ramp or the release, on the schematic of resistor units with the capacitor on VREF in place (DR-11 asks for this run, because the capacitor's charging current also passes the start-up's sense copy). In the ramps VREF peaked at 1.13 to 1.39 V, each a few percent above its own DC value at code 16, which the offset moves to 1.13 to 1.28 V. In the held cases VREF rose to near the supply, 2.96 to 3.52 V, for a few microseconds after the release: while VREF is held, the amplifier drives D1B to its top and the start-up pulls the gate, and the compensation capacitor then takes microseconds to come down. No row covers a start from a held VREF; it is listed below. The study counts a held case as failed when VREF does not start at 0.55 V: an earlier version held VREF with an initial condition, which ngspice dropped at slow_cold with -6 mV when its operating point failed, and then reported a settle time of zero.
+
+### Start-up with an offset
+
+On the extraction, a source in series with the input pair's gates made each start-up with an offset cost 20 to 30 minutes, against about a minute without it ("Design review of the first plan", DR-18). `python blocks/bandgap/studies/offset_cost.py` found where the time goes, on a 15 us start-up at tt and code 14 (`blocks/bandgap/studies/offset_cost.md`, run on 2026-12-25). With a source of 0 V in series with the gates on NA, each time point took 24.9 Newton iterations and 326 of 1818 points were rejected, against 4.0 iterations and 2 of 766 points as extracted. The same source on NB's gates cost nothing (4.0 iterations, 770 points). On NA it cost nothing either with the Sparse solver in place of KLU (2.5 iterations, 766 points, but 164 s for the slower solver) or with ngspice's absolute current tolerance at 1e-10 A in place of 1e-12 A (2.7 iterations, 766 points). The cost therefore lies in how KLU's solution with the split NA node meets the 1 pA tolerance, not in the circuit, whose VREF at 15 us agreed in all five runs within 10 nV. Why NA and not NB, whose nets differ in the HBT diodes on NA, was not found.
+
+The bench therefore inserts the offset without a net. The kit's sg13_hv_pmos holds one PSP instance, whose `delvto` shifts its threshold; a mismatch sample sets it too. Before each analysis the bench adds the offset to `delvto` of every unit of the input device on NA, found as for the source, by its gate on NA and its drain on D1A. That cost 3.9 iterations a point and 766 points in the same transient. With +6 mV, VREF at code 14 rose by 72.3 mV as a threshold and by 71.3 mV as a source. On one kit pmos, `tests/test_bandgap_bench.py` holds the current's change under 6 mV of threshold to its change under 6 mV on the gate within 2%, at +6 and -6 mV. The start-up bench with the offset either way, at tt with the 1 us ramp, gave the figures below, in the same study; its processor times were measured while other runs shared the machine.
+
+| offset | inserted as | code | settle | VREF peak | processor time |
+|---|---|---|---|---|---|
+| none | | 14 | 7.730 us | 1.5624 V | 32 s |
+| +6 mV | threshold | 0 | 7.586 us | 1.5258 V | 28 s |
+| +6 mV | source | 0 | 7.589 us | 1.5252 V | 632 s |
+| -6 mV | threshold | 31 | 7.029 us | 1.6039 V | 26 s |
+| -6 mV | source | 31 | 7.021 us | 1.6046 V | 708 s |
+
+A wrong sign would swap the codes and move the settle times and peaks the other way; the two ways agree within 0.01 us and 0.7 mV. In the sign-off run below, each start-up with an offset cost 0.66 to 1.34 times the same start-up without it at tt and slow_cold.
 
 ## Results on the schematic
 
@@ -239,7 +255,7 @@ The `startup` bench takes its final value from the trimmed DC VREF of the same c
 
 The repair of the supply rejection cost 2.0 to 2.9 uA of supply current over the first schematic's 13.9 to 19.1 uA, mostly in the second stage and the bias starter. The resistor units took 0.85 to 0.95 uA of it back, because RBOT grew from 259 to 308 kohm and the divider draws less. Against the sign-off run of the sized design on the same day, the trimmed box TC rose from 4.93 to 6.58 ppm/K to 6.25 to 6.97 ppm/K, which the trim's step explains: once the step is taken out, the counts leave 4.86 to 4.99 ppm/K. The untrimmed box TC, at code 16, rose from 4.93 to 18.1 ppm/K to 12.1 to 41.5 ppm/K, because code 16 now lies two codes above the trimmed one. The least margin of the trim fell from 14 to 13 codes at the corners and from 9 to 6 codes over the 30 samples.
 
-The crossings of the passive corners against the HBT corners are not corners of the specification. `python blocks/bandgap/studies/crossings.py` runs the `trim`, `dc` and `tc` benches at the MOS corner, supply and temperature of each specification corner with res and cap bcs against hbt wcs, and the reverse:
+The crossings of the passive corners against the HBT corners are not corners of the specification. `python blocks/bandgap/studies/crossings.py` ran the `trim`, `dc` and `tc` benches that the sign-off run then had, and now runs `trimmed`, at the MOS corner, supply and temperature of each specification corner with res and cap bcs against hbt wcs, and the reverse:
 
 | MOS corner, supply, temperature | crossing | code | margin | VREF | box TC | untrimmed box TC |
 |---|---|---|---|---|---|---|
@@ -331,13 +347,13 @@ The VDD and VSS trunks are 2.0 um of Metal4. `python blocks/bandgap/studies/supp
 
 ## Results on the extracted netlist
 
-`signoff run signoff/bandgap.toml` on 2026-12-24, on the layout above, extracted by Magic with wiring capacitance (`parasitics = "c"`), gave these figures. The schematic's column repeats the table of the section on the schematic. The run took 64 minutes on 8 cores, 317 minutes of processor time.
+`signoff run signoff/bandgap.toml` on 2026-12-25, on the layout above, extracted by Magic with wiring capacitance (`parasitics = "c"`), gave these figures, with the benches of this note. The schematic's column repeats the table of the section on the schematic. The run took 5.6 minutes on 8 cores, 36 minutes of processor time; the CI time plan gives each bench's share.
 
 | row | limit | schematic | extracted, least | extracted, greatest | after extraction |
 |---|---|---|---|---|---|
 | vref | 1.15 to 1.25 V | 1.1980 to 1.2007 V | 1.1981 V | 1.2008 V | met |
-| vref_mismatch | 1.15 to 1.25 V | 1.1982 to 1.2016 V | 1.198 V | 1.202 V | met |
-| tempco | at most 16 ppm/K | 6.25 to 6.97 | 6.16 | 7.01 | met |
+| vref_mismatch | 1.15 to 1.25 V | 1.1982 to 1.2016 V | 1.1980 V | 1.2020 V | met |
+| tempco | at most 16 ppm/K | 6.25 to 6.97 | 6.16 | 7.00 | met |
 | psrr_dc | at least 60 dB | 73.2 to 90.7 | 73.3 | 91.3 | met |
 | psrr_10meg (stretch) | at least 40 dB | 35.9 to 37.0 | 18.2 | 19.1 | missed |
 | supply_current | at most 30 uA | 14.2 to 21.0 | 14.4 | 21.2 | met |
@@ -346,17 +362,17 @@ The VDD and VSS trunks are 2.0 um of Metal4. `python blocks/bandgap/studies/supp
 | hbt_voltage_startup | at most 1.2 V | 0.534 to 0.690 | 0.536 | 0.701 | met |
 | trim_range | at least 1 code | 13 to 15 | 13 | 15 | met |
 | trim_range_mismatch | at least 1 code | 6 to 15 | 6 | 15 | met |
-| tempco_untrimmed (stretch) | at most 16 ppm/K | 12.1 to 41.5 | 12.3 | 41.5 | missed |
+| tempco_untrimmed (stretch) | at most 16 ppm/K | 12.1 to 41.5 | 12.2 | 41.5 | missed |
 | tempco_mismatch (stretch) | at most 16 ppm/K | 47.2 | | 47.7 | missed |
 | psrr_worst (own row) | at least 20 dB | 29.1 to 29.8 | 11.4 | 12.0 | missed |
 | psrr_dc_mismatch (own row) | at least 60 dB | 71.1 to 87.2 | 70.9 | 86.2 | met |
 | supply_step (own row) | at most 10 mV | 1.94 to 2.12 | 16.1 | 17.3 | missed |
 | vref_peak_startup (own row) | at most 1.30 V | 1.200 to 1.257 | 1.219 | 1.624 | missed in the 1 us ramps |
-| startup_time_offset (own row) | at most 20 us | 0 to 14.9 | 0 | 10.9 | 11 of 12 runs; one gave no value |
+| startup_time_offset (own row) | at most 20 us | 0 to 14.9 | 0 | 10.9 | met |
 | loop_phase_margin (own row) | at least 45 degrees | 67.8 to 68.7 | 65.4 | 66.3 | met |
 | loop_gain_margin (own row) | at least 10 dB | 14.6 to 15.3 | 13.8 | 14.2 | met |
 
-The DC rows move by a few tenths of a millivolt or less, because the extraction adds no resistance and the units of the schematic are the layout's. The planted fault `compensation_capacitor_small` was caught, with a phase margin of 7.7 to 8.9 degrees. The run of `startup_time_offset` at tt with +6 mV and the 100 us ramp ran past the 30 minutes that signoff allows a bench, while the others took 20 to 30 minutes against 1 to 3 minutes for the same start-up without the offset; the bench now has 60 minutes, and the row stands in the pending list until a run measures it.
+The DC rows move by a few tenths of a millivolt or less, because the extraction adds no resistance and the units of the schematic are the layout's. Against the run of 2026-12-24 with the earlier benches, every figure agrees within its last printed digit but two box TCs, which the temperature sweep's steps of 5 C in place of 1 C explain: `tempco` at slow_cold reads 7.00 against 7.01 ppm/K, and `tempco_untrimmed` at fast_hot 12.2 against 12.3 ppm/K. The planted fault `compensation_capacitor_small` was caught, with a phase margin of 7.7 to 8.9 degrees. Every start-up with an offset now gives its figure, the longest 10.9 us at slow_cold with -6 mV and the 1 us ramp.
 
 The wiring's coupling capacitance costs the supply rejection 18 dB. The rejection at 1 kHz fell from 80 dB to 61 dB, and it rises with frequency from there, which points at capacitance into a node of the loop rather than at the pass device's gate. In copies of the extraction at tt, outside the benches and not kept, the least rejection was 11.4 dB as extracted, 26.2 dB with every coupling capacitor removed and those to VSS kept, and 33.0 dB with no wiring capacitance at all. Removing the coupling of any one net alone gained at most 3.8 dB: VBP, with 35 fF to VBN, gave 15.2 dB, VBN 14.7 dB, D1B 13.7 dB, GATE 12.9 dB and VDD 12.8 dB. The coupling is spread over many pairs of nets, among them D1B to VDDT (44 fF) and to VDD (30 fF), GATE to VREF (58 fF) and TAIL to NA and NB, so no single shield closes the row. The supply step and the peak of VREF in the fast ramps follow from the same coupling. The next step closes these rows on the extracted netlist.
 
@@ -368,7 +384,7 @@ The rows run on an extraction with capacitance only. With wiring resistance as w
 
 ## Not built yet
 
-- The rows that the extraction misses: `psrr_worst`, `supply_step`, `vref_peak_startup` and the stretch row `psrr_10meg`, from the wiring's coupling capacitance, and one run of `startup_time_offset` that gave no value.
+- The rows that the extraction misses: `psrr_worst`, `supply_step`, `vref_peak_startup` and the stretch row `psrr_10meg`, from the wiring's coupling capacitance.
 - Wiring resistance in the block's rows: the extraction with resistance made a start-up transient run past 30 minutes.
 - Curvature correction. The trimmed box TC is 6.25 to 6.97 ppm/K without it. At tt the bow alone, with the best slope taken out of the trimmed `tc` sweep of the sign-off run above, is 0.60 mV, or 4.7 ppm/K, against the 0.2 mV that the plan aims at. The plan's VBE/R current does not help where it is simplest to draw. `python blocks/bandgap/studies/curvature_shunt.py` puts an rppd resistor from the top of either diode group to VSS and computes the bow by hand: 0.655 mV without it, which the simulated 0.60 mV matches within 10%, and 0.659 to 0.894 mV with it across the A group or 0.668 to 0.698 mV across the B group, for lengths of 40000 to 12000 um. `tests/test_bandgap_hand.py` holds the hand model with such a shunt to ngspice: at 20000 um the shift of VREF is -17.1 mV across the A group and +13.0 mV across the B group in both, within 2%.
 - The RC filter on VREF. The stretch row `psrr_10meg` reads 35.9 to 37.0 dB and misses its 40 dB by 3 to 4 dB. A larger capacitor on VREF would close it but lowers the loop's second pole: 2.7 pF gave 43.6 dB at 10 MHz at tt with the phase margin down to 54 degrees, in a copy of an earlier step of the repair.
