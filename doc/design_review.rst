@@ -345,7 +345,14 @@ bandgap's sign-off costs, now that its rows run on the extracted netlist.
        compares the two ways on a kit pmos. The CI time plan gives each
        bench's processor time a run and its count of runs from the CI run
        that it names.
-     - RUN18
+     - Done, but for two runs. In the CI run of 2026-12-25 on 2 cores,
+       recorded in the CI time plan, the bandgap's bench runs summed to
+       31.4 processor minutes and every start-up with an offset gave its
+       figure, 0 to 10.9 us. Two of those twelve runs, +6 mV with the
+       100 us ramp at tt and at slow_cold, cost 1.57 and 1.46 times the
+       same start-up without the offset, against at most 1.5; the trim
+       takes them to code 0, where the slow ramp costs more Newton
+       iterations without any offset too.
    * - DR-21
      - The merged bench's sweep at code 16 feeds only the stretch row
        ``tempco_untrimmed``, read at the corners. In a sample it would cost
@@ -357,7 +364,8 @@ bandgap's sign-off costs, now that its rows run on the extracted netlist.
      - ``test_a_sample_prints_no_untrimmed_figure_and_a_corner_does`` and
        ``test_trimmed_needs_to_know_a_sample_from_a_corner`` in
        ``tests/test_bandgap_bench.py``.
-     - Done. RUN21
+     - Done. In the same run the 30 samples of ``trimmed`` printed no
+       untrimmed figure and the three corners did.
    * - DR-22
      - The locked pending list held ``bandgap:faults:*``, which covered
        ``compensation_capacitor_small``, caught at 7.7 to 8.9 degrees. Had
@@ -369,7 +377,8 @@ bandgap's sign-off costs, now that its rows run on the extracted netlist.
        ``signoff/pending``.
      - ``signoff lock``, which fails on a pending row for any other
        bandgap fault, and the fault check of every whole sign-off run.
-     - Done. RUN22
+     - Done. In the same run ``signoff lock`` passed, and the fault check
+       caught ``compensation_capacitor_small`` at 7.7 to 8.9 degrees.
 
 Findings of the review of the bandgap schematic and the primitives
 --------------------------------------------------------------------

@@ -1,8 +1,8 @@
 """Time of each bench run in a signoff build folder, from the times its run folders were written.
 
-signoff writes a run's command line first (command.log.cmd) and its output last (command.log),
-and runs one bench run a core, so the span between the two is the run's processor time within
-what the machine's sharing adds. python -m porcell.run_times build/signoff/NAME
+signoff writes a run's command line first (command.log.cmd) and its output last (command.log).
+The span between the two is the run's wall time, which lies close to its processor time where no
+more runs share the machine than it has cores. python -m porcell.run_times build/signoff/NAME
 """
 
 import json

@@ -17,7 +17,7 @@ On a fresh machine, two commands do everything. The first installs the Python pa
 
 | folder | contents |
 |---|---|
-| `porcell/` | the library, what more than one block uses: `tech`, `kit`, `devices`, `patterns`, `primitives`, `passives`, `routing`, `checks`, `trim`, `sizing`, `xschem` |
+| `porcell/` | the library, what more than one block uses: `tech`, `kit`, `devices`, `patterns`, `primitives`, `passives`, `routing`, `checks`, `trim`, `sizing`, `xschem`, `run_times` |
 | `blocks/NAME/` | one folder a block: its circuit table, xschem schematics and symbols and the script that writes them, layout generator, benches, hand calculation, sizing study (`sizing/`) and studies outside CI (`studies/`) |
 | `layout/` | one generator a test cell, writing `build/gds/CELL.gds` |
 | `cells/primitives/` | schematics of the test cells and the script that writes them |

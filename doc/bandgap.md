@@ -212,19 +212,19 @@ The `startup` bench takes its final value from the trimmed DC VREF of the same c
 
 ### Start-up with an offset
 
-On the extraction, a source in series with the input pair's gates made each start-up with an offset cost 20 to 30 minutes, against about a minute without it ("Design review of the first plan", DR-18). `python blocks/bandgap/studies/offset_cost.py` found where the time goes, on a 15 us start-up at tt and code 14 (`blocks/bandgap/studies/offset_cost.md`, run on 2026-12-25). With a source of 0 V in series with the gates on NA, each time point took 24.9 Newton iterations and 326 of 1818 points were rejected, against 4.0 iterations and 2 of 766 points as extracted. The same source on NB's gates cost nothing (4.0 iterations, 770 points). On NA it cost nothing either with the Sparse solver in place of KLU (2.5 iterations, 766 points, but 164 s for the slower solver) or with ngspice's absolute current tolerance at 1e-10 A in place of 1e-12 A (2.7 iterations, 766 points). The cost therefore lies in how KLU's solution with the split NA node meets the 1 pA tolerance, not in the circuit, whose VREF at 15 us agreed in all five runs within 10 nV. Why NA and not NB, whose nets differ in the HBT diodes on NA, was not found.
+On the extraction, a source in series with the input pair's gates made each start-up with an offset cost 20 to 30 minutes, against about a minute without it ("Design review of the first plan", DR-18). `python blocks/bandgap/studies/offset_cost.py` found where the time goes, on a 15 us start-up at tt and code 14 (its report, "Cost of an amplifier offset on the bandgap's extraction", run on 2026-12-25). With a source of 0 V in series with the gates on NA, each time point took 24.9 Newton iterations and 326 of 1818 points were rejected, against 4.0 iterations and 2 of 766 points as extracted. The same source on NB's gates cost nothing (4.0 iterations, 770 points). On NA it cost nothing either with the Sparse solver in place of KLU (2.5 iterations and 766 points, but 237 s against 20 s, for the slower solver) or with ngspice's absolute current tolerance at 1e-10 A in place of 1e-12 A (2.7 iterations, 766 points). The cost therefore lies in how KLU's solution with the split NA node meets the 1 pA tolerance, not in the circuit, whose VREF at 15 us agreed in all five runs within 10 nV. Why NA and not NB, whose nets differ in the HBT diodes on NA, was not found.
 
 The bench therefore inserts the offset without a net. The kit's sg13_hv_pmos holds one PSP instance, whose `delvto` shifts its threshold; a mismatch sample sets it too. Before each analysis the bench adds the offset to `delvto` of every unit of the input device on NA, found as for the source, by its gate on NA and its drain on D1A. That cost 3.9 iterations a point and 766 points in the same transient. With +6 mV, VREF at code 14 rose by 72.3 mV as a threshold and by 71.3 mV as a source. On one kit pmos, `tests/test_bandgap_bench.py` holds the current's change under 6 mV of threshold to its change under 6 mV on the gate within 2%, at +6 and -6 mV. The start-up bench with the offset either way, at tt with the 1 us ramp, gave the figures below, in the same study; its processor times were measured while other runs shared the machine.
 
 | offset | inserted as | code | settle | VREF peak | processor time |
 |---|---|---|---|---|---|
-| none | | 14 | 7.730 us | 1.5624 V | 32 s |
-| +6 mV | threshold | 0 | 7.586 us | 1.5258 V | 28 s |
-| +6 mV | source | 0 | 7.589 us | 1.5252 V | 632 s |
-| -6 mV | threshold | 31 | 7.029 us | 1.6039 V | 26 s |
-| -6 mV | source | 31 | 7.021 us | 1.6046 V | 708 s |
+| none | | 14 | 7.730 us | 1.5624 V | 39 s |
+| +6 mV | threshold | 0 | 7.586 us | 1.5258 V | 37 s |
+| +6 mV | source | 0 | 7.589 us | 1.5252 V | 677 s |
+| -6 mV | threshold | 31 | 7.029 us | 1.6039 V | 28 s |
+| -6 mV | source | 31 | 7.021 us | 1.6046 V | 711 s |
 
-A wrong sign would swap the codes and move the settle times and peaks the other way; the two ways agree within 0.01 us and 0.7 mV. In the sign-off run below, each start-up with an offset cost 0.66 to 1.34 times the same start-up without it at tt and slow_cold.
+A wrong sign would swap the codes and move the settle times and peaks the other way; the two ways agree within 0.01 us and 0.7 mV. In the CI run of 2026-12-25 (the CI time plan), ten of the twelve start-ups with an offset cost 0.63 to 1.33 times the same start-up without it. The two with +6 mV and the 100 us ramp cost 1.57 times at tt and 1.46 times at slow_cold, against the 1.5 that the plan allows. The trim takes them to code 0, and the same study shows why: the 100 us ramp at tt costs 20568 Newton iterations at code 0 without an offset against 11259 at code 14, and the offset on the threshold adds 8 to 10% at either code.
 
 ## Results on the schematic
 

@@ -1,38 +1,42 @@
 # CI time plan
 
-The whole of `.ci/run` must end within 60 minutes on a 2-core machine once every block is in ("Design review of the first plan", DR-8). This page keeps the plan per step beside the measured time of the last recorded run.
+CI runs `.ci/run`: it installs the Python packages, builds every layout and netlist from source, runs the tests and the own layout checks, and runs `signoff run` on every configuration whole, rows and faults included. The whole of it must end within 60 minutes on a 2-core machine ("Design review of the first plan", DR-8), so it holds about 110 minutes of processor time. The plan is kept in processor minutes, because signoff packs the runs of a configuration onto the cores that it has, and the bandgap's whole sign-off, its faults included, has 40 of them (DR-18).
 
 ## Measured run
 
-The run below is `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a clean clone of main at the commit that limited CI to the bandgap's layouts, made on 2026-12-24 on a machine where `nproc` gives 8. `taskset` held the run to 2 of those cores. The times are the ones that `.ci/run` prints after each step.
+The run below is `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a clean clone of main at 64c9b3c beside the shared folder, made on 2026-12-25 on a machine where `nproc` gives 8. `taskset` held the run to 2 of those cores. The wall times are the ones that `.ci/run` prints after each step. The whole run took 1264 s of wall time and 2236 s of processor time (user and system, from `/usr/bin/time`), which is 37.3 processor minutes.
 
-| step | plan, minutes | measured, seconds | what ran |
+| step | plan, processor minutes | measured, wall seconds | what ran |
 |---|---|---|---|
-| install | 8 (with build and tests) | 30 | Python packages into `build/venv` from PyPI; no apt package was missing |
-| build | | 16 | seven test-cell layouts, the layouts of `bandgap_core` and `bandgap`, seven schematics and the bandgap's two netlists from xschem |
-| tests | | 131 | `make check-layout` and `make check-rules` on nine layouts, and 828 pytest cases |
-| `primitives` sign-off | 10 | 37 | drc, lvs and pex of seven cells; `mirrors`, `pair`, `hbt`, `hbt_4x32` and `passives` at three corners and 30 mismatch samples; the two guard-ring faults |
-| `bandgap` sign-off, `--only lock,drc,lvs,pex` | 8 | 19 | the lock, and drc, lvs and pex of `bandgap_core` and `bandgap` |
-| `converter` drc, lvs, pex | 6 | not run | no converter yet |
-| `linearity`, `power`, `conversion` | 24 | not run | no converter yet |
-| total | 56 | 233 | |
+| install | 6 (with build and tests) | 46 | Python packages into `build/venv` from PyPI; no apt package was missing |
+| build | | 25 | seven test-cell layouts, the layouts of `bandgap_core` and `bandgap`, seven schematics and the bandgap's two netlists from xschem |
+| tests | | 192 | `make check-layout` and `make check-rules` on nine layouts, and the pytest cases |
+| `bandgap` sign-off | 40 | 952 | lock, drc, lvs and pex of `bandgap_core` and `bandgap`, every row at three corners and 30 mismatch samples, and both faults; SIGNOFF OPEN |
+| `primitives` sign-off | 2 | 49 | drc, lvs and pex of seven cells, their benches at three corners and 30 mismatch samples, the two guard-ring faults; SIGNOFF PASS |
+| `converter` | 54 | not run | no converter yet |
+| total | 102 | 1264 | |
 
-## The bandgap's rows
+## The bandgap's benches
 
-CI no longer runs the bandgap's rows or its faults. Since the block is laid out, signoff runs the rows on its extraction, and the faults check first runs every row without a fault when the same run has not, one run at a time. A CI run that asked for the faults alone had spent more than 12 minutes on that clean run when it was stopped. The whole sign-off run, `signoff run signoff/bandgap.toml` on all 8 cores on 2026-12-24, took 64 minutes, or 317 minutes of processor time, which 2 cores would need more than two and a half hours for. Its parts, from the times of the run folders:
+`python -m porcell.run_times build/signoff/bandgap` in the same run's clone gave each bench run's time, from the moment signoff wrote its command line to the moment the command's output was written. The bench runs sum to 1881 s, 31.4 minutes; drc, lvs and pex took 53 s more, and the faults check 83 s of wall time, its six runs included. Those spans stand for processor time: the bandgap's step could use at most 2 x 952 = 1904 processor seconds, and the whole run's 2236, less at most 361 for the other steps (their wall times, the primitives' on both cores), leave at least 1875 to it.
 
-| part | runs | minutes each |
-|---|---|---|
-| drc, lvs and pex of both cells | | 0.4 in all |
-| `trim`, `dc`, `tc`, `psrr` and `loop` at three corners | 15 | 0.2 to 0.8 |
-| `trim`, `dc`, `tc` and `psrr` at 30 mismatch samples | 120 | 0.1 to 1.1, 0.5 on average |
-| `supply_step` at three corners | 3 | 4.2 to 4.4 |
-| `startup` at three corners and two ramps | 6 | 0.7 to 2.6 |
-| `startup_offset` at three corners, two ramps and two offsets | 12 | 22 to 30, one stopped at 30 |
-| the two faults | 2 | 0.9 in all |
+| bench | runs | processor time a run at tt | all runs | plan |
+|---|---|---|---|---|
+| `trimmed` | 3 corners and 30 samples | 29 s | 612 s | 15 minutes |
+| `startup` | 3 corners and 2 ramps | 38 s (1 us), 56 s (100 us) | 243 s | 18 minutes with the next |
+| `startup_offset` | 3 corners, 2 ramps and 2 offsets | 25 and 33 s (1 us), 54 and 88 s (100 us) | 521 s | |
+| `supply_step` | 3 corners | 97 s | 276 s | 7 minutes with the next three |
+| `loop` | 3 corners | 14 s | 48 s | |
+| fault `compensation_capacitor_small`, `loop` | 3 corners | 13 s | 76 s | |
+| fault `trim_supply_filter_bypassed`, `trimmed` | 3 corners | 45 s | 106 s | |
+| total | 63 | | 1881 s | 40 minutes |
 
-The start-up with an offset takes three quarters of the processor time. `make signoff` runs the bandgap whole, and the design note's figures after extraction come from that run. The generation of the block from source, `python blocks/bandgap/top_layout.py` with its core, took 11 s on this machine.
+A mismatch sample of `trimmed` took 17 s on average and the corners 21 to 49 s; a corner also sweeps the centre code for the stretch row. Every bench stays under five minutes a run. The bench runs sum to 31.4 processor minutes against the 372 of the first whole run on the extraction, which spent 309 of them in start-ups with an offset.
+
+Three changes gave most of the saving. The four benches that the mismatch rows read became one session a sample with one trim search. The offset went onto the input device's threshold, where a source in series with its gates had made each time point cost about 25 Newton iterations instead of 4 (the bandgap's design note, "Start-up with an offset"). The transients end 25 us after the ramp in place of 60 us, and the supply step holds each level for 10 us in place of 30 us. The trim search also evaluates about seven codes in place of 32, and the temperature sweeps take steps of 5 C in place of 1 C.
+
+A start-up with +6 mV and the 100 us ramp cost 1.57 times the same start-up without the offset at tt and 1.46 times at slow_cold; the other ten ran at 0.63 to 1.33 times. With +6 mV the trim picks code 0. `python blocks/bandgap/studies/offset_cost.py` shows, in its report "Cost of an amplifier offset on the bandgap's extraction", that the 100 us ramp at tt costs 20568 Newton iterations at code 0 with no offset against 11259 at code 14, and that the offset on the threshold adds 8 to 10% at either code. The excess is the code's, which the trim with the offset chooses, and not the way the offset is inserted; it stands as a miss of the plan's 1.5 times.
 
 ## What is not known yet
 
-The converter's transients dominate the plan. The cost per clock of `sd_core` and `sd_adc` is measured when the converter is first simulated, and this table is renewed with each step that adds a configuration. The bandgap's rows return to CI when their runs fit its time, which the start-up runs with an offset decide.
+The converter's transients dominate the plan: its lines in the plan's table are 54 processor minutes. The cost per clock of `sd_core` and `sd_adc` is measured when the converter's analog cells are first simulated, and this page is renewed with each step that adds a configuration.
