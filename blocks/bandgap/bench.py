@@ -39,9 +39,10 @@ HIGH_FREQUENCY_HZ = 10e6
 STEP_V = 0.1
 STEP_EDGE_NS = 10
 SUPPLY_MAX_V = 3.6
-# After extraction VREF settles within 1 mV of its new value 2.7 us after a step and within
-# 0.1 mV after 6 us, so a hold of 10 us shows it settled. Steps of up to 5 ns cost fewer Newton
-# iterations than longer ones, which ngspice cut and retried.
+# After extraction VREF settles within 1 mV of its new value 2.2 to 2.8 us after a step and
+# within 0.1 mV after 5.4 to 6.8 us (the bandgap's design note, "Supply rejection"), so a hold of
+# 10 us shows it settled. Steps of up to 50 ns cost more Newton iterations than steps of up to
+# 5 ns in a trial at tt that was not kept, because ngspice cut and retried them.
 STEP_UP_US = 1
 STEP_HOLD_US = 10
 STEP_MAX_STEP_NS = 5
@@ -62,7 +63,7 @@ FINAL_VREF_V = (1.15, 1.25)
 # staying in its band
 AFTER_RAMP_US = 25
 # Time steps of at most a thousandth of the ramp, and of at most 20 ns in a fast ramp, gave the
-# figures of steps of 20 ns throughout within 0.2 mV and 0.02 us
+# figures of steps of 20 ns throughout within 0.2 mV and 0.02 us in trials at tt that were not kept
 MAX_STEP_NS = 20
 MAX_STEP_OF_RAMP = 1e-3
 

@@ -62,11 +62,10 @@ def mixed_box_ppm(temps, lower, upper, lower_v: float, upper_v: float) -> float:
     return bench.box_ppm(temps, lower + fraction * (upper - lower))
 
 
-def continuous_box_ppm(run) -> float:
-    """Box TC at the fraction of a code that puts VREF on the target at 27 C. It takes the trim's
-    step out of the box TC, so it shows what the counts leave: the bow and the slope that an
-    error of G puts on VREF after the trim."""
-    _, values, _ = bench.search(run)
+def continuous_box_ppm(run, values) -> float:
+    """Box TC at the fraction of a code that puts VREF on the target at 27 C, from VREF at every
+    code at 27 C. It takes the trim's step out of the box TC, so it shows what the counts leave:
+    the bow and the slope that an error of G puts on VREF after the trim."""
     low = max(code for code in range(len(values) - 1) if values[code] <= bench.TARGET_VREF_V or code == 0)
     run.simulate("continuous", low, f"""
 {bench.TEMPERATURE_SWEEP}
@@ -95,12 +94,13 @@ def simulate(job):
     errors = (bench.BenchError, bench.trim.TrimError, ValueError, OSError)
     try:
         figures = bench.bench_trimmed(bench.Run("trimmed"))
-        _, values, _ = bench.search(bench.Run("search"))
+        run = bench.Run("continuous")
+        _, values, _ = bench.search(run)
         figures["vref_centre_v"] = values[bench.trim.CENTRE]
     except errors as error:
         return candidate, corner, str(error)
     try:
-        figures["continuous_box_ppm"] = continuous_box_ppm(bench.Run("continuous"))
+        figures["continuous_box_ppm"] = continuous_box_ppm(run, values)
     except errors as error:
         figures["continuous_box_ppm"] = str(error)
     return candidate, corner, figures

@@ -166,7 +166,7 @@ The repair takes away each path from VDD to VREF in turn.
 
 Each row above was found on the way, in copies of the netlist at earlier steps of the repair, by putting an ideal element in place of the real one: an ideal current for the bias and a DC source for VDDT. Those copies are not kept. At such a step, the same circuit without the cascode reached 22.4 dB at tt against 27.0 dB with it. On the circuit before the resistor units, without the capacitor on VREF the least rejection was 22.5 dB at 10 MHz and the supply step 11.4 mV at tt, and without the filter of VDDT the least rejection was 17.7 dB at code 16, which the planted fault `trim_supply_filter_removed` kept. The filter's effect depends on the code, because only a switch that is on, with its gate at VDDT, couples the ripple into the core. With the units the trim chooses code 14 at tt, where two switches are on against four at code 16, and the same fault gives 22.0 dB at tt, 22.8 dB at slow_cold and 24.6 dB at fast_hot in the fault run of the sign-off run below, so `psrr_worst` no longer catches it. A run of the `psrr` bench's sweep at fixed codes on the faulted netlist at tt, outside the benches and not kept, gave 18.3 dB at code 16 and 20.1 dB at codes 17 and 18.
 
-The own row `psrr_worst` takes the least rejection from 1 Hz to 10 MHz of the `trimmed` bench's sweep, at 20 points a decade. The own row `supply_step` steps VDD by 100 mV in 10 ns, up and, 10 us later, down again, and reads VREF's largest distance from its DC value at the new supply after each step. The step runs from the corner's VDD up to VDD + 0.1 V, or from VDD - 0.1 V up to VDD at fast_hot, so that it stays inside the specified 3.0 to 3.6 V. VREF must lie within 1 mV of its DC value before each step and at the end, or the bench fails. The own row `psrr_dc_mismatch` reads the `trimmed` bench over the 30 mismatch samples, each at the code its own trim search chose. After extraction VREF settled within 1 mV of its new value 2.7 us after a step at tt and within 0.1 mV after 6 us, which the 10 us hold leaves room for; the first sign-off runs held each level for 30 us.
+The own row `psrr_worst` takes the least rejection from 1 Hz to 10 MHz of the `trimmed` bench's sweep, at 20 points a decade. The own row `supply_step` steps VDD by 100 mV in 10 ns, up and, 10 us later, down again, and reads VREF's largest distance from its DC value at the new supply after each step. The step runs from the corner's VDD up to VDD + 0.1 V, or from VDD - 0.1 V up to VDD at fast_hot, so that it stays inside the specified 3.0 to 3.6 V. VREF must lie within 1 mV of its DC value before each step and at the end, or the bench fails. The own row `psrr_dc_mismatch` reads the `trimmed` bench over the 30 mismatch samples, each at the code its own trim search chose. In the CI run of 2026-12-25 that the CI time plan records, VREF settled within 1 mV of its new value 2.2 to 2.8 us after each step and within 0.1 mV after 5.4 to 6.8 us, at the three corners, which the 10 us hold leaves room for. The first sign-off runs held each level for 30 us.
 
 ![Supply rejection, supply step and power-up of the bandgap at three corners](bandgap_supply.png)
 

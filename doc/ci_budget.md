@@ -31,7 +31,7 @@ The run below is `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a cl
 | fault `trim_supply_filter_bypassed`, `trimmed` | 3 corners | 45 s | 106 s | |
 | total | 63 | | 1881 s | 40 minutes |
 
-A mismatch sample of `trimmed` took 17 s on average and the corners 21 to 49 s; a corner also sweeps the centre code for the stretch row. Every bench stays under five minutes a run. The bench runs sum to 31.4 processor minutes against the 372 of the first whole run on the extraction, which spent 309 of them in start-ups with an offset.
+A mismatch sample of `trimmed` took 17 s on average and the corners 21 to 49 s; a corner also sweeps the centre code for the stretch row. Every bench stays under five minutes a run. The bench runs sum to 31.4 processor minutes against the 372 of a whole sign-off run of main at e0c585c on 8 cores, summed from its run folders in a review of that commit, which spent 309 of them in start-ups with an offset.
 
 Three changes gave most of the saving. The four benches that the mismatch rows read became one session a sample with one trim search. The offset went onto the input device's threshold, where a source in series with its gates had made each time point cost about 25 Newton iterations instead of 4 (the bandgap's design note, "Start-up with an offset"). The transients end 25 us after the ramp in place of 60 us, and the supply step holds each level for 10 us in place of 30 us. The trim search also evaluates about seven codes in place of 32, and the temperature sweeps take steps of 5 C in place of 1 C.
 
