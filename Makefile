@@ -12,10 +12,12 @@ GDS := $(CELL_GDS) $(BLOCK_GDS)
 SCHEMATICS := $(CELLS:%=cells/primitives/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-BLOCKS := bandgap
+BLOCKS := bandgap converter
 BLOCK_CELLS := bandgap bandgap_core
 SCHEMATIC_bandgap_core := blocks/bandgap/bandgap_core.sch
-NETLISTS := $(BLOCK_CELLS:%=build/netlist/%.spice)
+CONVERTER_CELLS := vcm_bias vi_converter ref_converter ref_switch integrator comparator sd_analog
+$(foreach cell,$(CONVERTER_CELLS),$(eval SCHEMATIC_$(cell) := blocks/converter/$(cell).sch))
+NETLISTS := $(BLOCK_CELLS:%=build/netlist/%.spice) $(CONVERTER_CELLS:%=build/netlist/%.spice)
 
 .PHONY: all install layouts cell-layouts block-layouts floorplans schematics netlists check-layout check-cell-layout \
   check-block-layout check-rules test signoff clean
@@ -95,3 +97,6 @@ include mk/xschem.mk
 
 blocks/bandgap/bandgap.sch blocks/bandgap/bandgap_core.sch: blocks/bandgap/circuit.py blocks/bandgap/sizing/sizes.toml blocks/bandgap/sizing/parameters.toml
 build/netlist/bandgap.spice: blocks/bandgap/bandgap_core.sch blocks/bandgap/bandgap_core.sym
+
+$(CONVERTER_CELLS:%=blocks/converter/%.sch): blocks/converter/circuit.py $(wildcard blocks/converter/sizing/*.toml)
+build/netlist/sd_analog.spice: $(filter-out blocks/converter/sd_analog.%,$(CONVERTER_CELLS:%=blocks/converter/%.sch) $(CONVERTER_CELLS:%=blocks/converter/%.sym))

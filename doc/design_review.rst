@@ -3,7 +3,7 @@ Design review findings
 
 This page is the project's own table of the findings of the design review of
 the first plan ("Design review of the first plan", DR-1 to DR-9, and its
-second round, DR-10 to DR-12, DR-16 of the block layouts, and DR-18, DR-21 and DR-22 of its third
+second round, DR-10 to DR-15, DR-16 of the block layouts, and DR-18, DR-21 and DR-22 of its third
 round), of the cases of the second review of the plan
 ("Cases from a second review of the plan") and of a review of the bandgap's
 schematic and the primitives (RV-1 to RV-9). For each finding it gives the failing case, the fix that the
@@ -16,9 +16,11 @@ State of the repository
 
 The repository holds the primitives (sg13_hv current mirrors, the
 differential pair, guard rings, the npn13G2 arrays and the rppd and cap_cmim
-arrays, with their test cells) and the bandgap's schematic, its layout, its
-sizing study and its benches. The converter and the charge-balance model
-``porcell.adc`` are not built yet. The bandgap's figures quoted below come
+arrays, with their test cells), the bandgap's schematic, its layout, its
+sizing study and its benches, and the converter's analog cells on the
+schematic with their sizing study and benches. The converter's flip-flop,
+counter, layout and the charge-balance model ``porcell.adc`` are not built
+yet. The bandgap's figures quoted below come
 from ``signoff run signoff/bandgap.toml`` on the schematic, before the
 layout, and from the studies that the bandgap design note names; its
 figures after extraction are in that note.
@@ -125,9 +127,13 @@ Findings of the first plan
        corner. A deliberate test-bug patch that adds one clock of latency to
        the model fails the DNL check. The corner study converts 20.5 mV and
        21.7 mV at transistor level.
-     - Open. Covered by the converter analog cells, the charge-balance model
-       ``porcell.adc`` and the ``linearity`` bench, and by the corner study.
-       R2-1 below adds to it.
+     - Open. The comparator decides on the falling edge, within 4.7 to 5.2
+       ns at 1 mV of overdrive on the schematic (own row
+       ``comparator_decision``), and the ``clocks`` bench runs the cells in a
+       loop with a flip-flop of the bench on the rising edge. The product's
+       flip-flop, the charge-balance model ``porcell.adc`` and the
+       ``linearity`` bench come next, and the corner study after them. R2-1
+       below adds to it.
    * - DR-6
      - The steering node carries 10 to 25 fF. In a passive integrator it
        follows the integrator at each reference step, so the charge of a step
@@ -141,9 +147,13 @@ Findings of the first plan
      - The step charges at those five codes agree within 0.02%. In the corner
        study, transistor-level conversions near codes 16, 512 and 1008 match
        the model within one count.
-     - Open. Covered by the converter analog cells and layout, the
-       charge-balance model ``porcell.adc`` and the ``linearity`` bench, and
-       by the corner study.
+     - Partly. The integrator is active, and the ``step`` bench takes the
+       charge of a reference step at the five codes (own row
+       ``summing_node_charge``, at most 0.05 LSB). On the schematic the
+       charges agree within 0.004% at tt and slow_cold and within 0.045% at
+       fast_hot, where the row misses at 0.156 LSB and stands in the pending
+       list. The steering node's extracted capacitance waits for the layout,
+       and the model and the corner study for the next issues.
    * - DR-7
      - At equal branch currents the npn13G2 card gives a delta VBE 1.9 to
        3.7% above (kT/q) ln 8, from NF and its Early term. A row measured
@@ -176,8 +186,9 @@ Findings of the first plan
        converter is first simulated. The first whole CI run on 2 cores ends
        within 60 minutes.
      - Partly. The CI time plan (``doc/ci_budget.md``) records the measured
-       minutes of the first steps. The cost per clock and the whole CI run
-       wait for the ``sd_adc`` schematic and the converter sign-off.
+       minutes of the first steps and the cost per clock of the converter's
+       analog cells, 0.84 to 1.08 s a clock at tt for 261 devices. The cost
+       of ``sd_core`` and ``sd_adc`` waits for their schematics.
    * - DR-9
      - The planned checks at VREF/2 and at 0.6 V both expect 512. A transfer
        mirrored about mid-scale gives the same codes with the same DNL and
@@ -252,6 +263,47 @@ Findings of the second round
      - The row, at tt with 30 samples.
      - Met on the schematic, 70.2 to 83.0 dB over 30 samples whose trim
        margins run from 9 to 15 codes. The row waits for the layout.
+   * - DR-13
+     - At 6.6 ms a device a clock ``sd_core`` costs about a second a clock,
+       so a 4096-clock conversion at tt takes over an hour; ``power`` and
+       ``linearity`` overran their shares and ``pins`` had none.
+     - serious
+     - CI converts 512 clocks of ``sd_core``, the corner study all 4096 at
+       every corner; ``linearity`` uses 16-clock transients, ``power`` 32
+       clocks; the cost per clock is measured with the analog cells, before
+       the loop.
+     - The ``clocks`` bench: 64 clocks of ``sd_analog`` with the bench's
+       flip-flop at tt, one thread, and its cost per clock in
+       ``doc/ci_budget.md``; the first whole CI run with the converter.
+     - Partly. The cost per clock of the analog cells is measured (the
+       converter's design note, "Cost per clock"); ``sd_core`` waits for the
+       loop's flip-flop.
+   * - DR-14
+     - With the AND NOT rule a loop model gives DNL 0 and runs of one at any
+       latency, so a latency patch cannot fail and ``pulse_run_max`` is one
+       by construction; only the integrator's excursion grows.
+     - moderate
+     - ``linearity`` prints the suppressed requests and the integrator's
+       extremes; the latency patch fails through the extremes against
+       transistor level, and a second patch drops the rule as well.
+     - Both patches, and the suppressed requests counted at codes 16 to
+       1008.
+     - Open. The ``clocks`` bench prints the integrator's extremes at
+       transistor level with a flip-flop of the bench that keeps the rule;
+       the model and the patches come with the loop.
+   * - DR-15
+     - With the threshold at V_CM, code 16 with bcs passives lifts the
+       integrator's output to V_CM + 0.61 V, past the window's top.
+     - serious
+     - The threshold lies near V_CM - 0.4 V and the window runs about
+       V_CM - 0.65 V to V_CM + 0.25 V.
+     - The integrator's extremes at codes 16 and 1008 at every corner lie
+       inside the amplifier's measured swing.
+     - Partly. ``vcm_bias`` sets VTH below V_CM by the drop on an rppd
+       string, held by the own row ``threshold_offset``. The ``clocks``
+       bench gives the extremes at code 1008 at three corners against the
+       amplifier's swing at 40 dB of gain, held by the own row
+       ``integrator_window``. Code 16 waits for the ``linearity`` bench.
 
 Unit count of resistor strings
 ------------------------------
@@ -476,8 +528,9 @@ Cases of the second review
 
 The four cases below were found by reading the plan. Each states the rule
 that the design of its part must follow. The two bandgap cases were run on
-the bandgap's schematic. The two converter cases stay on the pending list
-until the shortest run that would show them has been made on the converter.
+the bandgap's schematic. The two converter cases stay open until the
+shortest run that would show them has been made on the converter; R2-1 under
+the locked row ``single_pulses`` of the pending list, R2-4 in this table.
 
 .. list-table::
    :header-rows: 1
@@ -499,7 +552,9 @@ until the shortest run that would show them has been made on the converter.
        takes the comparator output gated by the inverse of its own output,
        which full scale allows because it needs one clock in four. The
        longest run of reference clocks is also checked at code 1008.
-     - Not built yet. Listed as ``converter:review:ref_clock_pairing``.
+     - Not built yet. The flip-flop of the ``clocks`` bench keeps the rule,
+       and the product's flip-flop comes with the loop. Listed under the
+       locked row ``single_pulses`` in the pending list.
    * - R2-2
      - bandgap start-up and output divider
      - The release leg mirrors the pass device, which feeds the output
@@ -540,4 +595,8 @@ until the shortest run that would show them has been made on the converter.
      - The ``power`` run also compares D with the reference clocks seen in
        its waveform. A short ``sd_adc`` run with the clock counter preset
        near its end checks that DONE rises and that D then holds.
-     - Not built yet. Listed as ``converter:review:adc_pins_bench``.
+     - Not built yet. It comes with ``sd_adc``. The pending list no longer
+       holds it: with the converter's configuration in place, signoff takes a
+       row of its name only for a check of that configuration, and the locked
+       list has no key of the project's own for a bench not yet named, so
+       this table holds it.

@@ -6,6 +6,8 @@ from functools import lru_cache
 
 from porcell import tech
 
+KIT_SYMBOLS = {"nmos": "sg13g2_pr/sg13_hv_nmos.sym", "pmos": "sg13g2_pr/sg13_hv_pmos.sym",
+               "npn": "sg13g2_pr/npn13G2.sym", "rppd": "sg13g2_pr/rppd.sym", "cmim": "sg13g2_pr/cap_cmim.sym"}
 PORT_SYMBOLS = {"in": "devices/ipin.sym", "out": "devices/opin.sym", "inout": "devices/iopin.sym"}
 LABEL_SYMBOL = "devices/lab_pin.sym"
 # The kit's resistors take their substrate net as the attribute body, not as a pin,
@@ -36,6 +38,20 @@ class Symbol:
     path: str
     pins: dict
     template: dict
+
+
+def instances(found):
+    """Instances of a (kind, name, parameters, pins) device list. A subcircuit of our own
+    (kind "cell") takes the symbol CELL.sym beside the schematic."""
+    placed = []
+    for kind, name, parameters, pins in found:
+        if kind == "cell":
+            placed.append(Instance(f"{parameters['cell']}.sym", name, {}, pins))
+        elif kind in KIT_SYMBOLS:
+            placed.append(Instance(KIT_SYMBOLS[kind], name, parameters, pins))
+        else:
+            raise SchematicError(f"{name}: unknown device kind {kind!r}")
+    return placed
 
 
 def attributes(text):
@@ -111,8 +127,12 @@ def schematic(cell, ports, instances, note="", symbols=None):
         lines.append(f"T {{{note}}} -200 -220 0 0 0.3 0.3 {{}}")
     names, nets = set(), set()
     label = 0
-    for index, instance in enumerate(instances):
-        device = (symbols or {}).get(instance.symbol) or symbol(instance.symbol)
+    placed = [(symbols or {}).get(instance.symbol) or symbol(instance.symbol) for instance in instances]
+    # The grid is wide enough that no pin of one device meets a pin of the next
+    across = max([PITCH] + [2 * abs(x) + PITCH // 2 for device in placed for x, _ in device.pins.values()])
+    down = max([PITCH] + [max(y for _, y in device.pins.values()) - min(y for _, y in device.pins.values())
+                          + PITCH // 2 for device in placed])
+    for index, (instance, device) in enumerate(zip(instances, placed)):
         name = word(instance.name, "instance name")
         if "[" in name:
             raise SchematicError(f"{name}: vector instances are not supported, repeat the instance")
@@ -139,7 +159,7 @@ def schematic(cell, ports, instances, note="", symbols=None):
             raise SchematicError(f"{name}: pin {', '.join(sorted(missing))} of {device.path} is not connected")
 
         # Device, then a label on each pin
-        x, y = PITCH * (index % COLUMNS), PITCH * (index // COLUMNS)
+        x, y = across * (index % COLUMNS), down * (index // COLUMNS)
         values = [f"name={name[len(prefix):]}"]
         values += [f"{key}={word(value, f'{name} {key}')}" for key, value in instance.parameters.items()]
         values += [f"{key}={word(instance.pins[key], f'{name} net')}" for key in NET_ATTRIBUTES if key in terminals]

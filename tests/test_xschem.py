@@ -1,10 +1,11 @@
 import os
+import re
 import shutil
 import subprocess
 
 import pytest
 
-from porcell.xschem import Instance, SchematicError, schematic
+from porcell.xschem import Instance, SchematicError, instances, schematic, subcircuit_symbol
 from support import ROOT
 
 PORTS = [("IN", "in"), ("OUT", "out"), ("VDD", "inout"), ("VSS", "inout")]
@@ -106,3 +107,26 @@ def test_bad_instance_raises(change, words):
 def test_unconnected_port_raises():
     with pytest.raises(SchematicError, match="port VBIAS connects to no pin"):
         schematic("mirror", PORTS + [("VBIAS", "in")], mirror_cell())
+
+
+def test_instances_of_our_own_symbols_side_by_side_keep_their_pins_apart():
+    # Pins at 100 units from the centre on a grid of 200 once met those of the next device
+    text, symbol = subcircuit_symbol("buffer", [("A", "in"), ("Y", "out"), ("VSS", "inout")])
+    placed = [Instance(symbol.path, f"X{index}", {}, {"A": f"A{index}", "Y": f"Y{index}", "VSS": "VSS"})
+              for index in range(3)]
+    drawn = schematic("row", [("VSS", "inout")], placed, symbols={symbol.path: symbol})
+    labels = {}
+    for x, y, net in re.findall(r"^C \{devices/lab_pin\.sym\} (\S+) (\S+) \d \d \{name=l\d+ lab=(\S+)\}", drawn, re.M):
+        labels.setdefault((x, y), set()).add(net)
+    assert len(labels) == 9
+    assert all(len(nets) == 1 for nets in labels.values())
+
+
+def test_an_unknown_device_kind_raises():
+    with pytest.raises(SchematicError, match="unknown device kind"):
+        instances([("diode", "XD1", {}, {"A": "A", "K": "K"})])
+
+
+def test_a_cell_instance_takes_its_symbol_beside_the_schematic():
+    placed = instances([("cell", "XB", {"cell": "buffer"}, {"A": "IN", "Y": "OUT"})])
+    assert placed == [Instance("buffer.sym", "XB", {}, {"A": "IN", "Y": "OUT"})]

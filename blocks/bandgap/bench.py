@@ -3,10 +3,7 @@
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 from typing import NamedTuple
 
@@ -14,6 +11,10 @@ import numpy as np
 from scipy.special import sici
 
 from porcell import trim
+# NGSPICE_ERROR and read_table stay importable from here for the bandgap's studies
+from porcell.bench import main as bench_main
+from porcell.bench import (NGSPICE_ERROR, TABLE_SETTINGS, BenchError, BenchRun, read_table, run_deck,  # noqa: F401
+                           signoff_number, table_in)
 from porcell.figures import FigureError, read
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -86,36 +87,6 @@ TRIM_BITS = 5
 # some start-up transients fiftyfold. The extraction runs with KLU, which its configuration sets,
 # because the default solver took minutes for one trim search on it.
 OPERATING_POINT = "optran 0 1 1 100n 100u 0"
-NGSPICE_ERROR = re.compile(r"^\s*error\b|aborted|interrupted|timestep too small|doanalyses", re.IGNORECASE)
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-# Plain computations
-
-def read_table(text: str, names) -> dict:
-    """Columns of a wrdata table with a header of vector names; each named column must be there, whole."""
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise BenchError("the table has no rows")
-    header = lines[0]
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise BenchError(f"the table has no column {', '.join(missing)}; its header is {' '.join(header)!r}")
-    rows = []
-    for number, row in enumerate(lines[1:], start=1):
-        if len(row) != len(header):
-            raise BenchError(f"row {number} of the table has {len(row)} columns, not {len(header)}")
-        try:
-            rows.append([float(value) for value in row])
-        except ValueError:
-            raise BenchError(f"row {number} of the table is not numbers: {' '.join(row)!r}") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise BenchError("the table holds a value that is not finite")
-    return {name: data[:, header.index(name)] for name in names}
 
 
 def _checked(first, second, what):
@@ -536,45 +507,14 @@ def _trim_sources():
     return "\n".join(lines)
 
 
-class Run:
+class Run(BenchRun):
     """One invocation's folder, with the corner's header and netlist from signoff."""
 
     def __init__(self, bench: str):
-        self.header = self._input("SIGNOFF_HEADER")
-        self.netlist = self._input("SIGNOFF_NETLIST")
+        super().__init__(ROOT, "bandgap", bench)
         self.nq = core_node(self.netlist.read_text(), "NQ")
-        if shutil.which("ngspice") is None:
-            raise BenchError("ngspice is not on the path")
-        if os.environ.get("SIGNOFF_DIR"):
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.folder.mkdir(parents=True, exist_ok=True)
-        else:
-            (ROOT / "build" / "bandgap").mkdir(parents=True, exist_ok=True)
-            self.folder = Path(tempfile.mkdtemp(prefix=f"{bench}_", dir=ROOT / "build" / "bandgap"))
         # Control lines that every session runs before its own, such as an offset
         self.preamble = ""
-        self._write_spiceinit()
-
-    @staticmethod
-    def _input(variable):
-        value = os.environ.get(variable)
-        if not value:
-            raise BenchError(f"{variable} is not set")
-        path = Path(value).resolve()
-        if not path.is_file():
-            raise BenchError(f"{variable} names no file: {value}")
-        return path
-
-    def _write_spiceinit(self):
-        # signoff's own .spiceinit stays in its spice folder, so a command loads the kit's OSDI models itself
-        if not os.environ.get("PDK_ROOT"):
-            raise BenchError("PDK_ROOT is not set")
-        folder = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-        models = sorted(folder.glob("*.osdi"))
-        if not models:
-            raise BenchError("no OSDI models under $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi")
-        lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {model}" for model in models]
-        (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
     def simulate(self, name: str, code: int, control: str, supply: str = "dc {vdd} ac 1") -> str:
         """Runs a deck around the DUT at a trim code; the log's text, once ngspice reported no error."""
@@ -596,38 +536,12 @@ xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 ibias1 ibias2 bandgap
 .control
 {OPERATING_POINT}
 {self.preamble.strip()}
-set numdgt=12
-set wr_singlescale
-set wr_vecnames
+{TABLE_SETTINGS}
 {control.strip()}
 .endc
 .end
 """
-        (self.folder / f"{name}.sp").write_text(deck)
-        log = self.folder / f"{name}.log"
-        with open(log, "w") as output:
-            run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=output,
-                                 stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        errors = [line.strip() for line in text.splitlines() if NGSPICE_ERROR.search(line)]
-        if run.returncode != 0 or errors:
-            detail = errors[0] if errors else f"exit status {run.returncode}"
-            raise BenchError(f"ngspice failed in {log}: {detail}")
-        return text
-
-    def table(self, name: str, names) -> dict:
-        return table_in(self.folder, name, names)
-
-
-def table_in(folder: Path, name: str, names) -> dict:
-    """The named columns of a table that ngspice wrote in the folder."""
-    path = folder / name
-    if not path.is_file():
-        raise BenchError(f"ngspice wrote no {path}")
-    try:
-        return read_table(path.read_text(), names)
-    except BenchError as error:
-        raise BenchError(f"{path}: {error}") from None
+        return run_deck(self.folder, name, deck)
 
 
 def search(run: Run):
@@ -867,17 +781,7 @@ wrdata supply_step.txt v(vref) v(vdd)
 
 
 def _parameter(name: str) -> float:
-    variable = f"SIGNOFF_{name.upper()}"
-    text = os.environ.get(variable)
-    if not text:
-        raise BenchError(f"{variable} is not set; the rows of this bench give it (at = {{{name} = [...]}})")
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"{variable} is not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{variable} is {text}")
-    return value
+    return signoff_number(f"SIGNOFF_{name.upper()}", f"; the rows of this bench give it (at = {{{name} = [...]}})")
 
 
 def bench_startup(run: Run) -> dict:
@@ -955,18 +859,7 @@ BENCHES = {"trimmed": bench_trimmed, "supply_step": bench_supply_step, "startup"
 
 
 def main(argv) -> int:
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m blocks.bandgap.bench {{{'|'.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    bench = argv[0]
-    try:
-        figures = BENCHES[bench](Run(bench))
-    except (BenchError, trim.TrimError, FigureError, OSError) as error:
-        print(f"bandgap {bench}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.7g}")
-    return 0
+    return bench_main("bandgap", BENCHES, Run, argv, errors=(trim.TrimError,))
 
 
 if __name__ == "__main__":

@@ -1,5 +1,7 @@
 """The bandgap's devices and their connections, from one table of sizes."""
 
+from porcell.netlist import subcircuit, times as _times, um
+
 # Ports in the order of the .subckt
 PORTS = [("VDD", "inout"), ("VSS", "inout"), ("VREF", "out"),
          ("TRIM0", "in"), ("TRIM1", "in"), ("TRIM2", "in"), ("TRIM3", "in"), ("TRIM4", "in"),
@@ -20,21 +22,12 @@ CORE_PORTS = [("VREF", "inout"), ("NA", "out"), ("NB", "out"),
               ("VSS", "inout")]
 CORE_PORTS_IN_BANDGAP = ["VREF", "NA", "NB", "TRIMB0", "TRIMB1", "TRIMB2", "TRIMB3", "TRIMB4", "VSS"]
 
-SYMBOLS = {"core": "bandgap_core.sym", "nmos": "sg13g2_pr/sg13_hv_nmos.sym", "pmos": "sg13g2_pr/sg13_hv_pmos.sym",
-           "npn": "sg13g2_pr/npn13G2.sym", "rppd": "sg13g2_pr/rppd.sym", "cmim": "sg13g2_pr/cap_cmim.sym"}
-
 CMIM_F_PER_UM2 = 1.5e-15
 
 # Units of two fingers of the transistors of bandgap's matched arrays; every other transistor
 # is one unit
 MOS_UNITS = {"MIA": 4, "MIB": 4, "MLA": 2, "MLB": 2, "MT": 4, "MB3": 2, "MB4": 2,
              "MCL": 8, "MPASS": 16, "MLEG1": 2, "MLEG2": 2, "MSENSE": 2}
-
-
-def um(value):
-    if isinstance(value, str):
-        return "{" + value.strip("{}") + "*1e-6}"
-    return f"{value:g}u"
 
 
 def uneven_counts(sizes, segments=TRIM_SEGMENTS):
@@ -119,7 +112,7 @@ def devices(sizes, rounded=True):
     """(kind, name, parameters, pins) for every device of bandgap, with bandgap_core as one
     instance XCORE. Every transistor is drawn in units of two fingers, X<name>_<n>, and every
     resistor and capacitor in units, as the layout draws them."""
-    found = [("core", "XCORE", {}, dict(zip([port for port, _ in CORE_PORTS], CORE_PORTS_IN_BANDGAP)))]
+    found = [("cell", "XCORE", {"cell": "bandgap_core"}, dict(zip([port for port, _ in CORE_PORTS], CORE_PORTS_IN_BANDGAP)))]
 
     def mos(kind, name, drain, gate, source, bulk, width, length):
         # A device of one unit keeps its plain name
@@ -198,34 +191,8 @@ def devices(sizes, rounded=True):
     return found
 
 
-def _times(value, factor):
-    if isinstance(value, str):
-        return "{" + value.strip("{}") + f"*{factor}" + "}"
-    return value * factor
-
-
 def spice(sizes, rounded=True):
     """bandgap_core and bandgap as SPICE lines, for studies that vary the sizes."""
-    return (_subcircuit("bandgap_core", CORE_PORTS, core_devices(sizes, rounded))
-            + _subcircuit("bandgap", PORTS, devices(sizes)))
-
-
-def _subcircuit(name, ports, found):
-    lines = [f".subckt {name} " + " ".join(port for port, _ in ports)]
-    for kind, device, parameters, pins in found:
-        if kind == "core":
-            lines.append(f"{device} {' '.join(pins[port] for port, _ in CORE_PORTS)} bandgap_core")
-        elif kind == "npn":
-            nets = [pins[pin] for pin in ("C", "B", "E", "S")]
-            lines.append(f"{device} {' '.join(nets)} npn13G2 Nx={parameters['Nx']}")
-        elif kind == "rppd":
-            lines.append(f"{device} {pins['P']} {pins['M']} {pins['body']} rppd "
-                         f"w={parameters['w']} l={parameters['l']} b=0 m=1")
-        elif kind == "cmim":
-            lines.append(f"{device} {pins['c0']} {pins['c1']} cap_cmim w={parameters['w']} l={parameters['l']} m=1")
-        else:
-            nets = [pins[pin] for pin in ("D", "G", "S", "B")]
-            lines.append(f"{device} {' '.join(nets)} sg13_hv_{kind} w={parameters['w']} "
-                         f"l={parameters['l']} ng={parameters['ng']} m=1")
-    lines.append(".ends")
-    return "\n".join(lines) + "\n"
+    ports = {"bandgap_core": [port for port, _ in CORE_PORTS]}
+    return (subcircuit("bandgap_core", CORE_PORTS, core_devices(sizes, rounded))
+            + subcircuit("bandgap", PORTS, devices(sizes), ports))

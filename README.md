@@ -44,8 +44,13 @@ Each generator marks its device groups on layer 235/0, which the kit ignores, so
 
 The bandgap is a Kuijk core on `hbt_array_4x32` with a five-bit PTAT trim, a PMOS-input two-stage amplifier and an rppd divider to VREF, near 1.20 V. Its files are in `blocks/bandgap/`. `make_sch.py` writes `bandgap.sch`, `bandgap_core.sch` and the symbol `bandgap_core.sym` from `circuit.py`, `sizing/sizes.toml` and the study's `sizing/parameters.toml`, and `make netlists` turns them into `build/netlist/bandgap.spice` and `build/netlist/bandgap_core.spice` with the kit's xschemrc. Every ratio resistor is a string of 12.5 um rppd units, so that `layout.py` can draw `bandgap_core` as the 4:32 HBT array, one array of the resistor units and five switch rows, wired with `porcell.routing`. Every other device is drawn in units too, and `top_layout.py` places the core beside the amplifier's matched arrays, the rows of unmatched devices, the capacitor array and the bias resistors, and wires them through one bay of trunks; `make layouts` writes `build/gds/bandgap_core.gds` and `build/gds/bandgap.gds`, and `make floorplans` draws the design note's floorplan from the latter with `floorplan.py`. `signoff/bandgap.toml` signs off both layouts (DRC, LVS and extraction) and runs the benches `trimmed`, `supply_step`, `startup`, `startup_offset` and `loop` (`python3 -m blocks.bandgap.bench NAME`) on the block's extracted netlist at the three corners of the specification, each after a trim search at 27 C. Every row with mismatch samples reads `trimmed` alone, so that a sample costs one run. `python blocks/bandgap/studies/plots.py` draws the design note's picture of supply rejection, supply step and power-up from the last sign-off run; it needs matplotlib, which `pip install -e ".[plot]"` brings. The design, its hand calculations and its figures are in `doc/bandgap.md`.
 
+## Converter
+
+The converter's analog cells are in `blocks/converter/`: the two voltage-to-current converters with their regulated-cascode mirrors, the steering pair, the integrator, the comparator and the bias with V_CM. `make_sch.py` writes a schematic and a symbol of each cell, and of `sd_analog`, which wires them as the modulator will, from `circuit.py`, `sizing/sizes.toml` and the study's `sizing/parameters.toml`; `make netlists` turns them into `build/netlist/CELL.spice`. There is no layout yet. `signoff/converter.toml` runs the benches `converters`, `step`, `comparator` and `clocks` (`python3 -m blocks.converter.bench NAME`) on the schematic at the three corners, and `converters` over 30 mismatch samples. `python -m blocks.converter.hand` compares a hand calculation of each kind of figure with simulation at tt. The design and its figures are in `doc/converter.md`.
+
 ## Sizing
 
 `porcell.sizing` runs Optuna or SciPy over spicelib batches of ngspice, one thread a run and one folder a worker, with a fixed seed and a fixed number of trials. A study writes its parameter file and report beside its definition. Sizing is a design step and does not run in CI.
 
     python -m porcell.sizing blocks/bandgap/sizing/study.py --trials 60 --workers 6 --seed 1 --engine optuna --out blocks/bandgap/sizing
+    python -m porcell.sizing blocks/converter/sizing/study.py --trials 36 --workers 6 --seed 1 --engine optuna --out blocks/converter/sizing

@@ -13,7 +13,7 @@ The run below is `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a cl
 | tests | | 192 | `make check-layout` and `make check-rules` on nine layouts, and the pytest cases |
 | `bandgap` sign-off | 40 | 952 | lock, drc, lvs and pex of `bandgap_core` and `bandgap`, every row at three corners and 30 mismatch samples, and both faults; SIGNOFF OPEN |
 | `primitives` sign-off | 2 | 49 | drc, lvs and pex of seven cells, their benches at three corners and 30 mismatch samples, the two guard-ring faults; SIGNOFF PASS |
-| `converter` | 54 | not run | no converter yet |
+| `converter` | 54 | not run | no converter yet at this commit |
 | total | 102 | 1264 | |
 
 ## The bandgap's benches
@@ -37,6 +37,22 @@ Three changes gave most of the saving. The four benches that the mismatch rows r
 
 A start-up with +6 mV and the 100 us ramp cost 1.57 times the same start-up without the offset at tt and 1.46 times at slow_cold; the other ten ran at 0.63 to 1.33 times. With +6 mV the trim picks code 0. `python blocks/bandgap/studies/offset_cost.py` shows, in its report "Cost of an amplifier offset on the bandgap's extraction", that the 100 us ramp at tt costs 20568 Newton iterations at code 0 with no offset against 11259 at code 14, and that the offset on the threshold adds 8 to 10% at either code. The excess is the code's, which the trim with the offset chooses, and not the way the offset is inserted; it stands as a miss of the plan's 1.5 times.
 
-## What is not known yet
+## The converter's cells
 
-The converter's transients dominate the plan: its lines in the plan's table are 54 processor minutes. The cost per clock of `sd_core` and `sd_adc` is measured when the converter's analog cells are first simulated, and this page is renewed with each step that adds a configuration.
+`signoff run signoff/converter.toml` runs the cells' four benches on the schematic, since the converter has no layout yet. In a run on 8 cores, on the tree that added the cells, `python -m porcell.run_times build/signoff/converter` gave these times. The whole sign-off took 92 s of wall time.
+
+| bench | runs | processor time a run at tt | all runs |
+|---|---|---|---|
+| `converters` | 3 corners and 30 samples | 6 s | 223 s |
+| `step` | 3 corners | 56 s | 166 s |
+| `comparator` | 3 corners | 7 s | 19 s |
+| `clocks` | 3 corners | 58 s | 172 s |
+| total | 42 | | 581 s, 9.7 minutes |
+
+## Cost per clock
+
+The `clocks` bench runs 66 clocks of `sd_analog`, the six analog cells wired as the modulator will wire them: 144 sg13_hv devices, 71 rppd and 46 cap_cmim, with a flip-flop of XSPICE digital models, one thread, steps of at most 0.5 ns. ngspice's analysis time gave 0.84 s a clock at tt in the run above and 1.08 s in an earlier run of the same netlist while other runs shared the machine. That is 3.2 to 4.1 ms a device a clock, below the 6.6 ms from which the plan's table was made ("porcell architecture", section Sign-off and CI).
+
+The plan's table counts about a second a clock for `sd_core`, the bandgap and the modulator together. The modulator's analog cells alone already cost that, and `sd_core` adds the bandgap and the flip-flop. On the bandgap's extraction a start-up transient costs about 24 ms a time point, so at the 100 or more time points of a clock with steps of at most 0.5 ns the bandgap alone would add about 2.4 s a clock. `sd_core` after extraction would then cost about 3 to 4 s a clock, three to four times the plan's figure. The 512 clocks of `conversion` would take 26 to 34 minutes in one run, the `linearity` transients about four times their 20 processor minutes, and the converter's lines together would pass the 110 processor minutes of the whole CI by themselves. These are estimates from the figures above, not runs of `sd_core`.
+
+The plan is therefore to be reviewed again before the converter's long benches are added, as it asks, and no row or sample count is cut to make room. One route fits the measured costs. The benches that need the bandgap only as a static source can run the modulator on the trimmed bandgap's DC VREF and IBIAS, applied by the bench, and the bandgap's own sign-off already holds their dynamics; the `conversion` row, which names `sd_core`, stays on the transistor-level bandgap and becomes the one long run of CI, with the time steps that its count needs measured first.
