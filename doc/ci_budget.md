@@ -4,17 +4,19 @@ CI runs `.ci/run`: it installs the Python packages, builds every layout and netl
 
 ## Measured run
 
-The run below is `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a clean clone of main at 64c9b3c beside the shared folder, made on 2026-12-25 on a machine where `nproc` gives 8. `taskset` held the run to 2 of those cores. The wall times are the ones that `.ci/run` prints after each step. The whole run took 1264 s of wall time and 2236 s of processor time (user and system, from `/usr/bin/time`), which is 37.3 processor minutes.
+The run below is `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a clean clone of main at cfe60d3 beside the shared folder, made on 2026-12-25 on a machine where `nproc` gives 8. `taskset` held the run to 2 of those cores. The wall times are the ones that `.ci/run` prints after each step. The whole run took 1345 s of wall time and 2393 s of processor time (user and system, from `/usr/bin/time`), which is 39.9 processor minutes.
 
 | step | plan, processor minutes | measured, wall seconds | what ran |
 |---|---|---|---|
-| install | 6 (with build and tests) | 46 | Python packages into `build/venv` from PyPI; no apt package was missing |
-| build | | 25 | seven test-cell layouts, the layouts of `bandgap_core` and `bandgap`, seven schematics and the bandgap's two netlists from xschem |
-| tests | | 192 | `make check-layout` and `make check-rules` on nine layouts, and the pytest cases |
-| `bandgap` sign-off | 40 | 952 | lock, drc, lvs and pex of `bandgap_core` and `bandgap`, every row at three corners and 30 mismatch samples, and both faults; SIGNOFF OPEN |
-| `primitives` sign-off | 2 | 49 | drc, lvs and pex of seven cells, their benches at three corners and 30 mismatch samples, the two guard-ring faults; SIGNOFF PASS |
-| `converter` | 54 | not run | no converter yet at this commit |
-| total | 102 | 1264 | |
+| install | 6 (with build and tests) | 32 | Python packages into `build/venv` from PyPI; no apt package was missing |
+| build | | 18 | seven test-cell layouts, the layouts of `bandgap_core` and `bandgap`, seven schematics, the bandgap's two netlists and the converter's seven from xschem |
+| tests | | 208 | `make check-layout` and `make check-rules` on nine layouts, and the pytest cases |
+| `bandgap` sign-off | 40 | 816 | lock, drc, lvs and pex of `bandgap_core` and `bandgap`, every row at three corners and 30 mismatch samples, and both faults; SIGNOFF OPEN |
+| `converter` sign-off | 54 | 230 | the analog cells' rows on the schematic at three corners and 30 mismatch samples; SIGNOFF OPEN |
+| `primitives` sign-off | 2 | 41 | drc, lvs and pex of seven cells, their benches at three corners and 30 mismatch samples, the two guard-ring faults; SIGNOFF PASS |
+| total | 102 | 1345 | |
+
+The bandgap's bench runs summed to 1622 s in this run; the section below gives them from the earlier run at 64c9b3c.
 
 ## The bandgap's benches
 
@@ -39,19 +41,19 @@ A start-up with +6 mV and the 100 us ramp cost 1.57 times the same start-up with
 
 ## The converter's cells
 
-`signoff run signoff/converter.toml` runs the cells' four benches on the schematic, since the converter has no layout yet. In a run on 8 cores, on the tree that added the cells, `python -m porcell.run_times build/signoff/converter` gave these times. The whole sign-off took 92 s of wall time.
+`signoff run signoff/converter.toml` runs the cells' four benches on the schematic, since the converter has no layout yet. In the CI run above, `python -m porcell.run_times build/signoff/converter` in the clone gave these times. The converter's step took 230 s of wall time on 2 cores.
 
 | bench | runs | processor time a run at tt | all runs |
 |---|---|---|---|
-| `converters` | 3 corners and 30 samples | 6 s | 223 s |
-| `step` | 3 corners | 56 s | 166 s |
-| `comparator` | 3 corners | 7 s | 19 s |
-| `clocks` | 3 corners | 58 s | 172 s |
-| total | 42 | | 581 s, 9.7 minutes |
+| `converters` | 3 corners and 30 samples | 4 s | 135 s |
+| `step` | 3 corners | 48 s | 137 s |
+| `comparator` | 3 corners | 4 s | 12 s |
+| `clocks` | 3 corners | 50 s | 151 s |
+| total | 42 | | 435 s, 7.3 minutes |
 
 ## Cost per clock
 
-The `clocks` bench runs 66 clocks of `sd_analog`, the six analog cells wired as the modulator will wire them: 144 sg13_hv devices, 71 rppd and 46 cap_cmim, with a flip-flop of XSPICE digital models, one thread, steps of at most 0.5 ns. ngspice's analysis time gave 0.84 s a clock at tt in the run above and 1.08 s in an earlier run of the same netlist while other runs shared the machine. That is 3.2 to 4.1 ms a device a clock, below the 6.6 ms from which the plan's table was made ("porcell architecture", section Sign-off and CI).
+The `clocks` bench runs 66 clocks of `sd_analog`, the six analog cells wired as the modulator will wire them: 144 sg13_hv devices, 71 rppd and 46 cap_cmim, with a flip-flop of XSPICE digital models, one thread, steps of at most 0.5 ns. ngspice's analysis time gave 0.74 s a clock at tt in the CI run above, 0.73 s at the other corners, and 0.84 and 1.08 s in two runs of the same netlist on 8 cores while other runs shared the machine. That is 2.8 to 4.1 ms a device a clock, below the 6.6 ms from which the plan's table was made ("porcell architecture", section Sign-off and CI).
 
 The plan's table counts about a second a clock for `sd_core`, the bandgap and the modulator together. The modulator's analog cells alone already cost that, and `sd_core` adds the bandgap and the flip-flop. On the bandgap's extraction a start-up transient costs about 24 ms a time point, so at the 100 or more time points of a clock with steps of at most 0.5 ns the bandgap alone would add about 2.4 s a clock. `sd_core` after extraction would then cost about 3 to 4 s a clock, three to four times the plan's figure. The 512 clocks of `conversion` would take 26 to 34 minutes in one run, the `linearity` transients about four times their 20 processor minutes, and the converter's lines together would pass the 110 processor minutes of the whole CI by themselves. These are estimates from the figures above, not runs of `sd_core`.
 

@@ -141,7 +141,7 @@ The rppd card's own terms bend the resistor's current by 0.0005 LSB over the ran
 | `comparator`, decided | 3.7 |
 | `vcm_bias` | 3.7 |
 
-These are the `converters` bench's operating point. I_SW, 20 uA, comes from VDD besides, through the integrator's output device or the dummy node's follower. Over 64 clocks at code 1008 the cells draw 86.7 uA at tt and 93.2 uA at fast_hot, against the plan's 85 uA of targets. The integrator holds most of the excess. Its class-A output device must source each reference step's 20 uA into the feedback capacitor, so its gate swings far while its sink stands at about 17 uA, against the plan's 12 uA for the whole integrator. With a sink of 0.45 um, 11 uA, the loop stopped at fast_hot (Sizing, above); a class-AB output stage that sources the step without a standing current would meet the target. The specification's limit, 200 uA for the whole converter at every corner, leaves room: the bandgap's sizing study gave it 14 to 19 uA over the corners.
+These are the `converters` bench's operating point. I_SW, 20 uA, comes from VDD besides, through the integrator's output device or the dummy node's follower. Over 64 clocks at code 1008 the cells draw 86.7 uA at tt and 93.2 uA at fast_hot, against the plan's 85 uA of targets. As a second calculation at tt, the table's 59.3 uA, I_SW and the input converter's 5 uA more at code 1008 than at mid-scale make 84.3 uA, 3% under the transient's average, which also carries the comparator's switching. The integrator holds most of the excess. Its class-A output device must source each reference step's 20 uA into the feedback capacitor, so its gate swings far while its sink stands at about 17 uA, against the plan's 12 uA for the whole integrator. With a sink of 0.45 um, 11 uA, the loop stopped at fast_hot (Sizing, above); a class-AB output stage that sources the step without a standing current would meet the target. The specification's limit, 200 uA for the whole converter at every corner, leaves room: the bandgap's sizing study gave it 14 to 19 uA over the corners.
 
 ## Step charge at fast_hot
 
@@ -160,7 +160,7 @@ The reference mirror's ratio spread under mismatch, 2.7% sigma over mean at tt, 
 
 ## Cost per clock
 
-The `clocks` bench runs 66 clocks, two of them in reset, of `sd_analog`: 144 sg13_hv devices, 71 rppd and 46 cap_cmim, with the bench's flip-flop in XSPICE, one thread, steps of at most 0.5 ns. ngspice's analysis time gave 0.84 s a clock at tt in the sign-off run above on 8 cores, 1.08 s in an earlier run of the same sizes while other runs shared the machine, and 0.82 to 0.85 s at the other corners. That is 3.2 to 4.1 ms a device a clock, against the plan's 6.6 ms. The CI time plan compares it with the plan's figures for `sd_core`.
+The `clocks` bench runs 66 clocks, two of them in reset, of `sd_analog`: 144 sg13_hv devices, 71 rppd and 46 cap_cmim, with the bench's flip-flop in XSPICE, one thread, steps of at most 0.5 ns. ngspice's analysis time gave 0.74 s a clock at tt and 0.73 s at the other corners in the CI run of the commit that added the cells, on 2 cores. The sign-off run above on 8 cores gave 0.84 s at tt, and an earlier run of the same sizes 1.08 s while other runs shared the machine. That is 2.8 to 4.1 ms a device a clock, against the plan's 6.6 ms. The CI time plan compares it with the plan's figures for `sd_core`.
 
 ## Open
 
