@@ -8,8 +8,15 @@ def design_sizes(folder) -> dict:
     """A block's sizes from its sizing folder: sizes.toml, with the study's parameters.toml over it."""
     found = {}
     for name in ("sizes.toml", "parameters.toml"):
-        with open(Path(folder) / name, "rb") as stream:
-            found.update(tomllib.load(stream)["parameters"])
+        path = Path(folder) / name
+        with open(path, "rb") as stream:
+            table = tomllib.load(stream).get("parameters")
+        if not isinstance(table, dict) or not table:
+            raise ValueError(f"{path} has no [parameters] table")
+        for key, size in table.items():
+            if isinstance(size, bool) or not isinstance(size, (int, float)):
+                raise ValueError(f"{path}: {key} is not a number: {size!r}")
+        found.update(table)
     return found
 
 

@@ -11,6 +11,8 @@ RPPD_CARD = """.subckt rppd 1 2 bn
 .model res_rppd r3_cmc
 +rsh=rsh_rppd
 +xw=0.006
++tc1=170e-6
++tc2=0.4e-6
 .ends rppd
 """
 RES_CORNER = """.LIB res_typ
@@ -27,8 +29,8 @@ CAP_CORNER = """.LIB cap_typ
 # Model cards
 
 def test_cards_read_from_text():
-    rppd = hand.read_rppd(RPPD_CARD, RES_CORNER)
-    assert (rppd.sheet_ohm, rppd.width_offset_um, rppd.end_ohm_um) == pytest.approx((260.0, 0.012, 35.0))
+    rppd = hand.read_rppd(RPPD_CARD, RES_CORNER, "res_typ")
+    assert (rppd.sheet_ohm, rppd.width_offset_um, rppd.head_ohm_um) == pytest.approx((260.0, 0.012, 35.0))
     cmim = hand.read_cmim(CMIM_CARD, CAP_CORNER)
     assert (cmim.area_f_um2, cmim.perimeter_f_um) == pytest.approx((1.5e-15, 40e-18))
 
@@ -37,7 +39,7 @@ def test_cards_read_from_text():
                                       ("+weff=w+0.006e-6", "+weff=w*1.01")])
 def test_a_missing_rppd_value_fails(old, new):
     with pytest.raises(hand.CardError):
-        hand.read_rppd(RPPD_CARD.replace(old, new), RES_CORNER)
+        hand.read_rppd(RPPD_CARD.replace(old, new), RES_CORNER, "res_typ")
 
 
 @pytest.mark.parametrize("card, corner", [(CMIM_CARD.replace(" CJSW=40E-18", ""), CAP_CORNER),
@@ -57,12 +59,12 @@ def test_missing_model_files_fail(tmp_path, monkeypatch):
 # Formulas on numbers worked by hand
 
 def test_rppd_unit_and_cmim_unit():
-    rppd = hand.Rppd(sheet_ohm=260.0, width_offset_um=0.012, end_ohm_um=35.0)
-    assert hand.rppd_ohm(rppd, 38.3, 1.0) == pytest.approx(9909.92, abs=0.01)
+    rppd = hand.Rppd(sheet_ohm=260.0, width_offset_um=0.012, head_ohm_um=35.0, tc1=170e-6, tc2=0.4e-6)
+    assert rppd.ohm(38.3, 1.0) == pytest.approx(9909.92, abs=0.01)
     cmim = hand.Cmim(area_f_um2=1.5e-15, perimeter_f_um=40e-18)
     assert hand.cmim_farad(cmim, 11.5, 10) == pytest.approx(2.00215e-12)
     with pytest.raises(ValueError):
-        hand.rppd_ohm(rppd, 0.0)
+        rppd.ohm(0.0, 1.0)
 
 
 def test_current_charge_and_output_step():

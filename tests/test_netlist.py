@@ -1,6 +1,6 @@
 import pytest
 
-from porcell.netlist import device_line, subcircuit, times, um
+from porcell.netlist import design_sizes, device_line, subcircuit, times, um
 
 
 def test_lengths_in_um_and_expressions():
@@ -36,3 +36,23 @@ def test_a_subcircuit_lists_its_ports_and_ends():
     text = subcircuit("pair", [("A", "in"), ("B", "out")],
                       [("rppd", "XR1", {"w": "1u", "l": "2u"}, {"P": "A", "M": "B", "body": "VSS"})])
     assert text.splitlines() == [".subckt pair A B", "XR1 A B VSS rppd w=1u l=2u b=0 m=1", ".ends"]
+
+
+def test_design_sizes_lay_the_study_over_the_table(tmp_path):
+    (tmp_path / "sizes.toml").write_text("[parameters]\nw = 2.0\nl = 1.0\n")
+    (tmp_path / "parameters.toml").write_text("[parameters]\nw = 3.5\n")
+    assert design_sizes(tmp_path) == {"w": 3.5, "l": 1.0}
+
+
+@pytest.mark.parametrize("study", ["[parameters]\nw = \"wide\"\n", "[parameters]\nw = true\n", "[study]\nseed = 1\n"])
+def test_a_size_that_is_no_number_or_a_missing_table_fails(tmp_path, study):
+    (tmp_path / "sizes.toml").write_text("[parameters]\nw = 2.0\n")
+    (tmp_path / "parameters.toml").write_text(study)
+    with pytest.raises(ValueError):
+        design_sizes(tmp_path)
+
+
+def test_a_missing_study_file_fails(tmp_path):
+    (tmp_path / "sizes.toml").write_text("[parameters]\nw = 2.0\n")
+    with pytest.raises(OSError):
+        design_sizes(tmp_path)

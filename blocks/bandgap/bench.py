@@ -11,11 +11,11 @@ import numpy as np
 from scipy.special import sici
 
 from porcell import trim
-# NGSPICE_ERROR and read_table stay importable from here for the bandgap's studies
 from porcell.bench import main as bench_main
+# NGSPICE_ERROR, read_table and FigureError stay importable from here for the bandgap's studies and tests
 from porcell.bench import (NGSPICE_ERROR, TABLE_SETTINGS, BenchError, BenchRun, read_table, run_deck,  # noqa: F401
                            signoff_number, table_in)
-from porcell.figures import FigureError, read
+from porcell.figures import FigureError, read  # noqa: F401
 
 ROOT = Path(__file__).resolve().parents[2]
 

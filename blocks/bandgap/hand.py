@@ -11,7 +11,6 @@ readable beside them (rounded=False), so that the rounding can be held against t
 """
 
 import math
-import os
 import re
 import subprocess
 from dataclasses import dataclass
@@ -19,7 +18,11 @@ from pathlib import Path
 
 from blocks.bandgap.bench import OPERATING_POINT, with_offset
 from blocks.bandgap.circuit import A_UNITS, B_UNITS, RPPD_W, TRIM_BITS, TRIM_SEGMENTS
-from porcell.sizing import kit_models, load_parameters, spice_init
+# CardError stays importable from here for the tests
+from porcell.cards import CardError, Rppd, model_files, read_rppd  # noqa: F401
+from porcell.cards import block as _block, number as _number, scaled as _scaled, value as _value
+from porcell import netlist
+from porcell.sizing import kit_models, spice_init
 
 ROOT = Path(__file__).resolve().parents[2]
 NETLIST = ROOT / "build" / "netlist" / "bandgap.spice"
@@ -43,22 +46,13 @@ HBT_AREA_SIGMA = 0.1
 # PTAT weight holds, but it moves VC and the input pair's common mode, by about 30 mV at 15%.
 ROUNDING_TOLERANCES = {"ratio": 0.15, "gain": 1.5e-4, "weight_codes": 2.0}
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-class CardError(ValueError):
-    pass
-
-
 class SimulationError(RuntimeError):
     pass
 
 
 def design_sizes() -> dict:
     """The bandgap's sizes: the design's table, then the sizing study's result over it."""
-    found = load_parameters(SIZING / "sizes.toml")
-    found.update(load_parameters(SIZING / "parameters.toml"))
-    return found
+    return netlist.design_sizes(SIZING)
 
 
 @dataclass(frozen=True)
@@ -78,55 +72,7 @@ class Hbt:
     forward_bias_fraction: float
 
 
-@dataclass(frozen=True)
-class Rppd:
-    """The rppd card: sheet resistance, width offset in um, head resistance in ohm um, and TC."""
-    sheet_ohm: float
-    width_offset_um: float
-    head_ohm_um: float
-    tc1: float
-    tc2: float
-    nominal_c: float = 27.0
-
-    def ohm(self, length_um: float, width_um: float, temp_c: float = 27.0) -> float:
-        if length_um <= 0 or width_um <= 0:
-            raise ValueError(f"rppd of {width_um} x {length_um} um")
-        body = self.sheet_ohm * length_um / (width_um + self.width_offset_um)
-        heads = 2 * self.head_ohm_um / width_um
-        rise = temp_c - self.nominal_c
-        return (body + heads) * (1 + self.tc1 * rise + self.tc2 * rise ** 2)
-
-
 # Model cards
-
-def _block(text: str, start: str, end: str, what: str) -> str:
-    match = re.search(rf"^\s*{start}\s*$(.*?)^\s*{end}\b", text, re.M | re.S | re.I)
-    if match is None:
-        raise CardError(f"no {what} in the card")
-    return match.group(1)
-
-
-def _value(block: str, name: str, what: str) -> str:
-    match = re.search(rf"^\s*(?:\+|\.param)\s*{name}\s*=\s*('[^']*'|\S+)", block, re.M | re.I)
-    if match is None:
-        raise CardError(f"{what} has no {name}")
-    return match.group(1).strip("'")
-
-
-def _number(text: str, name: str, what: str) -> float:
-    try:
-        return float(text)
-    except ValueError:
-        raise CardError(f"{what}: {name} = {text!r} is not a number") from None
-
-
-def _scaled(text: str, pattern: str, name: str, what: str) -> float:
-    """The leading coefficient of a card expression of a known form."""
-    match = re.fullmatch(rf"({NUMBER})\*{pattern}", text.replace(" ", ""))
-    if match is None:
-        raise CardError(f"{what}: {name} = {text!r} is not of the form number*{pattern}")
-    return float(match.group(1))
-
 
 def read_hbt(card: str, corner: str, section: str) -> Hbt:
     """npn13G2 at Nx = 1 from the model file and its corner section's vbic_ factors."""
@@ -145,35 +91,9 @@ def read_hbt(card: str, corner: str, section: str) -> Hbt:
                grading=plain["me"], reverse_early_v=plain["ver"], forward_bias_fraction=plain["fc"])
 
 
-def read_rppd(card: str, corner: str, section: str) -> Rppd:
-    """rppd from the resistor file and its corner section's sheet resistance."""
-    what = "rppd"
-    block = _block(card, r"\.subckt\s+rppd\s+1\s+2\s+bn", r"\.ends\s+rppd", what)
-    sheet = _block(corner, rf"\.LIB\s+{section}", r"\.ENDL", f"section {section}")
-    card_offset = re.search(rf"^\+\s*weff\s*=\s*w\s*\+\s*({NUMBER})\s*$", block, re.M)
-    if card_offset is None:
-        raise CardError("rppd: weff is not of the form w+number")
-    # The subcircuit widens W once and the r3_cmc model by xw again
-    offset_um = float(card_offset.group(1)) * 1e6 + _number(_value(block, "xw", what), "xw", what)
-    return Rppd(sheet_ohm=_number(_value(sheet, "rsh_rppd", section), "rsh_rppd", section),
-                width_offset_um=offset_um,
-                head_ohm_um=_number(_value(block, "rzspec", what), "rzspec", what) * 1e6,
-                tc1=_number(_value(block, "tc1", what), "tc1", what),
-                tc2=_number(_value(block, "tc2", what), "tc2", what))
-
-
 def kit_cards(hbt: str = "typ", res: str = "typ"):
     """The npn13G2 and rppd cards of a corner, read from the kit under PDK_ROOT."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CardError("PDK_ROOT is not set")
-    folder = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    files = {name: folder / name for name in
-             ("sg13g2_hbt_mod.lib", "cornerHBT.lib", "resistors_mod.lib", "cornerRES.lib")}
-    missing = [str(path) for path in files.values() if not path.is_file()]
-    if missing:
-        raise CardError(f"missing model files: {', '.join(missing)}")
-    text = {name: path.read_text(errors="replace") for name, path in files.items()}
+    text = model_files(("sg13g2_hbt_mod.lib", "cornerHBT.lib", "resistors_mod.lib", "cornerRES.lib"))
     return (read_hbt(text["sg13g2_hbt_mod.lib"], text["cornerHBT.lib"], f"hbt_{hbt}"),
             read_rppd(text["resistors_mod.lib"], text["cornerRES.lib"], f"res_{res}"))
 

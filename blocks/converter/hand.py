@@ -14,6 +14,7 @@ from blocks.converter import bench
 from blocks.converter.circuit import REFERENCE_RATIO, RPPD_W
 from blocks.converter.make_sch import sizes as design_sizes
 from porcell.bench import BenchError, run_deck, table_in, write_spiceinit
+from porcell.cards import NUMBER, CardError, Rppd, block, model_files, number, read_rppd, value
 from porcell.figures import read
 from porcell.sizing import kit_models
 
@@ -22,24 +23,10 @@ FOLDER = ROOT / "build" / "hand_converter"
 NETLIST = ROOT / "build" / "netlist" / "sd_analog.spice"
 VDD_V = 3.3
 CODE = 512
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # Agreement asked of each comparison, as a relative error or as a factor either way
 TOLERANCES = {"i_in": 0.01, "charge": 0.01, "output_step": 0.03}
 FACTORS = {"time_constant": 1.5, "excursion": 1.5, "tracking": 1.5}
-
-
-class CardError(ValueError):
-    pass
-
-
-@dataclass(frozen=True)
-class Rppd:
-    """rppd at a corner: sheet resistance, the width that the card adds, and each end's resistance
-    times the width."""
-    sheet_ohm: float
-    width_offset_um: float
-    end_ohm_um: float
 
 
 @dataclass(frozen=True)
@@ -51,64 +38,28 @@ class Cmim:
 
 # Model cards
 
-def _section(text: str, start: str, end: str, what: str) -> str:
-    match = re.search(rf"^\s*{start}\s*$(.*?)^\s*{end}\b", text, re.M | re.S | re.I)
-    if match is None:
-        raise CardError(f"no {what} in the model file")
-    return match.group(1)
-
-
-def _number(block: str, name: str, what: str) -> float:
-    match = re.search(rf"(?:^\s*\+|^\s*\.param|\s|\()\s*{name}\s*=\s*({NUMBER})(?=[\s)]|$)", block, re.M | re.I)
-    if match is None:
-        raise CardError(f"{what} has no number for {name}")
-    return float(match.group(1))
-
-
-def read_rppd(card: str, corner: str, section: str = "res_typ") -> Rppd:
-    block = _section(card, r"\.subckt\s+rppd\s+1\s+2\s+bn", r"\.ends", "rppd subcircuit")
-    sheet = _number(_section(corner, rf"\.LIB\s+{section}", r"\.ENDL", f"section {section}"), "rsh_rppd", section)
-    widened = re.search(rf"^\+\s*weff\s*=\s*w\s*\+\s*({NUMBER})\s*$", block, re.M)
-    if widened is None:
-        raise CardError("rppd: weff is not of the form w+number")
-    # The subcircuit widens W once, in metres, and the r3_cmc model by xw again, in um
-    offset_um = float(widened.group(1)) * 1e6 + _number(block, "xw", "rppd")
-    return Rppd(sheet_ohm=sheet, width_offset_um=offset_um, end_ohm_um=_number(block, "rzspec", "rppd") * 1e6)
-
-
 def read_cmim(card: str, corner: str, section: str = "cap_typ") -> Cmim:
-    factors = _section(corner, rf"\.LIB\s+{section}", r"\.ENDL", f"section {section}")
+    factors = block(corner, rf"\.LIB\s+{section}", r"\.ENDL", f"section {section}")
     model = re.search(r"^\s*\.model\s+cmim_core\s+C\s*\((.*?)\)", card, re.M | re.I)
     if model is None:
         raise CardError("no cmim_core model in the model file")
     if not re.search(r"\bCJ\s*=\s*cap_carea\b", model.group(1), re.I):
         raise CardError("cmim_core: CJ is not cap_carea")
+    perimeter = re.search(rf"\bCJSW\s*=\s*({NUMBER})(?=[\s)]|$)", model.group(1), re.I)
+    if perimeter is None:
+        raise CardError("cmim_core has no number for CJSW")
     # Areas and perimeters are in um, as the subcircuit divides l and w by sf = 1e-6
-    return Cmim(area_f_um2=_number(factors, "cap_carea", section),
-                perimeter_f_um=_number(model.group(1), "CJSW", "cmim_core"))
+    return Cmim(area_f_um2=number(value(factors, "cap_carea", section), "cap_carea", section),
+                perimeter_f_um=float(perimeter.group(1)))
 
 
 def kit_cards(res: str = "typ", cap: str = "typ"):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CardError("PDK_ROOT is not set")
-    folder = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    names = ("resistors_mod.lib", "cornerRES.lib", "capacitors_mod.lib", "cornerCAP.lib")
-    missing = [name for name in names if not (folder / name).is_file()]
-    if missing:
-        raise CardError(f"missing model files under {folder}: {', '.join(missing)}")
-    text = {name: (folder / name).read_text(errors="replace") for name in names}
+    text = model_files(("resistors_mod.lib", "cornerRES.lib", "capacitors_mod.lib", "cornerCAP.lib"))
     return (read_rppd(text["resistors_mod.lib"], text["cornerRES.lib"], f"res_{res}"),
             read_cmim(text["capacitors_mod.lib"], text["cornerCAP.lib"], f"cap_{cap}"))
 
 
 # Formulas
-
-def rppd_ohm(card: Rppd, length_um: float, width_um: float = RPPD_W) -> float:
-    if length_um <= 0 or width_um <= 0:
-        raise ValueError(f"rppd of {width_um} x {length_um} um")
-    return card.sheet_ohm * length_um / (width_um + card.width_offset_um) + 2 * card.end_ohm_um / width_um
-
 
 def cmim_farad(card: Cmim, side_um: float, units: int = 1) -> float:
     if side_um <= 0 or units < 1:
@@ -169,7 +120,7 @@ def within_factor(hand: float, simulated: float, factor: float) -> bool:
 # Hand figures
 
 def hand_figures(sizes: dict, rppd: Rppd, cmim: Cmim) -> dict:
-    resistance = int(sizes["r_units"]) * rppd_ohm(rppd, sizes["r_unit_l"])
+    resistance = int(sizes["r_units"]) * rppd.ohm(sizes["r_unit_l"], RPPD_W)
     switched = REFERENCE_RATIO * converter_current(bench.VREF_V, resistance)
     charge = step_charge(switched, bench.CLOCK_NS * 1e-9)
     feedback = cmim_farad(cmim, sizes["feedback_side"], int(sizes["feedback_units"]))

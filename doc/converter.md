@@ -102,7 +102,7 @@ The latch's nmos sources sit on the input devices' drains, which act as current 
 
 ## Figures
 
-`signoff run signoff/converter.toml` on the tree of this note, on 8 cores, ended SIGNOFF OPEN. Every row ran on the schematic, since no cell has a layout. The mismatch row ran 30 samples at tt.
+`signoff run signoff/converter.toml` ended SIGNOFF OPEN with the figures below in a run on 8 cores of the tree of commit cfe60d3, and with the same figures in the CI runs at cfe60d3 and 8dd89f7. Every row ran on the schematic, since no cell has a layout. The mismatch row ran 30 samples at tt.
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -141,7 +141,7 @@ The rppd card's own terms bend the resistor's current by 0.0005 LSB over the ran
 | `comparator`, decided | 3.7 |
 | `vcm_bias` | 3.7 |
 
-These are the `converters` bench's operating point. I_SW, 20 uA, comes from VDD besides, through the integrator's output device or the dummy node's follower. Over 64 clocks at code 1008 the cells draw 86.7 uA at tt and 93.2 uA at fast_hot, against the plan's 85 uA of targets. As a second calculation at tt, the table's 59.3 uA, I_SW and the input converter's 5 uA more at code 1008 than at mid-scale make 84.3 uA, 3% under the transient's average, which also carries the comparator's switching. The integrator holds most of the excess. Its class-A output device must source each reference step's 20 uA into the feedback capacitor, so its gate swings far while its sink stands at about 17 uA, against the plan's 12 uA for the whole integrator. With a sink of 0.45 um, 11 uA, the loop stopped at fast_hot (Sizing, above); a class-AB output stage that sources the step without a standing current would meet the target. The specification's limit, 200 uA for the whole converter at every corner, leaves room: the bandgap's sizing study gave it 14 to 19 uA over the corners.
+These are the `converters` bench's operating point in the same runs. I_SW, 20 uA, comes from VDD besides, through the integrator's output device or the dummy node's follower. Over 64 clocks at code 1008 the cells draw 86.7 uA at tt and 93.2 uA at fast_hot, against the plan's 85 uA of targets. As a second calculation at tt, the table's 59.3 uA, I_SW and the input converter's 5 uA more at code 1008 than at mid-scale make 84.3 uA, 3% under the transient's average, which also carries the comparator's switching. The integrator holds most of the excess. Its class-A output device must source each reference step's 20 uA into the feedback capacitor, so its gate swings far while its sink stands at about 17 uA, against the plan's 12 uA for the whole integrator. With a sink of 0.45 um, 11 uA, the loop stopped at fast_hot (Sizing, above); a class-AB output stage that sources the step without a standing current would meet the target. The specification's limit, 200 uA for the whole converter at every corner, leaves room: the bandgap's sizing study gave it 14 to 19 uA over the corners.
 
 ## Step charge at fast_hot
 
