@@ -35,14 +35,15 @@ The comparator is a PMOS preamplifier with nmos diode loads into a clocked latch
 | | SUM | in and out | summing node |
 | | OUT | out | integrator output |
 | `comparator` | INP, INM | in | DEC is high while INP lies above INM |
-| | VBP, CLK | in | bias and clock |
+| | VBP | in | bias |
+| | CLK | in | clock, 20 MHz (50 ns) in every figure of this note; one reference clock moves the integrator's output by about 0.5 V at that clock, and further at a slower one |
 | | DEC | out | decision, held from the falling edge to the next falling edge |
 
 `sd_analog` joins them with VTH on INP and the integrator's output on INM. Its ports are VDD, VSS, VIN, VREF, REF, REFB, RESET, CLK, VBN, DEC and OUT.
 
 ## Benches
 
-Four command benches of `blocks/converter/bench.py` run on `sd_analog`'s netlist, which holds every cell's subcircuit, and place the cells they need from it. Each feeds the bias with the bandgap's IBIAS of 0.89 uA from an ideal source, and VREF from an ideal 1.2 V. Each prints its figures as `name = value`.
+Four command benches of `blocks/converter/bench.py` run on `sd_analog`'s netlist, which holds every cell's subcircuit, and place the cells they need from it. Each holds the bias at an ideal 0.89 uA, the bandgap's IBIAS at tt, at every corner, and VREF at an ideal 1.2 V. The bandgap gives about 0.77 uA at slow_cold and 1.10 uA at fast_hot ("Bandgap reference", section Start-up). Every bias current of the cells, V_CM and VTH move with it, so the figures at those two corners are not those of the cells on the bandgap. Each prints its figures as `name = value`.
 
 | bench | what it runs | figures |
 |---|---|---|
@@ -102,7 +103,7 @@ The latch's nmos sources sit on the input devices' drains, which act as current 
 
 ## Figures
 
-`signoff run signoff/converter.toml` ended SIGNOFF OPEN with the figures below in a run on 8 cores of the tree of commit cfe60d3, and with the same figures in the CI runs at cfe60d3 and 8dd89f7. Every row ran on the schematic, since no cell has a layout. The mismatch row ran 30 samples at tt.
+`signoff run signoff/converter.toml` ended SIGNOFF OPEN with the figures below, every row with IBIAS held at 0.89 uA, in a run on 8 cores of the tree of commit cfe60d3, and with the same figures in the CI runs at cfe60d3 and 8dd89f7. Every row ran on the schematic, since no cell has a layout. The mismatch row ran 30 samples at tt.
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
